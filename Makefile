@@ -1,0 +1,35 @@
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cells test signoff clean
+
+all: cells
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $(PYTHON)
+
+cells: $(PYTHON)
+	$(PYTHON) -m rocksalt.build --out build
+
+test: all
+	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory signoff
+
+# Only a last line of SIGNOFF PASS counts; OPEN exits 0 but is not signed off.
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).txt; \
+	  signoff run $$config -v 2>&1 | tee $$log; \
+	  last=$$(tail -n 1 $$log); \
+	  case "$$last" in "SIGNOFF PASS"*) ;; *) echo "not signed off: $$config"; status=1 ;; esac; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

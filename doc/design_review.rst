@@ -1,0 +1,263 @@
+Design review
+=============
+
+Before design work started, the plan was read by three reviewers who each
+looked for one kind of failure across the whole design. Their findings are
+listed in the Design review of the plan as R1 to R15. This table is our own
+record of them. Each row gives the failing case as the review worked it out,
+its severity, the fix that the plan (rocksalt-cells architecture) now carries,
+and the test or run that covers it. The review worked its cases by calculation
+and ran no simulation.
+
+Only build order step 1 is built so far. It contains the compiler core
+(pattern parser, PCell unit cache, tiler, ptap guard ring with inner tap
+columns for arrays over 40 um, netlister) and two NMOS cells, the 1:1 mirror
+mirror_n and the differential pair pair_n. Both cells are signed off in CI by
+the configuration signoff/arrays.toml with the rows mirror_ratio and
+pair_offset_sigma. Where a covering test belongs to a later step, the row
+says that it is not built yet and names the step.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 27 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - high
+     - The form 1/A = (1/VN + 1/VP)(2/kappa) predicts half the small-signal
+       gain. At 27 C with kappa = 0.61, VN = 63 V and VP = 240 V it gives
+       55.4 dB, while Gm/Gout gives 61.4 dB. A sizing comparison strict
+       enough to see a factor of 2 would fail a correct design.
+     - Size with A = kappa/(UT (1/VN + 1/VP)) and print equation 5.10 of
+       Mead, Analog VLSI and Neural Systems, chapter 5, Voltage Output,
+       next to it. The prediction must agree with the AC bench within 30%.
+     - Sizing comparison test at tt and 27 C. Not built yet, build order
+       step 3. The AC bench it compares with comes with the amplifier
+       netlist in step 5.
+   * - R2
+     - high
+     - A W/L of 10 on every mirror at L = 10 um puts 9,000 um2 of gate into
+       the three mirrors. That is more than the arrays' share of the
+       20,000 um2 area row.
+     - W/L of 10 for the pair only. The mirrors are sized for matching and
+       area, and the sizing report carries a footprint table per array.
+     - Footprint table compared with the drawn area, not built yet, build
+       order step 3. Area row of the amplifier, not built yet, build order
+       step 6. The step 1 mirror_n already uses a unit of W = 4 um and
+       L = 10 um rather than a W/L of 10.
+   * - R3
+     - high
+     - Halving the length of Q8 costs about 5 dB. With the outputs sized for
+       54 dB the faulty copy still reads about 49 dB and passes the 40 dB
+       gain row. The same patch makes Q7:Q8 a 1:2 mirror, and no row
+       looked at that.
+     - Size for the 54 dB stretch regardless. Plant the half-length fault
+       and list its miss with the measured gain. Add the locked row
+       offset_systematic (within 3 mV), which the 30 mV of the 1:2 mirror
+       trips.
+     - Predicted gain of the faulty copy from the sizing, not built yet,
+       build order step 3. Half-length-output fault entry and the
+       offset_systematic row, not built yet, build order step 6.
+   * - R4
+     - high
+     - Under the DC servo of the gain bench the gain does not depend on the
+       mirror ratio. Every net is also a loop through the two Metal3 edge
+       straps, so cutting one gate strap opens nothing, and cutting one unit
+       moves the gain by 0.0 dB.
+     - The fault patch leaves out the gate contacts of every Q8 unit.
+       ``.option rshunt=1e15`` gives the floating gate a DC path so that
+       ngspice solves the deck. A test shows that the open is present in
+       the extracted netlist.
+     - Built in step 1 for the option. Every bench deck sets
+       ``.option rshunt=1e15``. The open-mirror-gate fault entries (lvs and
+       spec:gain_db) and the extracted-netlist test are not built yet,
+       build order step 6.
+   * - R5
+     - medium
+     - A patch that doubles only the output branch of the tail is rejected by
+       the ratio check, and a build error is not a catch. Doubling both
+       branches keeps the ratio at 1:1, and the supply stays at 2 Ib.
+     - The patch changes the tail pattern and its stated ratio to 1:2
+       together. Qb then carries 2 Ib and the supply reads 4 Ib.
+     - Doubled-tail fault entry of the amplifier. Not built yet, build order
+       step 6.
+   * - R6
+     - high
+     - A sign-off that takes 30 min of parallel simulation on 8 cores takes
+       about 96 min on 2 cores. The offset row alone would be 1,800
+       extracted DC sweeps.
+     - Budget in core-minutes, with 80 core-minutes of simulation (arrays 10,
+       ota 30, pierce 40) and 15 minutes of serial work. Monte Carlo runs as
+       one servoed operating point per sample. Core-minutes are measured per
+       configuration.
+     - Core-minutes from report.json, recorded in the closing note of each
+       issue that changes a configuration. The step 1 arrays run used about
+       7 s of wall time for its spec check on 8 cores, well inside the
+       arrays budget. The ota and pierce runs are not built yet, build order
+       steps 6 and 10.
+   * - R7
+     - high
+     - An NMOS Pierce core places XI near 0.7 V, and an NMOS rectifier sits
+       lower still. Both are under the amplifier's input floor of about
+       0.85 V at 2.2 V and -40 C, and the regulator's tail runs out of
+       headroom.
+     - PMOS core and PMOS rectifiers, which put the regulator inputs near
+       VDD - 0.7 V. The amplitude bench prints the regulator's tail
+       headroom.
+     - Pierce amplitude bench. Not built yet, build order steps 9 and 10.
+   * - R8
+     - high
+     - Over a 10 ms window the amplitude moves only between 0.96 and 1.19
+       times its .ic value, and the amplitude row cannot fail. With matched
+       rectifiers the amplifier's random offset sets the target, and for one
+       sign of that offset the loop rests at zero current.
+     - A reference rectifier with a deliberate size ratio. An equilibrium
+       bench (forced sine, control node held, zero crossing of the
+       regulator current). Full start-up from zero amplitude. Loop phase
+       margin from an envelope model. Long transients run outside CI. The
+       second review below replaces the integrator (S1).
+     - Pierce amplitude and startup benches and the record of the
+       outside-CI transients. Not built yet, build order steps 9 and 10.
+   * - R9
+     - high
+     - A 10 MOhm rppd bias resistor is 38,500 squares with about 1.8 pF of
+       distributed capacitance. At 5 MOhm the margin already falls to 4.85.
+     - A MOS pseudo-resistor biases XI. rppd is used only up to about
+       1 MOhm.
+     - Pierce margin bench with the bias element in place. Not built yet,
+       build order steps 9 and 10.
+   * - R10
+     - medium
+     - With 4 uS of start-up gm the margin is 5.32 with nothing else
+       connected, and about 4.6 with the capacitors at wcs and a real bias
+       element.
+     - Start-up gm of at least 6 uS.
+     - Pierce margin row. Not built yet, build order steps 9 and 10.
+   * - R11
+     - medium
+     - Settling the bias at twice the critical value gives 95 mV at -40 C,
+       which is under the 100 mV minimum.
+     - A target of 200 mV, with the settled current derived from the
+       large-signal relation.
+     - Pierce amplitude row and the oscillator's part of the sizing report.
+       Not built yet, build order steps 9 and 10.
+   * - R12
+     - medium
+     - If the pair's true sigma were 2.2 mV, the locked 2.5 mV pair row over
+       40 samples would fail about one run in ten.
+     - Pair budget of at most 2.0 mV, which needs a gate area of at least
+       25 um2 per device.
+     - Built and signed off in step 1 by the locked row pair_offset_sigma.
+       pair_n has four units of W = 5 um and L = 2 um per device, so W/L is
+       10 and each device has 40 um2 of gate. The mismatch coefficient
+       predicts sqrt(2) x 7 mV um / sqrt(40 um2) = 1.57 mV. The schematic
+       Monte Carlo (signoff sim, 40 samples, tt) gave 1.55 mV, and the
+       extracted run (signoff run signoff/arrays.toml, tt, -40 C, 3.3 V)
+       gave 1.49 mV, against the 2.5 mV limit.
+   * - R13
+     - medium
+     - The kit's LU.b passes an N+ shape when any part of it lies within
+       20 um of a tie. A 60 um array whose inner units sit 18 to 30 um from
+       the ring passes the deck and still breaks the rule as written.
+     - Our own LU.b measurement, with a test case at 20.01 um. Inner tap rows
+       or columns where an array exceeds 40 um. The wide-line spacing rules
+       stay with the kit's deck in sign-off.
+     - Inner tap columns and rows are built in step 1 (mirror_n is 67 um
+       wide and has one inner column). The LU.b measurement in
+       rocksalt.checks.rules and its 20.01 um case are not built yet, build
+       order step 2.
+   * - R14
+     - medium
+     - ntap1 draws no nSD, and a closure check on the implant finds no shape
+       on an ntap ring.
+     - ptap rings are checked on Activ, pSD and Metal1. ntap rings are
+       checked on Activ and Metal1, inside the NWell and with no pSD.
+     - Centroid checker tests. Not built yet, build order step 2.
+   * - R15
+     - medium
+     - With series = 2 the lower element of each position touches only the
+       shared rail and an unlabelled inner node. Assigning elements by drain
+       label then places 8 of 16 and fails a correct layout.
+     - Join series elements at unlabelled two-terminal nodes and assign each
+       chain by its labelled end. The swap fault is also run on a series
+       case.
+     - Centroid checker tests on a series case. Not built yet, build order
+       step 2.
+
+The first plan also had the cap_cmim plates wrong. The plan now puts the
+bottom plate on Metal5 and reaches the top plate through Vmim on TopMetal1,
+with the per-label straps on those two layers. This is covered when the
+cap_cmim arrays are built in build order step 9, and it is not built yet.
+
+Second review
+-------------
+
+A second review of the plan raised three more cases. They were found by
+reading the plan and the specification, and none of them has been simulated,
+because the block they concern does not exist yet. All three concern the
+Pierce oscillator (the plan, section Pierce oscillator), which is build order
+steps 9 and 10. Each row gives the rule that the design will follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40 15
+
+   * - Id
+     - Case
+     - Rule
+     - State
+   * - S1
+     - Take the regulator amplifier at 10 nA (Gm of 0.13 uS) on a 100 pF
+       integrator at 27 C and 200 mV amplitude. Gm/C is 1,300 per second.
+       The sink's relative current changes by 27 per volt at its gate, the
+       crystal gives 0.23 V per unit of relative current, and the rectifier
+       slope is about 0.6. The integrator path is then about 5,000 per
+       second against an envelope pole near 4 per second. The loop crosses
+       over near 140 rad/s with under 2 degrees of phase margin before the
+       rectifier's pole, and 45 degrees would need about 100 nF. The
+       amplitude rings for about a second or never settles. Every pierce
+       row can still pass, because the amplitude bench holds the integrator
+       and the phase margin is only printed.
+     - No integrating regulator on an on-chip capacitor. The regulator
+       amplifier's output current goes into the diode side of the sink's
+       1:N mirror, so that the crystal's envelope pole dominates the
+       amplitude loop. The build fails when the phase margin of the
+       amplitude loop is below 45 degrees at any corner.
+     - Not built yet, build order steps 9 and 10.
+   * - S2
+     - The amplitude bench holds the control node, drives XI and looks for
+       zero regulator current. The held voltage fixes the sink and with it
+       the core's mean current, and nothing requires the core to make up the
+       crystal's loss at that amplitude. Suppose the core needs 400 nA to
+       sustain the target and the other branches take 200 nA. The settled
+       current is then 600 nA and misses the 500 nA limit. With the node held
+       85 mV lower (one decade at 27 C) the core takes 40 nA, and the bench
+       reports 240 nA and passes. amplitude_mv passes in the same way when
+       the sink's range can neither sustain nor hold down that amplitude.
+     - The amplitude bench also solves for the control voltage at which the
+       core's large-signal negative resistance at the target amplitude
+       equals Rm. It reports the amplitude and the supply current at that
+       voltage, and it fails when no such voltage lies within the
+       regulator's output range.
+     - Not built yet, build order steps 9 and 10.
+   * - S3
+     - The sink fixes the core's mean current I. As the amplitude grows, the
+       mean of XI rises by (UT/kappa) ln I0(x), about 120 mV at x = 5. A
+       weak-inversion PMOS rectifier on XI gains the factor I0(x) from the
+       swing and loses the same factor to this shift, and its mean current
+       or follower output then depends on I alone. With a fixed or replica
+       bias on the reference rectifier, the loop regulates core current and
+       the amplitude follows the crystal's loss. A bench that drives XI from
+       a source with a fixed mean removes the shift, finds a crossing and
+       passes.
+     - The gate of the reference rectifier takes the low-pass-filtered mean
+       of XI. The amplitude bench couples its sine into XI through a
+       capacitor, so that XI keeps its self-bias.
+     - Not built yet, build order steps 9 and 10.

@@ -1,0 +1,295 @@
+"""Tiler: unit cells on a fixed pitch, Metal2 tracks per row, Metal3 straps at both edges."""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import layers
+from .rings import ptap_ring, tap_strip
+
+DBU = 0.001
+
+# ROUTING
+TRACK_W = 0.30
+TRACK_PITCH = 0.60
+VIA = 0.19
+LANDING = 0.29  # Metal1 around a Via1, 0.05 each side
+BOTTOM_GAP = 0.40  # Activ bottom to the first source/drain track
+TOP_GAP = 0.70  # Activ top to the first gate track
+ROW_GAP = TRACK_PITCH - TRACK_W
+UNIT_GAP = 0.60  # Activ to Activ between neighbouring units
+
+# GATE CONTACT
+POLY_PAD_TOP = 0.48  # above the Activ top edge
+CONT_LOW = 0.25
+CONT = 0.16
+GATE_PAD_LOW = 0.20
+GATE_PAD_HIGH = 0.46
+
+# RING AND TAPS
+RING_W = 0.60
+RING_GAP = 0.50  # ThickGateOx and tracks to the ring's inner edge
+STRAP_GAP = 0.60  # ring outer edge to the first strap
+TAP_W = 0.60
+TAP_GAP = 0.60  # unit Activ to an inner tap's Activ
+TAP_END_GAP = 0.70  # an inner tap's end to the ring, so their pSD stays 0.31 apart
+LU_SPAN_UM = 40.0  # wider or taller than this gets inner taps
+
+
+def um(value):
+    """um to database units on the 5 nm grid."""
+    return int(round(value / 0.005)) * 5
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(um(x1), um(y1), um(x2), um(y2))
+
+
+def square(x, y, size):
+    return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+class TilerError(ValueError):
+    pass
+
+
+@dataclass
+class UnitShape:
+    """Where a unit PCell put its diffusion, strips and gate, in its own um."""
+    activ: db.DBox
+    source: db.DBox
+    drain: db.DBox
+    gate: db.DBox
+    oxide: db.DBox
+
+    @classmethod
+    def of(cls, layout, cell):
+        def boxes(spec):
+            index = layout.find_layer(*spec)
+            if index is None:
+                return []
+            return [shape.dbbox() for shape in cell.shapes(index).each() if shape.is_box() or shape.is_polygon()]
+
+        activ = boxes(layers.ACTIV)
+        strips = sorted(boxes(layers.METAL1), key=lambda b: b.left)
+        gates = boxes(layers.GATPOLY)
+        oxide = boxes(layers.THICKGATEOX)
+        if not activ or len(strips) != 2 or len(gates) != 1:
+            raise TilerError(f"unit {cell.name}: expected one gate and two Metal1 strips, "
+                             f"found {len(gates)} and {len(strips)}")
+        union = db.DBox()
+        for one in activ:
+            union += one
+        halo = db.DBox()
+        for one in oxide or [union]:
+            halo += one
+        return cls(activ=union, source=strips[0], drain=strips[1], gate=gates[0], oxide=halo)
+
+
+@dataclass
+class Array:
+    name: str
+    layout: db.Layout
+    cell: db.Cell
+    ports: dict  # net -> DBox of its Metal3 port
+    units: list  # one dict per pattern position
+    meta: dict = field(default_factory=dict)
+
+
+def gaps_for(count_between, span, extra):
+    """Indices of the gaps (between items 0..count_between) that take an inner tap."""
+    if span <= LU_SPAN_UM:
+        return []
+    needed = math.ceil((span + extra) / LU_SPAN_UM) - 1
+    needed = min(needed, count_between - 1)
+    if needed < 1:
+        raise TilerError(f"array is {span:.1f} um across with no gap for an inner tap")
+    return sorted({round(count_between * (i + 1) / (needed + 1)) for i in range(needed)})
+
+
+def tile(name, pattern, unit, unit_path, devices, port_order):
+    """Draw pattern with one unit per position; devices maps label -> {'d','g','s'} nets."""
+    if unit.device != "nmosHV":
+        raise TilerError(f"array {name}: {unit.device} arrays need an ntap ring, which the tiler does not draw yet")
+    missing = [label for label in pattern.labels if label not in devices]
+    if missing:
+        raise TilerError(f"array {name}: pattern {pattern.text!r} has labels {', '.join(missing)} with no nets")
+    rail = unit.rail
+
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(name)
+    source = db.Layout()
+    try:
+        source.read(str(unit_path))
+    except RuntimeError as error:
+        raise TilerError(f"array {name}: unit file {unit_path} cannot be read ({error})") from None
+    if source.top_cell() is None:
+        raise TilerError(f"array {name}: unit file {unit_path} holds no cell")
+    unit_cell = layout.create_cell(unit.key)
+    unit_cell.copy_tree(source.top_cell())
+    shape = UnitShape.of(layout, unit_cell)
+
+    def put(spec, item):
+        top.shapes(layout.layer(*spec)).insert(item)
+
+    # NETS AND TRACK SLOTS
+    def nets_of(char):
+        if char == "D":
+            return rail, rail, rail
+        terminals = devices[char]
+        return terminals["d"], terminals["g"], terminals["s"]
+
+    diffusion_nets = [rail] + sorted({net for char in "".join(pattern.rows)
+                                      for net in (nets_of(char)[0], nets_of(char)[2])} - {rail})
+    gate_nets = sorted({nets_of(char)[1] for char in "".join(pattern.rows)})
+    all_nets = sorted(set(diffusion_nets) | set(gate_nets), key=lambda n: (n != rail, n))
+    for net in port_order:
+        if net not in all_nets:
+            raise TilerError(f"array {name}: port {net} is on no unit of pattern {pattern.text!r}")
+
+    # PITCH
+    width = shape.activ.width()
+    height = shape.activ.height()
+    pitch_x = width + UNIT_GAP
+    below = BOTTOM_GAP + TRACK_W + (len(diffusion_nets) - 1) * TRACK_PITCH
+    above = TOP_GAP + TRACK_W + (len(gate_nets) - 1) * TRACK_PITCH
+    pitch_y = below + height + above + ROW_GAP
+
+    span_x = pattern.ncols * pitch_x
+    span_y = pattern.nrows * pitch_y
+    tap_extra = 2 * TAP_GAP + TAP_W - UNIT_GAP
+    column_gaps = gaps_for(pattern.ncols, span_x, tap_extra)
+    row_gaps = gaps_for(pattern.nrows, span_y, tap_extra)
+
+    def column_x(c):
+        return c * pitch_x + sum(tap_extra for gap in column_gaps if gap <= c)
+
+    def row_y(g):
+        return g * pitch_y + sum(tap_extra for gap in row_gaps if gap <= g)
+
+    # UNITS AND LOCAL WIRING
+    tracks = []  # (net, y)
+    placed = []
+    for r, c, char in pattern.units():
+        g = pattern.nrows - 1 - r
+        x0 = column_x(c) - shape.activ.left
+        y0 = row_y(g) - shape.activ.bottom
+        top.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(db.Vector(um(x0), um(y0)))))
+
+        drain, gate, source_net = nets_of(char)
+        base = y0 + shape.activ.bottom
+        roof = y0 + shape.activ.top
+
+        for strip, net in ((shape.source, source_net), (shape.drain, drain)):
+            slot = diffusion_nets.index(net)
+            y = base - BOTTOM_GAP - TRACK_W / 2 - slot * TRACK_PITCH
+            x = x0 + strip.center().x
+            put(layers.METAL1, box(x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, base + 0.1))
+            put(layers.VIA1, square(x, y, VIA))
+
+        gx = x0 + shape.gate.center().x
+        put(layers.GATPOLY, box(x0 + shape.gate.left, roof, x0 + shape.gate.right, roof + POLY_PAD_TOP))
+        put(layers.CONT, box(gx - CONT / 2, roof + CONT_LOW, gx + CONT / 2, roof + CONT_LOW + CONT))
+        slot = gate_nets.index(gate)
+        y = roof + TOP_GAP + TRACK_W / 2 + slot * TRACK_PITCH
+        put(layers.METAL1, box(gx - LANDING / 2, roof + GATE_PAD_LOW, gx + LANDING / 2, y + LANDING / 2))
+        put(layers.VIA1, square(gx, y, VIA))
+
+        placed.append({
+            "row": r, "column": c, "label": char, "grid": [c, g],
+            "gate_center_um": [round(gx, 4), round(y0 + shape.gate.center().y, 4)],
+            "nets": {"d": drain, "g": gate, "s": source_net},
+        })
+
+    for g in range(pattern.nrows):
+        row = pattern.rows[pattern.nrows - 1 - g]
+        used_diffusion = {rail} | {n for char in row for n in (nets_of(char)[0], nets_of(char)[2])}
+        used_gate = {nets_of(char)[1] for char in row}
+        base = row_y(g)
+        for slot, net in enumerate(diffusion_nets):
+            if net in used_diffusion:
+                tracks.append((net, base - BOTTOM_GAP - TRACK_W / 2 - slot * TRACK_PITCH))
+        for slot, net in enumerate(gate_nets):
+            if net in used_gate:
+                tracks.append((net, base + height + TOP_GAP + TRACK_W / 2 + slot * TRACK_PITCH))
+
+    # OXIDE, RING AND INNER TAPS
+    core = db.DBox()
+    for inst in top.each_inst():
+        core += shape.oxide.transformed(db.DCplxTrans(inst.dcplx_trans.disp))
+    put(layers.THICKGATEOX, core.to_itype(DBU))
+    for _, y in tracks:
+        core += db.DBox(core.left, y - TRACK_W / 2, core.right, y + TRACK_W / 2)
+    inner = core.enlarged(RING_GAP, RING_GAP)
+    outer = inner.enlarged(RING_W, RING_W)
+    ring_x = (outer.left + RING_W / 2, outer.right - RING_W / 2)
+    ptap_ring(top, layout, inner, RING_W)
+
+    tap_columns = []
+    for gap in column_gaps:
+        x = column_x(gap) - TAP_GAP - TAP_W / 2
+        tap_columns.append(x)
+        tap_strip(top, layout, db.DBox(x - TAP_W / 2, inner.bottom + TAP_END_GAP, x + TAP_W / 2, inner.top - TAP_END_GAP))
+    tap_rows = []
+    for gap in row_gaps:
+        y = row_y(gap) - below - TAP_GAP - TAP_W / 2
+        tap_rows.append(y)
+        tap_strip(top, layout, db.DBox(inner.left + TAP_END_GAP, y - TAP_W / 2, inner.right - TAP_END_GAP, y + TAP_W / 2))
+        tracks.append((rail, y))
+
+    # STRAPS AND PORTS
+    x_left = outer.left - STRAP_GAP - TRACK_W / 2
+    x_right = outer.right + STRAP_GAP + TRACK_W / 2
+    strap_x = {net: (x_left - i * TRACK_PITCH, x_right + i * TRACK_PITCH) for i, net in enumerate(all_nets)}
+    far_left = x_left - (len(all_nets) - 1) * TRACK_PITCH - TRACK_W / 2
+    far_right = x_right + (len(all_nets) - 1) * TRACK_PITCH + TRACK_W / 2
+
+    for net, y in tracks:
+        put(layers.METAL2, box(far_left, y - TRACK_W / 2, far_right, y + TRACK_W / 2))
+        for x in strap_x[net]:
+            put(layers.VIA2, square(x, y, VIA))
+        if net == rail:
+            inside = inner.bottom + TAP_END_GAP + LANDING / 2 <= y <= inner.top - TAP_END_GAP - LANDING / 2
+            for x in ring_x + (tuple(tap_columns) if inside else ()):
+                put(layers.VIA1, square(x, y, VIA))
+    for y in tap_rows:
+        count = int((inner.width() - 2 * TAP_END_GAP - 1.0) / 2.0)
+        for i in range(count + 1):
+            put(layers.VIA1, square(inner.left + TAP_END_GAP + 0.5 + i * 2.0, y, VIA))
+
+    ports = {}
+    for net in all_nets:
+        ys = [y for n, y in tracks if n == net]
+        low, high = min(ys) - TRACK_W / 2, max(ys) + TRACK_W / 2
+        for x in strap_x[net]:
+            put(layers.METAL3, box(x - TRACK_W / 2, low, x + TRACK_W / 2, high))
+        if net in port_order:
+            x = strap_x[net][0]
+            pin = box(x - TRACK_W / 2, low, x + TRACK_W / 2, high)
+            put(layers.METAL3_PIN, pin)
+            top.shapes(layout.layer(*layers.METAL3_TEXT)).insert(
+                db.Text(net, db.Trans(db.Vector(um(x), um((low + high) / 2)))))
+            ports[net] = pin.to_dtype(DBU)
+
+    bbox = top.dbbox()
+    meta = {
+        "cell": name,
+        "pattern": pattern.text,
+        "ratio": ":".join(str(p) for p in pattern.ratio),
+        "labels": list(pattern.labels),
+        "unit": {"device": unit.device, "model": unit.model, "w": unit.w, "l": unit.l, "ng": unit.ng},
+        "rail": rail,
+        "pitch_um": [round(pitch_x, 4), round(pitch_y, 4)],
+        "grid_centroids": {label: list(pattern.centroid(label)) for label in pattern.labels},
+        "units": placed,
+        "ring": {"kind": "ptap", "width_um": RING_W,
+                 "inner_um": [round(v, 4) for v in (inner.left, inner.bottom, inner.right, inner.top)]},
+        "inner_tap_columns_um": [round(x, 4) for x in tap_columns],
+        "inner_tap_rows_um": [round(y, 4) for y in tap_rows],
+        "ports": {net: [round(v, 4) for v in (b.left, b.bottom, b.right, b.top)] for net, b in ports.items()},
+        "bbox_um": [round(v, 4) for v in (bbox.left, bbox.bottom, bbox.right, bbox.top)],
+        "area_um2": round(bbox.width() * bbox.height(), 3),
+    }
+    return Array(name=name, layout=layout, cell=top, ports=ports, units=placed, meta=meta)

@@ -1,0 +1,122 @@
+"""Unit devices: IHP SG13_dev PCells made once per parameter set and kept in build/units/."""
+
+import json
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+LIBRARY = "SG13_dev"
+GRID_UM = 0.01
+
+# PCell, kit subcircuit, rail, least L (um)
+DEVICES = {
+    "nmosHV": ("sg13_hv_nmos", "VSS", 0.45),
+    "pmosHV": ("sg13_hv_pmos", "VDD", 0.40),
+}
+MAX_L_UM = 10.0  # HV models stop here
+MIN_W_UM = 0.3
+MAX_W_UM = 10.0
+
+SCRIPT = Path(__file__).with_name("pcells.py")
+
+
+class UnitError(ValueError):
+    pass
+
+
+def microns(text, name):
+    """'2u' or '450n' as a float in um."""
+    scale = {"u": 1.0, "n": 1e-3}
+    value = str(text).strip()
+    if not value or value[-1] not in scale:
+        raise UnitError(f"unit parameter {name}={text!r} must be a string in u or n, such as '2u'")
+    try:
+        return float(value[:-1]) * scale[value[-1]]
+    except ValueError:
+        raise UnitError(f"unit parameter {name}={text!r} is not a number") from None
+
+
+def on_grid(value):
+    return abs(value / GRID_UM - round(value / GRID_UM)) < 1e-6
+
+
+@dataclass(frozen=True)
+class Unit:
+    device: str
+    w: str
+    l: str
+    ng: str = "1"
+    kit: str = KIT
+
+    def __post_init__(self):
+        if self.kit != KIT:
+            raise UnitError(f"unit kit {self.kit!r} is not available; units are drawn on {KIT} only")
+        if self.device not in DEVICES:
+            raise UnitError(f"unit device {self.device!r} is not one of {', '.join(DEVICES)}")
+        if str(self.ng) != "1":
+            raise UnitError(f"unit ng={self.ng!r}: units are single-finger, so ng must be '1'")
+        width, length = microns(self.w, "w"), microns(self.l, "l")
+        least = DEVICES[self.device][2]
+        if not (MIN_W_UM <= width <= MAX_W_UM) or not on_grid(width):
+            raise UnitError(f"unit w={self.w!r}: a finger must be {MIN_W_UM} um to {MAX_W_UM} um on the 10 nm grid")
+        if not (least <= length <= MAX_L_UM) or not on_grid(length):
+            raise UnitError(f"unit l={self.l!r}: {self.device} takes {least} um to {MAX_L_UM} um on the 10 nm grid; "
+                            "draw a longer device as units in series")
+
+    @property
+    def w_um(self):
+        return microns(self.w, "w")
+
+    @property
+    def l_um(self):
+        return microns(self.l, "l")
+
+    @property
+    def model(self):
+        return DEVICES[self.device][0]
+
+    @property
+    def rail(self):
+        return DEVICES[self.device][1]
+
+    @property
+    def key(self):
+        return f"{self.device}_w{self.w}_l{self.l}_ng{self.ng}".replace(".", "p")
+
+    def params(self):
+        return {"w": self.w, "l": self.l, "ng": self.ng}
+
+
+def klayout_command():
+    found = shutil.which("klayout")
+    if not found:
+        raise UnitError("klayout is not on PATH; units are made by its PCell library")
+    return found
+
+
+def make_units(units, folder):
+    """Make every missing unit GDS in one klayout process; return {key: path}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {unit.key: folder / f"{unit.key}.gds" for unit in units}
+    missing = {unit.key: unit for unit in units if not paths[unit.key].exists()}
+    if missing:
+        request = folder / "request.json"
+        request.write_text(json.dumps([
+            {"key": key, "device": unit.device, "params": unit.params(), "path": str(paths[key])}
+            for key, unit in sorted(missing.items())], indent=1))
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise UnitError("PDK_ROOT is not set; the SG13_dev PCells live under $PDK_ROOT/ihp-sg13g2")
+        env = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout")
+        done = subprocess.run([klayout_command(), "-zz", "-rd", f"request={request}", "-r", str(SCRIPT)],
+                              env=env, capture_output=True, text=True)
+        lost = [key for key in missing if not paths[key].exists()]
+        if done.returncode or lost:
+            raise UnitError(f"klayout did not make the units {', '.join(lost) or '(all made)'} "
+                            f"(exit {done.returncode}): {done.stdout[-800:]} {done.stderr[-800:]}")
+    return paths

@@ -1,0 +1,87 @@
+import klayout.db as db
+import pytest
+
+from rocksalt import layers, tiler
+from rocksalt.pattern import parse
+from rocksalt.primitives import mirror_n
+from rocksalt.units import Unit
+
+
+def region(array, spec):
+    index = array.layout.find_layer(*spec)
+    return db.Region(array.cell.begin_shapes_rec(index)).merged()
+
+
+def test_pair_area_against_pitch_and_ring(drawn):
+    # pair_n: unit Activ 2.68 um wide (L = 2 um plus 0.34 um each side), pitch 3.28 um.
+    # Rows: 4 source/drain tracks (0.4 + 0.3 + 3 x 0.6 = 2.5 um), W = 5 um, 3 gate tracks
+    # (0.7 + 0.3 + 2 x 0.6 = 2.2 um) and 0.3 um to the next row, so 10.0 um a row.
+    # Width:  6 x 3.28 + 2 x (0.6 ring + 0.5 gap) + 2 x (0.6 + 6 nets x 0.6 straps) = 30.28 um
+    # Height: 2 x 10.0 + 2 x (0.6 + 0.5) = 22.2 um, so about 672 um2.
+    meta = drawn["pair_n"].meta
+    assert meta["pitch_um"] == pytest.approx([3.28, 10.0])
+    assert meta["area_um2"] == pytest.approx(672, rel=0.1)
+
+
+def test_mirror_is_wide_enough_for_an_inner_tap(drawn):
+    assert len(drawn["mirror_n"].meta["inner_tap_columns_um"]) == 1
+    assert drawn["pair_n"].meta["inner_tap_columns_um"] == []
+
+
+def test_ports_are_labelled_on_metal3(drawn):
+    for name, ports in (("mirror_n", {"IN", "OUT", "VSS"}), ("pair_n", {"D1", "D2", "G1", "G2", "S", "VSS"})):
+        array = drawn[name]
+        index = array.layout.find_layer(*layers.METAL3_TEXT)
+        texts = {shape.text_string for shape in array.cell.shapes(index).each() if shape.is_text()}
+        assert texts == ports
+        metal3 = region(array, layers.METAL3)
+        for net, pin in array.ports.items():
+            assert metal3.interacting(db.Region(pin.to_itype(0.001))).count() == 1
+
+
+def test_gate_centres_share_a_centroid(drawn):
+    for name in ("mirror_n", "pair_n"):
+        units = drawn[name].units
+        centres = {}
+        for label in "AB":
+            points = [u["gate_center_um"] for u in units if u["label"] == label]
+            centres[label] = (sum(p[0] for p in points) / 4, sum(p[1] for p in points) / 4)
+        assert centres["A"] == pytest.approx(centres["B"], abs=0.001)
+
+
+def test_ring_is_one_loop(drawn):
+    for name in ("mirror_n", "pair_n"):
+        ring = region(drawn[name], layers.ACTIV)
+        loops = [poly for poly in ring.each() if poly.holes() == 1]
+        assert len(loops) == 1
+
+
+def test_one_oxide_rectangle(drawn):
+    for array in drawn.values():
+        oxide = region(array, layers.THICKGATEOX)
+        assert oxide.count() == 1 and oxide.is_box()
+
+
+def test_pmos_array_is_refused_until_the_ntap_ring_exists(unit_paths):
+    with pytest.raises(tiler.TilerError, match="ntap"):
+        tiler.tile("p", parse("ABBA"), Unit("pmosHV", "4u", "10u"), "unused.gds",
+                   {"A": {"d": "X", "g": "X", "s": "VDD"}, "B": {"d": "Y", "g": "X", "s": "VDD"}}, ["X", "Y", "VDD"])
+
+
+def test_label_without_nets_fails(unit_paths):
+    cell = mirror_n()
+    with pytest.raises(tiler.TilerError, match="B"):
+        tiler.tile("m", parse("DABBAD/DBAABD"), cell.unit, unit_paths[cell.unit.key],
+                   {"A": {"d": "IN", "g": "IN", "s": "VSS"}}, ["IN", "VSS"])
+
+
+def test_missing_unit_file_fails(tmp_path):
+    with pytest.raises(tiler.TilerError, match="absent.gds"):
+        mirror_n().draw(tmp_path / "absent.gds")
+
+
+def test_garbled_unit_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")
+    with pytest.raises(tiler.TilerError, match="garbled.gds"):
+        mirror_n().draw(garbled)
