@@ -1,22 +1,39 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CASES := $(basename $(notdir $(wildcard tests/cases/*.toml)))
+CELLS := mirror_n pair_n $(CASES)
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells views checks check-centroid check-lu test signoff clean
 
 all: cells
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e ".[test]"
+	$(VENV)/bin/pip install --quiet ".[test]"
 	touch $(PYTHON)
 
 cells: $(PYTHON)
 	$(PYTHON) -m rocksalt.build --out build
 
+# Committed views, compared with fresh builds by signoff's rebuilt check
+views: cells
+	mkdir -p views/lef
+	cp build/lef/*.lef views/lef/
+
+# Commands run from the project root, so its rocksalt/ comes before the installed copy.
+check-centroid:
+	$(PYTHON) -m rocksalt.checks.centroid $(CELLS)
+
+check-lu:
+	$(PYTHON) -m rocksalt.checks.rules $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+checks: check-centroid check-lu
+
 test: all
 	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory checks
 	$(MAKE) --no-print-directory signoff
 
 # Only a last line of SIGNOFF PASS counts; OPEN exits 0 but is not signed off.

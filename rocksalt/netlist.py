@@ -6,25 +6,40 @@ class NetlistError(ValueError):
 
 
 def subckt(name, pattern, unit, devices, ports):
-    """SPICE text of one array; dummies have every terminal on the rail."""
+    """SPICE text of one array; dummies have every terminal on the rail.
+
+    A position of a series stack holds pattern.series units from source to drain,
+    joined at inner nodes named after the position.
+    """
     rail = unit.rail
     if rail not in ports:
         raise NetlistError(f"array {name}: the rail {rail} must be a port, got {' '.join(ports)}")
+    missing = [label for label in pattern.labels if label not in devices]
+    if missing:
+        raise NetlistError(f"array {name}: labels {', '.join(missing)} of {pattern.text!r} have no nets")
     used = {rail} | {net for label in pattern.labels for net in devices[label].values()}
     unknown = [port for port in ports if port not in used]
     if unknown:
         raise NetlistError(f"array {name}: ports {' '.join(unknown)} are on no unit of {pattern.text!r}")
+    if len(set(ports)) != len(ports):
+        raise NetlistError(f"array {name}: ports {' '.join(ports)} name a net twice")
 
-    lines = [f"* {name}: pattern {pattern.text}, ratio {':'.join(map(str, pattern.ratio))}, "
+    series = pattern.series
+    lines = [f"* {name}: pattern {pattern.text}, ratio {':'.join(map(str, pattern.ratio))}, series {series}, "
              f"unit {unit.model} w={unit.w} l={unit.l}",
              f".subckt {name} {' '.join(ports)}"]
+    size = f"{unit.model} w={unit.w} l={unit.l} ng={unit.ng}"
     for r, c, char in pattern.units():
+        position = f"{char.lower()}_r{r}c{c}"
         if char == "D":
-            d = g = s = rail
-        else:
-            terminals = devices[char]
-            d, g, s = terminals["d"], terminals["g"], terminals["s"]
-        lines.append(f"x{char.lower()}_r{r}c{c} {d} {g} {s} {rail} {unit.model} "
-                     f"w={unit.w} l={unit.l} ng={unit.ng}")
+            for j in range(series):
+                suffix = f"_{j}" if series > 1 else ""
+                lines.append(f"x{position}{suffix} {rail} {rail} {rail} {rail} {size}")
+            continue
+        terminals = devices[char]
+        nodes = [terminals["s"]] + [f"n{position}_{j}" for j in range(1, series)] + [terminals["d"]]
+        for j in range(series):
+            suffix = f"_{j}" if series > 1 else ""
+            lines.append(f"x{position}{suffix} {nodes[j + 1]} {terminals['g']} {nodes[j]} {rail} {size}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -15,6 +15,7 @@ class Pattern:
     rows: tuple
     ratio: tuple
     labels: tuple = field(default=())
+    series: int = 1
 
     @property
     def nrows(self):
@@ -46,6 +47,14 @@ class Pattern:
     def centroids(self):
         return {label: self.centroid(label) for label in self.labels}
 
+    def common_centroid_groups(self):
+        """Labels whose grid centroids coincide; the pattern declares each group common-centroid."""
+        groups = {}
+        for label in self.labels:
+            x, y = self.centroid(label)
+            groups.setdefault((round(x, 9), round(y, 9)), []).append(label)
+        return [group for group in groups.values() if len(group) > 1]
+
     def units(self):
         """(row from top, column, char) in pattern order."""
         for r, row in enumerate(self.rows):
@@ -63,10 +72,13 @@ def parse_ratio(text, pattern_text):
     return parts
 
 
-def parse(text, ratio="1:1"):
+def parse(text, ratio="1:1", series=1):
     """Read a pattern such as DABBAD/DBAABD and check it against its stated ratio."""
     if not isinstance(text, str) or not text:
         raise PatternError(f"pattern {text!r}: empty pattern, at column 1")
+    if isinstance(series, bool) or not isinstance(series, int) or series < 1:
+        raise PatternError(f"pattern {text!r}: series = {series!r} must be a whole number of units, 1 or more, "
+                           "at column 1")
     rows = text.split("/")
 
     for index, row in enumerate(rows, start=1):
@@ -104,4 +116,4 @@ def parse(text, ratio="1:1"):
                 f"pattern {text!r}: device {label} has {count} units, which does not fit the ratio {ratio} "
                 f"against {labels[0]} with {counts[0]}, at row {first[0] + 1}, column {first[1] + 1}")
 
-    return Pattern(text=text, rows=tuple(rows), ratio=parts, labels=labels)
+    return Pattern(text=text, rows=tuple(rows), ratio=parts, labels=labels, series=series)

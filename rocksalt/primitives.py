@@ -16,9 +16,10 @@ class Primitive:
     unit: Unit
     devices: dict
     ports: tuple
+    series: int = 1
 
     def parsed(self):
-        return parse(self.pattern, self.ratio)
+        return parse(self.pattern, self.ratio, self.series)
 
     def netlist(self):
         return subckt(self.name, self.parsed(), self.unit, self.devices, list(self.ports))

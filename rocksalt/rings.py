@@ -1,4 +1,4 @@
-"""Substrate ties: the ptap guard ring and inner tap strips."""
+"""Guard rings and inner tap strips: ptap to VSS in the substrate, ntap to VDD in the NWell."""
 
 import klayout.db as db
 
@@ -6,11 +6,18 @@ from . import layers
 
 CONT = 0.16
 CONT_PITCH = 0.40
-PSD_OVER = 0.10  # pSD past the tap's Activ
+PSD_OVER = 0.10  # pSD past a ptap's Activ
+
+# kind: Activ width of a ring or strip
+WIDTH = {"ptap": 0.60, "ntap": 1.00}  # ntap at 1 um for the NWell rules around it
 
 
 def _dbu(box):
     return box.to_itype(0.001)
+
+
+def _layer(layout, cell, spec):
+    return cell.shapes(layout.layer(*spec))
 
 
 def _contacts(shapes, strip):
@@ -30,18 +37,17 @@ def _contacts(shapes, strip):
         shapes.insert(_dbu(db.DBox(x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)))
 
 
-def _layer(layout, cell, spec):
-    return cell.shapes(layout.layer(*spec))
-
-
-def ptap_ring(cell, layout, inner, width):
-    """A closed ptap loop of constant width around inner (a DBox, um)."""
+def ring(cell, layout, inner, kind):
+    """A closed tap loop of constant width around inner (a DBox in um); returns the outer box."""
+    width = WIDTH[kind]
     outer = inner.enlarged(width, width)
     loop = db.Region(_dbu(outer)) - db.Region(_dbu(inner))
     _layer(layout, cell, layers.ACTIV).insert(loop)
     _layer(layout, cell, layers.METAL1).insert(loop)
-    grown = db.Region(_dbu(outer.enlarged(PSD_OVER, PSD_OVER))) - db.Region(_dbu(inner.enlarged(-PSD_OVER, -PSD_OVER)))
-    _layer(layout, cell, layers.PSD).insert(grown)
+    if kind == "ptap":
+        implant = (db.Region(_dbu(outer.enlarged(PSD_OVER, PSD_OVER)))
+                   - db.Region(_dbu(inner.enlarged(-PSD_OVER, -PSD_OVER))))
+        _layer(layout, cell, layers.PSD).insert(implant)
 
     contacts = _layer(layout, cell, layers.CONT)
     _contacts(contacts, db.DBox(outer.left, outer.bottom, outer.right, inner.bottom))
@@ -51,9 +57,10 @@ def ptap_ring(cell, layout, inner, width):
     return outer
 
 
-def tap_strip(cell, layout, strip):
-    """A straight ptap strip inside an array, tied by the Metal2 rail above it."""
+def tap_strip(cell, layout, strip, kind):
+    """A straight tap strip inside an array, tied by the Metal2 rail that crosses it."""
     _layer(layout, cell, layers.ACTIV).insert(_dbu(strip))
     _layer(layout, cell, layers.METAL1).insert(_dbu(strip))
-    _layer(layout, cell, layers.PSD).insert(_dbu(strip.enlarged(PSD_OVER, PSD_OVER)))
+    if kind == "ptap":
+        _layer(layout, cell, layers.PSD).insert(_dbu(strip.enlarged(PSD_OVER, PSD_OVER)))
     _contacts(_layer(layout, cell, layers.CONT), strip)

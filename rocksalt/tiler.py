@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import layers
-from .rings import ptap_ring, tap_strip
+from .rings import WIDTH, ring, tap_strip
 
 DBU = 0.001
 
@@ -19,22 +19,27 @@ BOTTOM_GAP = 0.40  # Activ bottom to the first source/drain track
 TOP_GAP = 0.70  # Activ top to the first gate track
 ROW_GAP = TRACK_PITCH - TRACK_W
 UNIT_GAP = 0.60  # Activ to Activ between neighbouring units
+BRIDGE = 0.26  # Metal1 joining the units of a series stack, under the wide-metal width
 
 # GATE CONTACT
 POLY_PAD_TOP = 0.48  # above the Activ top edge
 CONT_LOW = 0.25
 CONT = 0.16
 GATE_PAD_LOW = 0.20
-GATE_PAD_HIGH = 0.46
 
 # RING AND TAPS
-RING_W = 0.60
 RING_GAP = 0.50  # ThickGateOx and tracks to the ring's inner edge
 STRAP_GAP = 0.60  # ring outer edge to the first strap
-TAP_W = 0.60
 TAP_GAP = 0.60  # unit Activ to an inner tap's Activ
 TAP_END_GAP = 0.70  # an inner tap's end to the ring, so their pSD stays 0.31 apart
+NWELL_OVER = 0.50  # NWell past the ntap ring
+OXIDE_INSIDE = 0.40  # ring inner edge to ThickGateOx, which then covers inner taps by 0.3
+PSD_CLOSE = 0.20  # PMOS pSD gaps under 0.4 um are filled, since pSD.b wants 0.31
+MIN_STRAP = 0.60  # Metal3 area rule M3.d
 LU_SPAN_UM = 40.0  # wider or taller than this gets inner taps
+
+# device: tap kind, body net
+WELLS = {"nmosHV": ("ptap", "VSS"), "pmosHV": ("ntap", "VDD")}
 
 
 def um(value):
@@ -97,29 +102,17 @@ class Array:
     meta: dict = field(default_factory=dict)
 
 
-def gaps_for(count_between, span, extra):
-    """Indices of the gaps (between items 0..count_between) that take an inner tap."""
+def gaps_for(count, span, extra):
+    """Gap indices (1..count-1) between positions that take an inner tap."""
     if span <= LU_SPAN_UM:
         return []
     needed = math.ceil((span + extra) / LU_SPAN_UM) - 1
-    needed = min(needed, count_between - 1)
-    if needed < 1:
-        raise TilerError(f"array is {span:.1f} um across with no gap for an inner tap")
-    return sorted({round(count_between * (i + 1) / (needed + 1)) for i in range(needed)})
+    if needed > count - 1:
+        raise TilerError(f"array is {span:.1f} um across with too few gaps for its inner taps")
+    return sorted({round(count * (i + 1) / (needed + 1)) for i in range(needed)})
 
 
-def tile(name, pattern, unit, unit_path, devices, port_order):
-    """Draw pattern with one unit per position; devices maps label -> {'d','g','s'} nets."""
-    if unit.device != "nmosHV":
-        raise TilerError(f"array {name}: {unit.device} arrays need an ntap ring, which the tiler does not draw yet")
-    missing = [label for label in pattern.labels if label not in devices]
-    if missing:
-        raise TilerError(f"array {name}: pattern {pattern.text!r} has labels {', '.join(missing)} with no nets")
-    rail = unit.rail
-
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell(name)
+def read_unit(name, layout, unit, unit_path):
     source = db.Layout()
     try:
         source.read(str(unit_path))
@@ -127,8 +120,29 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
         raise TilerError(f"array {name}: unit file {unit_path} cannot be read ({error})") from None
     if source.top_cell() is None:
         raise TilerError(f"array {name}: unit file {unit_path} holds no cell")
-    unit_cell = layout.create_cell(unit.key)
-    unit_cell.copy_tree(source.top_cell())
+    cell = layout.create_cell(unit.key)
+    cell.copy_tree(source.top_cell())
+    return cell
+
+
+def tile(name, pattern, unit, unit_path, devices, port_order):
+    """Draw pattern with one stack of pattern.series units per position.
+
+    devices maps each label to its {'d', 'g', 's'} nets; dummies sit on the unit's rail.
+    """
+    if unit.device not in WELLS:
+        raise TilerError(f"array {name}: no well rules for {unit.device}")
+    missing = [label for label in pattern.labels if label not in devices]
+    if missing:
+        raise TilerError(f"array {name}: pattern {pattern.text!r} has labels {', '.join(missing)} with no nets")
+    rail = unit.rail
+    kind, body = WELLS[unit.device]
+    series = pattern.series
+
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(name)
+    unit_cell = read_unit(name, layout, unit, unit_path)
     shape = UnitShape.of(layout, unit_cell)
 
     def put(spec, item):
@@ -141,9 +155,9 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
         terminals = devices[char]
         return terminals["d"], terminals["g"], terminals["s"]
 
-    diffusion_nets = [rail] + sorted({net for char in "".join(pattern.rows)
-                                      for net in (nets_of(char)[0], nets_of(char)[2])} - {rail})
-    gate_nets = sorted({nets_of(char)[1] for char in "".join(pattern.rows)})
+    chars = "".join(pattern.rows)
+    diffusion_nets = [rail] + sorted({net for char in chars for net in (nets_of(char)[0], nets_of(char)[2])} - {rail})
+    gate_nets = sorted({nets_of(char)[1] for char in chars})
     all_nets = sorted(set(diffusion_nets) | set(gate_nets), key=lambda n: (n != rail, n))
     for net in port_order:
         if net not in all_nets:
@@ -152,16 +166,16 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
     # PITCH
     width = shape.activ.width()
     height = shape.activ.height()
-    pitch_x = width + UNIT_GAP
+    unit_pitch = width + UNIT_GAP
+    pitch_x = series * unit_pitch
     below = BOTTOM_GAP + TRACK_W + (len(diffusion_nets) - 1) * TRACK_PITCH
     above = TOP_GAP + TRACK_W + (len(gate_nets) - 1) * TRACK_PITCH
     pitch_y = below + height + above + ROW_GAP
 
-    span_x = pattern.ncols * pitch_x
-    span_y = pattern.nrows * pitch_y
-    tap_extra = 2 * TAP_GAP + TAP_W - UNIT_GAP
-    column_gaps = gaps_for(pattern.ncols, span_x, tap_extra)
-    row_gaps = gaps_for(pattern.nrows, span_y, tap_extra)
+    tap_w = WIDTH[kind]
+    tap_extra = 2 * TAP_GAP + tap_w - UNIT_GAP
+    column_gaps = gaps_for(pattern.ncols, pattern.ncols * pitch_x, tap_extra)
+    row_gaps = gaps_for(pattern.nrows, pattern.nrows * pitch_y, tap_extra)
 
     def column_x(c):
         return c * pitch_x + sum(tap_extra for gap in column_gaps if gap <= c)
@@ -169,40 +183,52 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
     def row_y(g):
         return g * pitch_y + sum(tap_extra for gap in row_gaps if gap <= g)
 
+    def drop(x, base, net):
+        """A strip's Metal1 down to its source/drain track."""
+        y = base - BOTTOM_GAP - TRACK_W / 2 - diffusion_nets.index(net) * TRACK_PITCH
+        put(layers.METAL1, box(x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, base + 0.1))
+        put(layers.VIA1, square(x, y, VIA))
+
     # UNITS AND LOCAL WIRING
-    tracks = []  # (net, y)
     placed = []
     for r, c, char in pattern.units():
         g = pattern.nrows - 1 - r
-        x0 = column_x(c) - shape.activ.left
-        y0 = row_y(g) - shape.activ.bottom
-        top.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(db.Vector(um(x0), um(y0)))))
-
         drain, gate, source_net = nets_of(char)
-        base = y0 + shape.activ.bottom
-        roof = y0 + shape.activ.top
+        base = row_y(g)
+        roof = base + height
+        centres = []
+        for j in range(series):
+            x0 = column_x(c) + j * unit_pitch - shape.activ.left
+            y0 = base - shape.activ.bottom
+            top.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(db.Vector(um(x0), um(y0)))))
+            source_x, drain_x = x0 + shape.source.center().x, x0 + shape.drain.center().x
 
-        for strip, net in ((shape.source, source_net), (shape.drain, drain)):
-            slot = diffusion_nets.index(net)
-            y = base - BOTTOM_GAP - TRACK_W / 2 - slot * TRACK_PITCH
-            x = x0 + strip.center().x
-            put(layers.METAL1, box(x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, base + 0.1))
-            put(layers.VIA1, square(x, y, VIA))
+            if char == "D":
+                drop(source_x, base, rail)
+                drop(drain_x, base, rail)
+            else:
+                if j == 0:
+                    drop(source_x, base, source_net)
+                if j == series - 1:
+                    drop(drain_x, base, drain)
+                else:
+                    next_source = x0 + unit_pitch + shape.source.right
+                    middle = base + height / 2
+                    put(layers.METAL1, box(x0 + shape.drain.left, middle - BRIDGE / 2,
+                                           next_source, middle + BRIDGE / 2))
 
-        gx = x0 + shape.gate.center().x
-        put(layers.GATPOLY, box(x0 + shape.gate.left, roof, x0 + shape.gate.right, roof + POLY_PAD_TOP))
-        put(layers.CONT, box(gx - CONT / 2, roof + CONT_LOW, gx + CONT / 2, roof + CONT_LOW + CONT))
-        slot = gate_nets.index(gate)
-        y = roof + TOP_GAP + TRACK_W / 2 + slot * TRACK_PITCH
-        put(layers.METAL1, box(gx - LANDING / 2, roof + GATE_PAD_LOW, gx + LANDING / 2, y + LANDING / 2))
-        put(layers.VIA1, square(gx, y, VIA))
+            gx = x0 + shape.gate.center().x
+            put(layers.GATPOLY, box(x0 + shape.gate.left, roof, x0 + shape.gate.right, roof + POLY_PAD_TOP))
+            put(layers.CONT, box(gx - CONT / 2, roof + CONT_LOW, gx + CONT / 2, roof + CONT_LOW + CONT))
+            y = roof + TOP_GAP + TRACK_W / 2 + gate_nets.index(gate) * TRACK_PITCH
+            put(layers.METAL1, box(gx - LANDING / 2, roof + GATE_PAD_LOW, gx + LANDING / 2, y + LANDING / 2))
+            put(layers.VIA1, square(gx, y, VIA))
+            centres.append([gx, y0 + shape.gate.center().y])
 
-        placed.append({
-            "row": r, "column": c, "label": char, "grid": [c, g],
-            "gate_center_um": [round(gx, 4), round(y0 + shape.gate.center().y, 4)],
-            "nets": {"d": drain, "g": gate, "s": source_net},
-        })
+        placed.append({"row": r, "column": c, "label": char, "grid": [c, g], "gate_centres_um": centres,
+                       "nets": {"d": drain, "g": gate, "s": source_net}})
 
+    tracks = []  # (net, y)
     for g in range(pattern.nrows):
         row = pattern.rows[pattern.nrows - 1 - g]
         used_diffusion = {rail} | {n for char in row for n in (nets_of(char)[0], nets_of(char)[2])}
@@ -219,24 +245,33 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
     core = db.DBox()
     for inst in top.each_inst():
         core += shape.oxide.transformed(db.DCplxTrans(inst.dcplx_trans.disp))
-    put(layers.THICKGATEOX, core.to_itype(DBU))
     for _, y in tracks:
         core += db.DBox(core.left, y - TRACK_W / 2, core.right, y + TRACK_W / 2)
     inner = core.enlarged(RING_GAP, RING_GAP)
-    outer = inner.enlarged(RING_W, RING_W)
-    ring_x = (outer.left + RING_W / 2, outer.right - RING_W / 2)
-    ptap_ring(top, layout, inner, RING_W)
+    put(layers.THICKGATEOX, inner.enlarged(-OXIDE_INSIDE, -OXIDE_INSIDE).to_itype(DBU))
+    if kind == "ntap":
+        implant = db.Region(unit_cell.begin_shapes_rec(layout.layer(*layers.PSD)))
+        placed_implant = db.Region()
+        for inst in top.each_inst():
+            placed_implant += implant.transformed(inst.trans)
+        put(layers.PSD, placed_implant.sized(um(PSD_CLOSE)).sized(-um(PSD_CLOSE)).merged())
+    outer = ring(top, layout, inner, kind)
+    ring_x = (outer.left + tap_w / 2, outer.right - tap_w / 2)
+    if kind == "ntap":
+        put(layers.NWELL, outer.enlarged(NWELL_OVER, NWELL_OVER).to_itype(DBU))
 
     tap_columns = []
     for gap in column_gaps:
-        x = column_x(gap) - TAP_GAP - TAP_W / 2
+        x = column_x(gap) - TAP_GAP - tap_w / 2
         tap_columns.append(x)
-        tap_strip(top, layout, db.DBox(x - TAP_W / 2, inner.bottom + TAP_END_GAP, x + TAP_W / 2, inner.top - TAP_END_GAP))
+        tap_strip(top, layout, db.DBox(x - tap_w / 2, inner.bottom + TAP_END_GAP,
+                                       x + tap_w / 2, inner.top - TAP_END_GAP), kind)
     tap_rows = []
     for gap in row_gaps:
-        y = row_y(gap) - below - TAP_GAP - TAP_W / 2
+        y = row_y(gap) - below - TAP_GAP - tap_w / 2
         tap_rows.append(y)
-        tap_strip(top, layout, db.DBox(inner.left + TAP_END_GAP, y - TAP_W / 2, inner.right - TAP_END_GAP, y + TAP_W / 2))
+        tap_strip(top, layout, db.DBox(inner.left + TAP_END_GAP, y - tap_w / 2,
+                                       inner.right - TAP_END_GAP, y + tap_w / 2), kind)
         tracks.append((rail, y))
 
     # STRAPS AND PORTS
@@ -263,6 +298,9 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
     for net in all_nets:
         ys = [y for n, y in tracks if n == net]
         low, high = min(ys) - TRACK_W / 2, max(ys) + TRACK_W / 2
+        if high - low < MIN_STRAP:
+            middle = (low + high) / 2
+            low, high = middle - MIN_STRAP / 2, middle + MIN_STRAP / 2
         for x in strap_x[net]:
             put(layers.METAL3, box(x - TRACK_W / 2, low, x + TRACK_W / 2, high))
         if net in port_order:
@@ -273,21 +311,38 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
                 db.Text(net, db.Trans(db.Vector(um(x), um((low + high) / 2)))))
             ports[net] = pin.to_dtype(DBU)
 
+    # ORIGIN AT THE LOWER LEFT CORNER
+    corner = top.dbbox().p1
+    shift_x, shift_y = corner.x, corner.y
+    top.transform(db.Trans(db.Vector(-um(shift_x), -um(shift_y))))
+
+    def at(x, y):
+        return [round(x - shift_x, 4), round(y - shift_y, 4)]
+
+    def span(b):
+        return at(b.left, b.bottom) + at(b.right, b.top)
+
+    for position in placed:
+        position["gate_centres_um"] = [at(x, y) for x, y in position["gate_centres_um"]]
+    ports = {net: b.moved(db.DVector(-shift_x, -shift_y)) for net, b in ports.items()}
     bbox = top.dbbox()
     meta = {
         "cell": name,
         "pattern": pattern.text,
         "ratio": ":".join(str(p) for p in pattern.ratio),
+        "series": series,
         "labels": list(pattern.labels),
+        "devices": {label: dict(devices[label]) for label in pattern.labels},
+        "common_centroid": pattern.common_centroid_groups(),
         "unit": {"device": unit.device, "model": unit.model, "w": unit.w, "l": unit.l, "ng": unit.ng},
         "rail": rail,
+        "body": body,
         "pitch_um": [round(pitch_x, 4), round(pitch_y, 4)],
         "grid_centroids": {label: list(pattern.centroid(label)) for label in pattern.labels},
         "units": placed,
-        "ring": {"kind": "ptap", "width_um": RING_W,
-                 "inner_um": [round(v, 4) for v in (inner.left, inner.bottom, inner.right, inner.top)]},
-        "inner_tap_columns_um": [round(x, 4) for x in tap_columns],
-        "inner_tap_rows_um": [round(y, 4) for y in tap_rows],
+        "ring": {"kind": kind, "net": rail, "width_um": tap_w, "inner_um": span(inner), "outer_um": span(outer)},
+        "inner_tap_columns_um": [round(x - shift_x, 4) for x in tap_columns],
+        "inner_tap_rows_um": [round(y - shift_y, 4) for y in tap_rows],
         "ports": {net: [round(v, 4) for v in (b.left, b.bottom, b.right, b.top)] for net, b in ports.items()},
         "bbox_um": [round(v, 4) for v in (bbox.left, bbox.bottom, bbox.right, bbox.top)],
         "area_um2": round(bbox.width() * bbox.height(), 3),

@@ -64,3 +64,20 @@ def test_one_to_n_ratio():
     assert pattern.ratio == (1, 4)
     assert pattern.centroid("A") == (3.0, 0.5)
     assert pattern.centroid("B") == (3.0, 0.5)
+
+
+@pytest.mark.parametrize("series", [0, -1, 1.5, "2", True])
+def test_bad_series_fails(series):
+    with pytest.raises(PatternError, match="series") as caught:
+        parse("DABBAD/DBAABD", "1:1", series)
+    assert "column 1" in str(caught.value)
+
+
+def test_series_is_kept():
+    assert parse("ABBA", "1:1", 3).series == 3
+
+
+def test_common_centroid_groups():
+    assert parse("DABBAD/DBAABD").common_centroid_groups() == [["A", "B"]]
+    assert parse("AABB").common_centroid_groups() == []
+    assert parse("DABCCBAD/DCBAABCD", "1:1:1").common_centroid_groups() == [["A", "B", "C"]]

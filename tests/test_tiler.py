@@ -4,7 +4,7 @@ import pytest
 from rocksalt import layers, tiler
 from rocksalt.pattern import parse
 from rocksalt.primitives import mirror_n
-from rocksalt.units import Unit
+from rocksalt.units import Unit, make_units
 
 
 def region(array, spec):
@@ -44,9 +44,17 @@ def test_gate_centres_share_a_centroid(drawn):
         units = drawn[name].units
         centres = {}
         for label in "AB":
-            points = [u["gate_center_um"] for u in units if u["label"] == label]
+            points = [p for u in units if u["label"] == label for p in u["gate_centres_um"]]
+            assert len(points) == 4
             centres[label] = (sum(p[0] for p in points) / 4, sum(p[1] for p in points) / 4)
         assert centres["A"] == pytest.approx(centres["B"], abs=0.001)
+
+
+def test_origin_at_the_lower_left_corner(drawn):
+    for array in drawn.values():
+        bbox = array.cell.dbbox()
+        assert (bbox.left, bbox.bottom) == (0, 0)
+        assert array.meta["bbox_um"][:2] == [0, 0]
 
 
 def test_ring_is_one_loop(drawn):
@@ -62,10 +70,30 @@ def test_one_oxide_rectangle(drawn):
         assert oxide.count() == 1 and oxide.is_box()
 
 
-def test_pmos_array_is_refused_until_the_ntap_ring_exists(unit_paths):
-    with pytest.raises(tiler.TilerError, match="ntap"):
-        tiler.tile("p", parse("ABBA"), Unit("pmosHV", "4u", "10u"), "unused.gds",
-                   {"A": {"d": "X", "g": "X", "s": "VDD"}, "B": {"d": "Y", "g": "X", "s": "VDD"}}, ["X", "Y", "VDD"])
+def test_pmos_array_sits_in_one_nwell_with_an_ntap_ring(tmp_path):
+    unit = Unit("pmosHV", "2u", "1u")
+    paths = make_units([unit], tmp_path)
+    array = tiler.tile("p", parse("ABBA/BAAB"), unit, paths[unit.key],
+                       {"A": {"d": "X", "g": "X", "s": "VDD"}, "B": {"d": "Y", "g": "X", "s": "VDD"}},
+                       ["X", "Y", "VDD"])
+    well = region(array, layers.NWELL)
+    assert well.count() == 1 and well.is_box()
+    tap = region(array, layers.ACTIV) - region(array, layers.PSD)
+    loops = [poly for poly in tap.each() if poly.holes() == 1]
+    assert len(loops) == 1
+    assert array.meta["ring"]["kind"] == "ntap"
+    assert array.meta["ring"]["width_um"] >= 1.0
+    assert (tap - well).is_empty()
+
+
+def test_series_stack_widens_the_pitch(tmp_path):
+    unit = Unit("nmosHV", "2u", "1u")
+    paths = make_units([unit], tmp_path)
+    devices = {"A": {"d": "DA", "g": "GA", "s": "S"}, "B": {"d": "DB", "g": "GB", "s": "S"}}
+    single = tiler.tile("s1", parse("ABBA", series=1), unit, paths[unit.key], devices, ["DA", "GA", "S", "DB", "GB", "VSS"])
+    triple = tiler.tile("s3", parse("ABBA", series=3), unit, paths[unit.key], devices, ["DA", "GA", "S", "DB", "GB", "VSS"])
+    assert triple.meta["pitch_um"][0] == pytest.approx(3 * single.meta["pitch_um"][0])
+    assert all(len(position["gate_centres_um"]) == 3 for position in triple.units)
 
 
 def test_label_without_nets_fails(unit_paths):

@@ -1,0 +1,4 @@
+pattern = "ABAB"
+device = "nmosHV"
+w = "2u"
+l = "1u"

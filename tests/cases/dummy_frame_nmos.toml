@@ -1,0 +1,4 @@
+pattern = "DDDDDD/DABBAD/DBAABD/DDDDDD"
+device = "nmosHV"
+w = "2u"
+l = "1u"

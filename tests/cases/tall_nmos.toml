@@ -1,0 +1,4 @@
+pattern = "DABBAD/DBAABD/DABBAD/DBAABD"
+device = "nmosHV"
+w = "10u"
+l = "1u"

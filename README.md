@@ -32,9 +32,33 @@ off. `SIGNOFF OPEN` exits 0, but `make test` counts it as a failure.
 | mirror_n | IN, OUT, VSS | DABBAD/DBAABD | sg13_hv_nmos, W = 4 um, L = 10 um |
 | pair_n | D1, D2, G1, G2, S, VSS | DABBAD/DBAABD | sg13_hv_nmos, W = 5 um, L = 2 um |
 
-The build writes build/gds/CELL.gds, build/spice/CELL.spice and build/meta/CELL.json, the
-last holding the pattern, the grid centroids and each unit's gate centre. Units are cached
-in build/units/ by device and parameters.
+Every file in tests/cases/*.toml is a pattern case (pattern, ratio, series, device, W and
+L), drawn as a cell of its own name and signed off with the primitives. By default device X
+of a case has drain DX, gate GX and source S.
+
+The build writes build/gds/CELL.gds, build/spice/CELL.spice, build/lef/CELL.lef and
+build/meta/CELL.json, the last holding the pattern, the grid centroids and each unit's gate
+centre. Units are cached in build/units/ by device and parameters. After a change to the
+drawing, `make views` copies the LEFs to views/lef/, which sign-off compares with fresh
+builds.
+
+## Array compiler
+
+- A pattern is rows of labels read top row first, with D for a dummy. The ratio is stated
+  beside it (`1:4`), and `series = k` draws each position as k units in series.
+- Units never share diffusion. Each row has a channel of Metal2 source and drain tracks
+  below it and gate tracks above it, one track per net, and Metal3 straps at both edges join
+  each net's tracks. Ports are the labelled left-hand straps.
+- NMOS arrays are closed by a ptap ring on VSS, PMOS arrays sit in one NWell with an ntap
+  ring on VDD. An array wider or taller than 40 um gets inner tap columns or rows.
+
+## Checks
+
+| Command | What it measures |
+|---|---|
+| `make check-centroid` | devices extracted from each GDS, series chains joined, centroids of common-centroid devices within 0.01 um, unit counts, guard ring one closed loop |
+| `make check-lu` | LU.b, the largest distance from N+ Activ outside an NWell to a pSD tie, and LU.a for P+ Activ in an NWell, each at most 20 um |
+| `python3 -m rocksalt.score --seed N --count M` | a score: M random patterns built and counted LVS-clean and checker-clean; it gates nothing |
 
 ## Layout
 
