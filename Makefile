@@ -2,9 +2,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CASES := $(basename $(notdir $(wildcard tests/cases/*.toml)))
-CELLS := mirror_n pair_n $(CASES)
+CELLS := mirror_n mirror_p pair_n $(CASES)
 
-.PHONY: all cells views checks check-centroid check-lu test signoff clean
+.PHONY: all cells views sizing checks check-centroid check-lu test signoff clean
 
 all: cells
 
@@ -21,6 +21,11 @@ cells: $(PYTHON)
 views: cells
 	mkdir -p views/lef
 	cp build/lef/*.lef views/lef/
+
+# Device tables and doc/sizing.md; the tables are committed, so CI does not remake them
+sizing: cells
+	$(PYTHON) -m rocksalt.sweeps --out sizing/tables
+	$(PYTHON) -m rocksalt.sizing_report
 
 # Commands run from the project root, so its rocksalt/ comes before the installed copy.
 check-centroid:

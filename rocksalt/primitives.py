@@ -36,6 +36,14 @@ def mirror_n(pattern="DABBAD/DBAABD", w="4u", l="10u"):
         ports=("IN", "OUT", "VSS"))
 
 
+def mirror_p(pattern="DABBAD/DBAABD", w="5u", l="10u"):
+    """1:1 PMOS mirror, A the diode on IN and B the output on OUT."""
+    return Primitive(
+        name="mirror_p", pattern=pattern, ratio="1:1", unit=Unit("pmosHV", w, l),
+        devices={"A": {"d": "IN", "g": "IN", "s": "VDD"}, "B": {"d": "OUT", "g": "IN", "s": "VDD"}},
+        ports=("IN", "OUT", "VDD"))
+
+
 def pair_n(pattern="DABBAD/DBAABD", w="5u", l="2u"):
     """NMOS differential pair, A on G1 and D1, B on G2 and D2, common source S."""
     return Primitive(
@@ -44,4 +52,4 @@ def pair_n(pattern="DABBAD/DBAABD", w="5u", l="2u"):
         ports=("D1", "D2", "G1", "G2", "S", "VSS"))
 
 
-CELLS = {"mirror_n": mirror_n, "pair_n": pair_n}
+CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "pair_n": pair_n}

@@ -1,0 +1,121 @@
+import math
+
+import pytest
+
+from rocksalt import sizing
+
+
+def test_thermal_voltage_at_room_temperature():
+    assert sizing.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-4)
+
+
+def test_gm_equation_5_6():
+    # Ib = 100 nA, kappa = 0.7, UT = 25.865 mV: Gm = 100n x 0.7 / 51.73 mV = 1.353 uS
+    assert sizing.gm(100e-9, 0.7, 27) == pytest.approx(1.3532e-6, rel=1e-3)
+
+
+def test_gain_forms_differ_by_two():
+    # kappa 0.61, VN 63 V, VP 240 V at 27 C: 0.61 / (25.865 mV x 0.020040) = 1176.8, 61.4 dB;
+    # equation 5.10 gives half of it, 55.4 dB (design review R1).
+    derived = sizing.gain_derived(0.61, 63, 240, 27)
+    mead = sizing.gain_mead(0.61, 63, 240, 27)
+    assert sizing.db(derived) == pytest.approx(61.4, abs=0.05)
+    assert sizing.db(mead) == pytest.approx(55.4, abs=0.05)
+    assert derived / mead == pytest.approx(2)
+
+
+def test_pair_offset_against_pelgrom():
+    # sqrt(2) x 7 mV um / sqrt(40 um2) = 1.565 mV; the mobility term adds about 0.04 mV
+    sigma = sizing.pair_offset_sigma(40, 0.007, 0.005, 0.7, 27)
+    assert sigma == pytest.approx(1.5657e-3, rel=0.01)
+    assert sigma > math.sqrt(2) * 0.007 / math.sqrt(40)
+
+
+def test_mirror_offset_in_weak_inversion_equals_its_threshold_term():
+    # With kappa_mirror = kappa_pair and no mobility term, the input-referred sigma is the mirror's delta Vt
+    sigma = sizing.mirror_offset_sigma(160, 0.0045, 0.0, 0.6, 0.6, 27)
+    assert sigma == pytest.approx(math.sqrt(2) * 0.0045 / math.sqrt(160), rel=1e-6)
+
+
+def test_mismatch_coefficients_from_the_kit():
+    found = sizing.mismatch_coefficients()
+    assert found["sg13_hv_nmos"] == (0.007, 0.005)
+    assert found["sg13_hv_pmos"] == (0.0045, 0.004)
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(sizing.SizingError, match="nokit"):
+        sizing.mismatch_coefficients("nokit")
+
+
+def test_missing_mismatch_library_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.mismatch_coefficients(root=tmp_path)
+
+
+@pytest.mark.parametrize("values, lowest, expected", [
+    ({"tt": 2.0, "ss": 1.0}, True, (1.0, "ss")),
+    ({"ss": 1.0, "tt": 2.0}, True, (1.0, "ss")),
+    ({"tt": 2.0, "ss": 1.0}, False, (2.0, "tt")),
+    ({"ss": 1.0, "tt": 2.0}, False, (2.0, "tt")),
+])
+def test_worst_in_either_order(values, lowest, expected):
+    assert sizing.worst(values, lowest) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.worst({})
+
+
+# TABLES AND THE CHECK AMPLIFIER
+
+@pytest.fixture(scope="module")
+def tables():
+    return sizing.Tables()
+
+
+def test_wl_between_table_sizes_lies_between_their_values(tables):
+    low = tables.value("kappa", "sg13_hv_nmos", "tt", 27, 10, 1, 50)
+    high = tables.value("kappa", "sg13_hv_nmos", "tt", 27, 10, 2, 50)
+    middle = tables.value("kappa", "sg13_hv_nmos", "tt", 27, 10, 1.6, 50)
+    assert min(low, high) < middle < max(low, high)
+
+
+@pytest.mark.parametrize("l_um, w_over_l, words", [(3, 2, "not a table length"), (10, 25, "outside")])
+def test_size_off_the_table_fails(tables, l_um, w_over_l, words):
+    with pytest.raises(sizing.SizingError, match=words):
+        tables.value("kappa", "sg13_hv_nmos", "tt", 27, l_um, w_over_l, 50)
+
+
+def test_early_voltage_between_the_two_columns(tables):
+    low = tables.early("sg13_hv_nmos", "tt", 27, 10, 1, 50, 0.5)
+    mid = tables.early("sg13_hv_nmos", "tt", 27, 10, 1, 50, 1.65)
+    between = tables.early("sg13_hv_nmos", "tt", 27, 10, 1, 50, 1.075)
+    assert between == pytest.approx((low + mid) / 2)
+    assert tables.early("sg13_hv_nmos", "tt", 27, 10, 1, 50, 3.0) == mid
+
+
+def test_two_kappas_agree(tables):
+    # The tanh bench runs pair_n with its source near ground, the table's bias: 50 nA per side, L = 2 um, W/L = 10
+    from rocksalt import tanh_kappa
+    from rocksalt.primitives import pair_n
+
+    import tempfile
+    from pathlib import Path
+
+    with tempfile.TemporaryDirectory() as folder:
+        netlist = Path(folder) / "pair_n.spice"
+        netlist.write_text(pair_n().netlist())
+        result = tanh_kappa.measure(netlist=netlist, runs=Path(folder) / "runs")
+    table = sizing.PAIR.value(tables, "kappa", "tt", 27, 50)
+    assert result.intercepts.kappa == pytest.approx(table, rel=0.10)
+
+
+def test_prediction_against_signoff_sim(tables):
+    from rocksalt.sizing_report import AGREEMENT, simulated_check
+
+    predicted = sizing.simple_amplifier(tables, "tt", 27, 3.3)
+    simulated = simulated_check()
+    for figure in ("gain", "gm_s", "offset_sigma"):
+        assert predicted[figure] == pytest.approx(simulated[figure], rel=AGREEMENT), figure

@@ -30,6 +30,7 @@ off. `SIGNOFF OPEN` exits 0, but `make test` counts it as a failure.
 | Cell | Ports | Pattern | Unit |
 |---|---|---|---|
 | mirror_n | IN, OUT, VSS | DABBAD/DBAABD | sg13_hv_nmos, W = 4 um, L = 10 um |
+| mirror_p | IN, OUT, VDD | DABBAD/DBAABD | sg13_hv_pmos, W = 5 um, L = 10 um |
 | pair_n | D1, D2, G1, G2, S, VSS | DABBAD/DBAABD | sg13_hv_nmos, W = 5 um, L = 2 um |
 
 Every file in tests/cases/*.toml is a pattern case (pattern, ratio, series, device, W and
@@ -51,6 +52,14 @@ builds.
   each net's tracks. Ports are the labelled left-hand straps.
 - NMOS arrays are closed by a ptap ring on VSS, PMOS arrays sit in one NWell with an ntap
   ring on VDD. An array wider or taller than 40 um gets inner tap columns or rows.
+
+## Sizing
+
+`make sizing` sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner and at -40,
+27 and 125 C into sizing/tables (committed, first line names the command), measures kappa
+a second way with the tanh-intercept bench, and writes doc/sizing.md: device sizes, the
+predicted amplifier rows at their worst condition, the footprint of every array and a check
+of the equations against `signoff sim` on a one-stage amplifier (sizing/check).
 
 ## Checks
 
