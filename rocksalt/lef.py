@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import gds
+
 # LEF name and GDS layer of every SG13G2 metal
 METALS = {
     "Metal1": 8,
@@ -31,20 +33,9 @@ class LefError(ValueError):
 
 def read_cell(gds_path, cell_name=None):
     path = Path(gds_path)
-    if not path.is_file():
-        raise LefError(f"GDS file {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).split(", in file:")[0].split(" in Layout.read")[0]
-        raise LefError(f"GDS file {path} cannot be read ({reason})") from None
-
+    layout = gds.read(path, LefError)
     if cell_name is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise LefError(f"GDS file {path} holds {len(tops)} top cells, so the cell must be named")
-        return layout, tops[0]
+        return layout, gds.single_top(layout, path, LefError)
     if not layout.has_cell(cell_name):
         raise LefError(f"GDS file {path} holds no cell {cell_name}")
     return layout, layout.cell(cell_name)

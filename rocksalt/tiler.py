@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import layers
+from . import gds, layers
 from .rings import WIDTH, ring, tap_strip
 
 DBU = 0.001
@@ -113,15 +113,9 @@ def gaps_for(count, span, extra):
 
 
 def read_unit(name, layout, unit, unit_path):
-    source = db.Layout()
-    try:
-        source.read(str(unit_path))
-    except RuntimeError as error:
-        raise TilerError(f"array {name}: unit file {unit_path} cannot be read ({error})") from None
-    if source.top_cell() is None:
-        raise TilerError(f"array {name}: unit file {unit_path} holds no cell")
+    source = gds.read(unit_path, TilerError)
     cell = layout.create_cell(unit.key)
-    cell.copy_tree(source.top_cell())
+    cell.copy_tree(gds.single_top(source, unit_path, TilerError))
     return cell
 
 

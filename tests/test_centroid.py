@@ -137,7 +137,7 @@ def test_unit_count_against_pattern(units, tmp_path):
 def test_missing_layout_fails(units, tmp_path):
     gds, meta = save(draw(units, "DABBAD/DBAABD"), tmp_path)
     gds.unlink()
-    with pytest.raises(CheckError, match="case.gds is missing"):
+    with pytest.raises(CheckError, match="case.gds does not exist"):
         check(gds, meta)
 
 

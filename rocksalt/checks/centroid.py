@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..pattern import PatternError, parse
+from .. import gds
 
 TOLERANCE_UM = 0.01
 
@@ -59,16 +60,8 @@ def read_meta(path):
 
 
 def read_layout(path):
-    path = Path(path)
-    if not path.exists():
-        raise CheckError(f"layout {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"layout {path} cannot be read: {error}") from None
-    if layout.top_cell() is None:
-        raise CheckError(f"layout {path} holds no top cell")
+    layout = gds.read(path, CheckError)
+    gds.single_top(layout, path, CheckError)
     return layout
 
 

@@ -10,6 +10,7 @@ import klayout.db as db
 import numpy as np
 
 from .. import layers
+from .. import gds
 
 LIMIT_UM = 20.0
 STEP_UM = 0.25  # first sampling grid
@@ -191,18 +192,8 @@ def _figure(rule, sources, ties, dbu):
 def check(path):
     """LU.b and LU.a figures of the top cell of one GDS file."""
     path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleError(f"{path}: cannot read GDS ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise RuleError(f"{path}: needs exactly one top cell, found {names}")
-    top = tops[0]
+    layout = gds.read(path, RuleError)
+    top = gds.single_top(layout, path, RuleError)
 
     # The gate is left in, because the channel counts as N+ Activ for these rules.
     activ = _region(layout, top, layers.ACTIV)
