@@ -9,12 +9,15 @@ its severity, the fix that the plan (rocksalt-cells architecture) now carries,
 and the test or run that covers it. The review worked its cases by calculation
 and ran no simulation.
 
-Only build order step 1 is built so far. It contains the compiler core
-(pattern parser, PCell unit cache, tiler, ptap guard ring with inner tap
-columns for arrays over 40 um, netlister) and two NMOS cells, the 1:1 mirror
-mirror_n and the differential pair pair_n. Both cells are signed off in CI by
-the configuration signoff/arrays.toml with the rows mirror_ratio and
-pair_offset_sigma. Where a covering test belongs to a later step, the row
+Build order steps 1 to 3 are built. Step 1 gave the compiler core (pattern
+parser, PCell unit cache, tiler, ptap guard ring with inner tap columns and
+rows for arrays over 40 um, netlister) and the NMOS cells mirror_n and pair_n.
+Step 2 added interdigitated, 1:N and series-stacked patterns, PMOS arrays with
+the ntap ring, the LEF writer, eleven pattern cases matched in LVS, the
+centroid checker with its faults and the LU distances. Step 3 added the device
+sweep tables, the sizing equations, the tanh-intercept kappa and the sizing
+report doc/sizing.md. Every array is signed off in CI by the configuration
+signoff/arrays.toml. Where a covering test belongs to a later step, the row
 says that it is not built yet and names the step.
 
 Findings
@@ -38,9 +41,12 @@ Findings
      - Size with A = kappa/(UT (1/VN + 1/VP)) and print equation 5.10 of
        Mead, Analog VLSI and Neural Systems, chapter 5, Voltage Output,
        next to it. The prediction must agree with the AC bench within 30%.
-     - Sizing comparison test at tt and 27 C. Not built yet, build order
-       step 3. The AC bench it compares with comes with the amplifier
-       netlist in step 5.
+     - Built in step 3. rocksalt.sizing sizes with the derived form and
+       doc/sizing.md prints equation 5.10 beside it. The sizing test compares
+       the prediction with signoff sim on a one-stage check amplifier (pair_n
+       with a mirror_p load) at tt and 27 C within 30%: predicted 52.6 dB
+       against 51.0 dB simulated. The comparison with the amplifier's own AC
+       bench is not built yet, build order step 5.
    * - R2
      - high
      - A W/L of 10 on every mirror at L = 10 um puts 9,000 um2 of gate into
@@ -48,10 +54,10 @@ Findings
        20,000 um2 area row.
      - W/L of 10 for the pair only. The mirrors are sized for matching and
        area, and the sizing report carries a footprint table per array.
-     - Footprint table compared with the drawn area, not built yet, build
-       order step 3. Area row of the amplifier, not built yet, build order
-       step 6. The step 1 mirror_n already uses a unit of W = 4 um and
-       L = 10 um rather than a W/L of 10.
+     - Footprint table of doc/sizing.md (step 3), with every array drawn by
+       the tiler: 6,393 um2 of arrays for the amplifier, the tail arrays
+       still preliminary. The mirrors have W/L of 1.6 and 2 at L = 10 um.
+       The area row of the amplifier is not built yet, build order step 6.
    * - R3
      - high
      - Halving the length of Q8 costs about 5 dB. With the outputs sized for
@@ -62,9 +68,11 @@ Findings
        and list its miss with the measured gain. Add the locked row
        offset_systematic (within 3 mV), which the 30 mV of the 1:2 mirror
        trips.
-     - Predicted gain of the faulty copy from the sizing, not built yet,
-       build order step 3. Half-length-output fault entry and the
-       offset_systematic row, not built yet, build order step 6.
+     - Predicted in doc/sizing.md (step 3): the half-length copy keeps
+       61.3 dB at its worst condition, a listed miss of the 40 dB row, and
+       its 1:2 mirror needs 24.6 mV of input, which offset_systematic
+       catches. The fault entry and the offset_systematic row are not built
+       yet, build order step 6.
    * - R4
      - high
      - Under the DC servo of the gain bench the gain does not depend on the
@@ -98,9 +106,11 @@ Findings
        one servoed operating point per sample. Core-minutes are measured per
        configuration.
      - Core-minutes from report.json, recorded in the closing note of each
-       issue that changes a configuration. The step 1 arrays run used about
-       7 s of wall time for its spec check on 8 cores, well inside the
-       arrays budget. The ota and pierce runs are not built yet, build order
+       issue that changes a configuration. After step 3 the whole arrays run
+       (signoff run signoff/arrays.toml, 14 cells) took 14.8 s of wall time
+       and 1.3 core-minutes of CPU on 8 cores, of which the spec check with
+       its extraction (--only spec) took 0.67 core-minutes, against the
+       arrays budget of 10. The ota and pierce runs are not built yet, build order
        steps 6 and 10.
    * - R7
      - high
@@ -169,17 +179,22 @@ Findings
      - Our own LU.b measurement, with a test case at 20.01 um. Inner tap rows
        or columns where an array exceeds 40 um. The wide-line spacing rules
        stay with the kit's deck in sign-off.
-     - Inner tap columns and rows are built in step 1 (mirror_n is 67 um
-       wide and has one inner column). The LU.b measurement in
-       rocksalt.checks.rules and its 20.01 um case are not built yet, build
-       order step 2.
+     - Built in steps 1 and 2. Inner tap columns and rows are drawn for
+       arrays over 40 um (mirror_n has one inner column, tall_nmos one inner
+       row). rocksalt.checks.rules measures LU.b, and LU.a in PMOS arrays,
+       on every array in make test, with tests at 20.01 um and 19.99 um.
+       The largest LU.b of any array is 8.0 um (pair_n).
    * - R14
      - medium
      - ntap1 draws no nSD, and a closure check on the implant finds no shape
        on an ntap ring.
      - ptap rings are checked on Activ, pSD and Metal1. ntap rings are
        checked on Activ and Metal1, inside the NWell and with no pSD.
-     - Centroid checker tests. Not built yet, build order step 2.
+     - Built in step 2. rocksalt.checks.centroid checks a ptap ring on
+       Activ, pSD and Metal1 and an ntap ring on Activ and Metal1 inside the
+       NWell with no pSD. Its tests cut one ring edge for each kind, and the
+       open_guard_ring fault of the arrays sign-off does the same in the
+       tiler.
    * - R15
      - medium
      - With series = 2 the lower element of each position touches only the
@@ -188,8 +203,11 @@ Findings
      - Join series elements at unlabelled two-terminal nodes and assign each
        chain by its labelled end. The swap fault is also run on a series
        case.
-     - Centroid checker tests on a series case. Not built yet, build order
-       step 2.
+     - Built in step 2. The checker joins elements at unlabelled nodes
+       shared by exactly two of them and assigns each chain by its labelled
+       ends. Its tests pass series2_nmos clean and fail it swapped, and the
+       swapped_units_series fault runs the swap on series2_nmos and
+       series3_pmos.
 
 The first plan also had the cap_cmim plates wrong. The plan now puts the
 bottom plate on Metal5 and reaches the top plate through Vmim on TopMetal1,

@@ -9,8 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from .. import layers
-from .. import gds
+from .. import gds, layers
 
 LIMIT_UM = 20.0
 STEP_UM = 0.25  # first sampling grid
