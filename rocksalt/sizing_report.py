@@ -1,14 +1,12 @@
 """Write doc/sizing.md from the device tables, the sizing equations and the tiler's footprints."""
 
 import argparse
-import csv
 import math
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from . import sizing, tanh_kappa
+from .simulate import SimulateError, signoff_sim
 from .primitives import CELLS, Primitive
 from .units import Unit, make_units
 
@@ -37,17 +35,13 @@ AGREEMENT = 0.30
 
 def simulated_check(root="."):
     """The one-stage check amplifier's gain, Gm (S) and offset sigma (V) from signoff sim at tt, 27 C."""
-    if not shutil.which("signoff"):
-        raise sizing.SizingError("signoff is not on PATH")
     found = {}
     for bench, row in CHECK_ROWS.items():
-        done = subprocess.run(["signoff", "sim", CHECK_CONFIG, bench, "--schematic", "--corner", "tt"],
-                              cwd=root, capture_output=True, text=True)
-        table = Path(root) / "build" / "signoff" / f"ota1.sim.{bench}" / "spec" / "values.csv"
-        if done.returncode or not table.exists():
-            raise sizing.SizingError(f"signoff sim {CHECK_CONFIG} {bench} failed: {(done.stdout + done.stderr)[-600:]}")
-        with open(table) as handle:
-            values = [float(entry["value"]) for entry in csv.DictReader(handle) if entry["row"] == row]
+        try:
+            entries = signoff_sim(CHECK_CONFIG, bench, "--corner", "tt", root=root)
+        except SimulateError as error:
+            raise sizing.SizingError(str(error)) from None
+        values = [value for name, _, value in entries if name == row]
         if len(values) != 1:
             raise sizing.SizingError(f"signoff sim {bench}: expected one value of row {row}, found {len(values)}")
         found[bench] = values[0]
@@ -102,12 +96,18 @@ def report(tables_folder, units_folder, tanh_result, check):
         "| kappa, least | IC at tt, 27 C | IC, greatest | VA at tt, 27 C (V) | VA, least (V) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    drains = {sizing.PAIR.name: lambda vdd: 0.5, sizing.LOAD_ONE.name: lambda vdd: vdd / 2,
-              sizing.LOAD_TWO.name: lambda vdd: vdd - 0.6, sizing.SINK.name: lambda vdd: vdd / 2}
+    def drain(device, key):
+        corner, temp_c, vdd = key
+        if device is sizing.PAIR:
+            return sizing.VDS_LOW
+        if device is sizing.LOAD_TWO:
+            return vdd - sizing.SINK.value(tables, "vgs_v", corner, temp_c, half)
+        return vdd / 2
+
     for device in sizing.AMPLIFIER:
         kappas = {key: device.value(tables, "kappa", key[0], key[1], half) for key in results}
         ics = {key: device.value(tables, "ic", key[0], key[1], half) for key in results}
-        earlies = {key: device.early(tables, key[0], key[1], half, drains[device.name](key[2])) for key in results}
+        earlies = {key: device.early(tables, key[0], key[1], half, drain(device, key)) for key in results}
         least_kappa, at_kappa = sizing.worst(kappas)
         most_ic, at_ic = sizing.worst(ics, lowest=False)
         least_va, at_va = sizing.worst(earlies)
@@ -118,7 +118,7 @@ def report(tables_folder, units_folder, tanh_result, check):
             f"{earlies[('tt', 27, 3.3)]:.1f} | {least_va:.1f} ({where(at_va)}) |")
     lines += [
         "",
-        "The Early voltage of the pair is read at Vds = 0.5 V, of Q4 and Q8 at VDD/2 and of Q6 at VDD - 0.6 V, "
+        "The Early voltage of the pair is read at Vds = 0.5 V, of Q4 and Q8 at VDD/2 and of Q6 at VDD less Q7's Vgs, "
         "linear between the tables' 0.5 V and 1.65 V columns and held flat outside them. W/L between two "
         "table sizes is interpolated in ln(W/L). The pair's kappa is taken with its source grounded, as "
         "the tables are; the pair in the amplifier sits about 1 V above its bulk, which raises kappa by "

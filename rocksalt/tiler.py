@@ -38,8 +38,8 @@ PSD_CLOSE = 0.20  # PMOS pSD gaps under 0.4 um are filled, since pSD.b wants 0.3
 MIN_STRAP = 0.60  # Metal3 area rule M3.d
 LU_SPAN_UM = 40.0  # wider or taller than this gets inner taps
 
-# device: tap kind, body net
-WELLS = {"nmosHV": ("ptap", "VSS"), "pmosHV": ("ntap", "VDD")}
+# device: tap kind of its ring, which ties the body to the unit's rail
+WELLS = {"nmosHV": "ptap", "pmosHV": "ntap"}
 
 
 def um(value):
@@ -112,7 +112,7 @@ def gaps_for(count, span, extra):
     return sorted({round(count * (i + 1) / (needed + 1)) for i in range(needed)})
 
 
-def read_unit(name, layout, unit, unit_path):
+def read_unit(layout, unit, unit_path):
     source = gds.read(unit_path, TilerError)
     cell = layout.create_cell(unit.key)
     cell.copy_tree(gds.single_top(source, unit_path, TilerError))
@@ -130,13 +130,13 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
     if missing:
         raise TilerError(f"array {name}: pattern {pattern.text!r} has labels {', '.join(missing)} with no nets")
     rail = unit.rail
-    kind, body = WELLS[unit.device]
+    kind = WELLS[unit.device]
     series = pattern.series
 
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(name)
-    unit_cell = read_unit(name, layout, unit, unit_path)
+    unit_cell = read_unit(layout, unit, unit_path)
     shape = UnitShape.of(layout, unit_cell)
 
     def put(spec, item):
@@ -330,7 +330,7 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
         "common_centroid": pattern.common_centroid_groups(),
         "unit": {"device": unit.device, "model": unit.model, "w": unit.w, "l": unit.l, "ng": unit.ng},
         "rail": rail,
-        "body": body,
+        "body": rail,
         "pitch_um": [round(pitch_x, 4), round(pitch_y, 4)],
         "grid_centroids": {label: list(pattern.centroid(label)) for label in pattern.labels},
         "units": placed,

@@ -12,10 +12,10 @@ The bias is Ib = 100 nA, so each side of the pair and each mirror carries 50 nA 
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Q1, Q2 | input pair, Q1 on INP | pair_n | 5 x 2 | 4 | 10 | 40 | 0.728 | 0.695 (ss, 125 C, 2.2 V) | 0.010 | 0.024 (ss, -40 C, 2.2 V) | 15.4 | 11.4 (ff, -40 C, 2.2 V) |
 | Q3, Q4 | PMOS mirror, Q3 diode on Q1's drain, Q4 output source | mirror_p | 5 x 10 | 4 | 2 | 200 | 0.549 | 0.527 (ss, -40 C, 2.2 V) | 0.217 | 0.319 (ss, -40 C, 2.2 V) | 788.8 | 335.4 (ff, 125 C, 2.2 V) |
-| Q5, Q6 | PMOS mirror, Q5 diode on Q2's drain, Q6 feeds Q7 | mirror_p | 5 x 10 | 4 | 2 | 200 | 0.549 | 0.527 (ss, -40 C, 2.2 V) | 0.217 | 0.319 (ss, -40 C, 2.2 V) | 788.8 | 452.8 (ff, 125 C, 2.2 V) |
+| Q5, Q6 | PMOS mirror, Q5 diode on Q2's drain, Q6 feeds Q7 | mirror_p | 5 x 10 | 4 | 2 | 200 | 0.549 | 0.527 (ss, -40 C, 2.2 V) | 0.217 | 0.319 (ss, -40 C, 2.2 V) | 788.8 | 464.5 (ff, 125 C, 2.2 V) |
 | Q7, Q8 | NMOS mirror, Q7 diode, Q8 output sink | mirror_n | 4 x 10 | 4 | 1.6 | 160 | 0.647 | 0.615 (ss, -40 C, 2.2 V) | 0.143 | 0.254 (ss, -40 C, 2.2 V) | 117.8 | 67.9 (ff, -40 C, 2.2 V) |
 
-The Early voltage of the pair is read at Vds = 0.5 V, of Q4 and Q8 at VDD/2 and of Q6 at VDD - 0.6 V, linear between the tables' 0.5 V and 1.65 V columns and held flat outside them. W/L between two table sizes is interpolated in ln(W/L). The pair's kappa is taken with its source grounded, as the tables are; the pair in the amplifier sits about 1 V above its bulk, which raises kappa by about 7% through the body effect (tanh bench below).
+The Early voltage of the pair is read at Vds = 0.5 V, of Q4 and Q8 at VDD/2 and of Q6 at VDD less Q7's Vgs, linear between the tables' 0.5 V and 1.65 V columns and held flat outside them. W/L between two table sizes is interpolated in ln(W/L). The pair's kappa is taken with its source grounded, as the tables are; the pair in the amplifier sits about 1 V above its bulk, which raises kappa by about 7% through the body effect (tanh bench below).
 
 ## Predicted rows
 
