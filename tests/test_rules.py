@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 
@@ -8,10 +9,17 @@ from rocksalt import layers
 from rocksalt.checks import rules
 
 PSD_OVER = 0.1
+STACK = (layers.CONT, layers.VIA1, layers.METAL2, layers.VIA2, layers.METAL3)
 
 
-def write(path, nplus=(), ties=(), pplus=(), well_ties=(), wells=()):
-    """A GDS of boxes (left, bottom, right, top in um), with the N+ Activ in a unit sub-cell."""
+def write(path, nplus=(), ties=(), pplus=(), well_ties=(), wells=(), gates=(), loose_ties=(), device=None,
+          tie_net="VSS", well_net="VDD", contacts=True):
+    """A GDS of boxes (left, bottom, right, top in um) in path.parent/gds, with its metadata in path.parent/meta.
+
+    The N+ Activ goes in a unit sub-cell. Every tie gets Metal1 over it and a stack up to a Metal3
+    pad labelled with its net, which tie_net=None leaves unlabelled. Loose ties are pSD taps with
+    Metal1 over them and no Cont.
+    """
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("case")
@@ -21,17 +29,48 @@ def write(path, nplus=(), ties=(), pplus=(), well_ties=(), wells=()):
     def draw(cell, spec, box):
         cell.shapes(layout.layer(*spec)).insert(box)
 
+    def tie(box, net):
+        box = db.DBox(*box)
+        draw(top, layers.ACTIV, box)
+        draw(top, layers.METAL1, box)
+        centre = box.center()
+        for spec in STACK:
+            if spec != layers.CONT or contacts:
+                draw(top, spec, db.DBox(centre, centre).enlarged(0.08, 0.08))
+        if net:
+            top.shapes(layout.layer(*layers.METAL3_TEXT)).insert(db.DText(net, db.DTrans(centre - db.DPoint())))
+        return box
+
     for box in nplus:
         draw(unit, layers.ACTIV, db.DBox(*box))
     for box in well_ties:
-        draw(top, layers.ACTIV, db.DBox(*box))
-    for box in (*ties, *pplus):
+        tie(box, well_net)
+    for box in ties:
+        draw(top, layers.PSD, tie(box, tie_net).enlarged(PSD_OVER, PSD_OVER))
+    for box in loose_ties:
+        for spec in (layers.ACTIV, layers.METAL1):
+            draw(top, spec, db.DBox(*box))
+        draw(top, layers.PSD, db.DBox(*box).enlarged(PSD_OVER, PSD_OVER))
+    for box in pplus:
         draw(top, layers.ACTIV, db.DBox(*box))
         draw(top, layers.PSD, db.DBox(*box).enlarged(PSD_OVER, PSD_OVER))
     for box in wells:
         draw(top, layers.NWELL, db.DBox(*box))
-    layout.write(str(path))
-    return path
+    for box in gates:
+        draw(top, layers.GATPOLY, db.DBox(*box))
+
+    gds, meta = path.parent / "gds" / path.name, path.parent / "meta" / f"{path.stem}.json"
+    for folder in (gds.parent, meta.parent):
+        folder.mkdir(exist_ok=True)
+    layout.write(str(gds))
+    if device is None:
+        device = "pmosHV" if pplus and not nplus else "nmosHV"
+    meta.write_text(json.dumps({"cell": "case", "unit": {"device": device}}))
+    return gds
+
+
+def meta_of(path):
+    return path.parent.parent / "meta" / f"{path.stem}.json"
 
 
 def lu_b(path):
@@ -106,6 +145,127 @@ def test_no_tie_fails(tmp_path, capsys):
     assert capsys.readouterr().out.splitlines()[-1] == "LU FAIL"
 
 
+# LU.A
+
+@pytest.mark.parametrize("scale, status", [(4.002, "fail"), (3.998, "pass")])
+def test_lu_a_far_corner_of_a_rectangle(tmp_path, scale, status):
+    # The LU.b corner case inside one NWell, with a well tie: the far corner is 5 s from the tie
+    # corner at the origin, 20.01 um and 19.99 um.
+    far = (3 * scale, 4 * scale)
+    path = write(tmp_path / "corner.gds", pplus=[(1, 1, *far)], well_ties=[(-2, -2, 0, 0)],
+                 wells=[(-5, -5, 20, 25)])
+    figure = rules.check(path).figures["lu_a"]
+    assert figure.distance_um == pytest.approx(5 * scale, abs=0.002)
+    assert figure.point_um == pytest.approx(far, abs=0.002)
+    assert figure.status == status
+    assert rules.main([str(path)]) == (1 if status == "fail" else 0)
+
+
+def test_well_without_a_tie_fails(tmp_path, capsys):
+    path = write(tmp_path / "bare.gds", pplus=[(1, 1, 5, 5)], wells=[(0, 0, 6, 6)])
+    figure = rules.check(path).figures["lu_a"]
+    assert figure.failed
+    assert "P+ Activ in the NWell at (0.000, 0.000; 6.000, 6.000) but no N+ well tie on VDD" in figure.reason
+    assert rules.main([str(path)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "LU FAIL"
+
+
+def test_moat_leaves_a_well_without_a_tie(tmp_path):
+    # A 0.3 um moat at x = 5 parts the P+ from the only tie, which is 6 um away across it.
+    path = write(tmp_path / "moat.gds", pplus=[(6, 0, 10, 5)], well_ties=[(-2, 0, 0, 5)],
+                 wells=[(-5, -5, 5, 10), (5.3, -5, 30, 10)])
+    report = rules.check(path)
+    assert report.figures["lu_a"].failed
+    assert "NWell at (5.300, -5.000; 30.000, 10.000)" in report.figures["lu_a"].reason
+    assert not report.passed
+
+
+def test_lu_a_counts_ties_of_the_same_well_only(tmp_path):
+    # The right-hand P+ is 6 um from the left well's tie but 16 um from its own.
+    path = write(tmp_path / "two_wells.gds", pplus=[(1, 0, 3, 5), (6, 0, 10, 5)],
+                 well_ties=[(-2, 0, 0, 5), (22, 0, 24, 5)], wells=[(-5, -5, 5, 10), (5.3, -5, 30, 10)])
+    figures = rules.check(path).figures
+    assert figures["lu_a"].distance_um == pytest.approx(3, abs=0.002)
+    assert figures["lu_a_2"].distance_um == pytest.approx(16, abs=0.002)
+    assert figures["lu_a_2"].point_um[0] == pytest.approx(6, abs=0.002)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_well_is_judged(tmp_path, capsys, order):
+    # Each well has its tie 1 um in from its left edge and P+ reaching 16 um or 21 um from it.
+    reach = [16, 21][::order]
+    wells = [(0, 0, 30, 10), (40, 0, 70, 10)]
+    path = write(tmp_path / "wells.gds", wells=wells,
+                 well_ties=[(left + 1, 2, left + 2, 8) for left, *_ in wells],
+                 pplus=[(left + 3, 2, left + 2 + length, 8) for (left, *_), length in zip(wells, reach)])
+    report = rules.check(path)
+    for key, length in zip(("lu_a", "lu_a_2"), reach):
+        assert report.figures[key].distance_um == pytest.approx(length, abs=0.002)
+        assert report.figures[key].failed == (length > 20)
+    assert not report.passed
+    assert rules.main([str(path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("case lu_a_2_um = ") for line in lines)
+
+
+# TIES
+
+def test_uncontacted_tap_is_no_tie(tmp_path):
+    # A tap with Metal1 over it and no Cont lies next to the N+, and the contacted tie starts at
+    # x = 30, so the worst point is the near end of the N+ at 29 um.
+    path = write(tmp_path / "loose.gds", nplus=[(1, 0, 11, 5)], loose_ties=[(-2, 0, 0, 5)],
+                 ties=[(30, 0, 32, 5)])
+    figure = lu_b(path)
+    assert figure.distance_um == pytest.approx(29, abs=0.002)
+    assert figure.point_um[0] == pytest.approx(1, abs=0.002)
+    assert figure.failed
+
+
+@pytest.mark.parametrize("dead", [{"contacts": False}, {"tie_net": None}, {"tie_net": "VDD"}],
+                         ids=["no Cont", "floating", "on VDD"])
+def test_tap_off_the_rail_is_no_tie(tmp_path, dead):
+    path = write(tmp_path / "dead.gds", nplus=[(1, 0, 11, 5)], ties=[(-2, 0, 0, 5)], **dead)
+    figure = lu_b(path)
+    assert figure.failed
+    assert "no pSD substrate tie on VSS (taps that do not reach VSS: 1)" in figure.reason
+
+
+def test_well_tap_off_the_rail_is_no_tie(tmp_path):
+    path = write(tmp_path / "dead_well.gds", pplus=[(1, 0, 5, 5)], well_ties=[(-2, 0, 0, 5)],
+                 wells=[(-5, -5, 10, 10)], well_net="VSS")
+    assert rules.check(path).figures["lu_a"].failed
+
+
+def test_gated_diffusion_is_no_tie(tmp_path):
+    # P+ source and drain beside the N+, with GatPoly across them, outside any NWell.
+    path = write(tmp_path / "gated.gds", nplus=[(1, 0, 11, 5)], pplus=[(-6, 0, 0, 5)],
+                 gates=[(-4, -1, -2, 6)], device="nmosHV")
+    figure = lu_b(path)
+    assert figure.failed and "no pSD substrate tie" in figure.reason
+
+
+def test_pmos_without_its_nwell_fails(tmp_path):
+    # A PMOS unit and its ntap with the NWell deleted. The P+ source and drain must not pass as
+    # substrate ties, and the LU.a figure that a pmosHV array must give is missing.
+    path = write(tmp_path / "no_well.gds", pplus=[(0, 0, 10, 5)], gates=[(4, -1, 6, 6)],
+                 well_ties=[(-3, 0, -2, 5)])
+    report = rules.check(path)
+    assert report.figures["lu_b"].failed
+    assert "no pSD substrate tie" in report.figures["lu_b"].reason
+    assert report.figures["lu_a"].failed
+    assert "no P+ Activ inside an NWell" in report.figures["lu_a"].reason
+    assert not report.passed
+
+
+def test_nmos_cell_must_give_lu_b(tmp_path):
+    path = write(tmp_path / "no_nplus.gds", pplus=[(1, 0, 5, 5)], well_ties=[(-2, 0, 0, 5)],
+                 wells=[(-5, -5, 10, 10)], device="nmosHV")
+    report = rules.check(path)
+    assert report.figures["lu_a"].status == "pass"
+    assert report.figures["lu_b"].failed
+    assert "which an array of nmosHV units must have" in report.figures["lu_b"].reason
+
+
 # BAD INPUT
 
 def missing(tmp_path):
@@ -155,6 +315,45 @@ def test_unexpected_error_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(rules, "worst_distance", broken)
     assert rules.main([str(path)]) == 1
     assert "unexpected ValueError" in capsys.readouterr().err
+
+
+# METADATA
+
+def no_meta(path):
+    meta_of(path).unlink()
+
+
+def not_json(path):
+    meta_of(path).write_text('{"unit": ')
+
+
+def no_unit(path):
+    meta_of(path).write_text(json.dumps({"cell": "case"}))
+
+
+def wrong_device(path):
+    meta_of(path).write_text(json.dumps({"cell": "case", "unit": {"device": "rppd"}}))
+
+
+@pytest.mark.parametrize("spoil", [no_meta, not_json, no_unit, wrong_device])
+def test_bad_metadata_fails_naming_the_file(tmp_path, capsys, spoil):
+    path = write(tmp_path / "case.gds", nplus=[(1, 0, 11, 5)], ties=[(-2, 0, 0, 5)])
+    spoil(path)
+    with pytest.raises(rules.RuleError, match="case.json"):
+        rules.check(path)
+    assert rules.main([str(path)]) == 1
+    captured = capsys.readouterr()
+    assert str(meta_of(path)) in captured.err
+    assert captured.out.splitlines()[-1] == "LU FAIL"
+
+
+def test_metadata_folder_option(tmp_path):
+    path = write(tmp_path / "case.gds", nplus=[(1, 0, 11, 5)], ties=[(-2, 0, 0, 5)])
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    meta_of(path).rename(elsewhere / "case.json")
+    assert rules.main([str(path)]) == 1
+    assert rules.main([str(path), "--meta", str(elsewhere)]) == 0
 
 
 # COMMAND LINE

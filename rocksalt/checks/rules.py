@@ -1,6 +1,7 @@
 """Latch-up tie distances LU.a and LU.b, measured at every point of the diffusion."""
 
 import argparse
+import json
 import math
 import sys
 from dataclasses import dataclass
@@ -23,6 +24,8 @@ RULES = {
     "lu_b": ("N+ Activ outside an NWell", "pSD substrate tie"),
     "lu_a": ("P+ Activ inside an NWell", "N+ well tie"),
 }
+RAILS = {"lu_b": "VSS", "lu_a": "VDD"}  # net a tie must reach
+EXPECTED = {"nmosHV": "lu_b", "pmosHV": "lu_a"}  # unit device, figure its array must give
 
 
 class RuleError(Exception):
@@ -177,35 +180,128 @@ def _region(layout, top, spec):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
-def _figure(rule, sources, ties, dbu):
+def _texts(layout, top, spec):
+    index = layout.find_layer(db.LayerInfo(*spec))
+    if index is None:
+        return db.Texts()
+    return db.Texts(top.begin_shapes_rec(index))
+
+
+def _tied(layout, top, taps):
+    """The tap polygons of each rule that reach the rule's rail through Cont and the metal stack.
+
+    A tap polygon counts whole once any of its contacts reaches the rail. The rule text measures
+    to the tie, and the kit's maximal deck also takes an ntap as the whole tap shape that covers
+    a contact. A long tap with a single contact therefore counts in full. The tiler contacts every
+    tap along its whole length, and a tap with no contact on the rail is no tie at all.
+    """
+    l2n = db.LayoutToNetlist(top.name, layout.dbu)
+    specs = (layers.GATPOLY, layers.CONT, layers.METAL1, layers.VIA1, layers.METAL2, layers.VIA2, layers.METAL3)
+    poly, cont, *stack = conductors = [_region(layout, top, spec) for spec in specs]
+    labels = _texts(layout, top, layers.METAL3_TEXT)
+    for index, layer in enumerate(conductors):
+        l2n.register(layer, f"conductor{index}")
+    for rule, tap in taps.items():
+        l2n.register(tap, f"{rule}_tap")
+    l2n.register(labels, "labels")
+
+    for layer in (*conductors, *taps.values()):
+        l2n.connect(layer)
+    for layer in (poly, *taps.values()):
+        l2n.connect(layer, cont)
+    for lower, upper in zip([cont, *stack], stack):
+        l2n.connect(lower, upper)
+    l2n.connect(stack[-1], labels)
+    l2n.extract_netlist()
+
+    # A layout with no conductor gives no circuit at all. A net with several labels is named "A,B".
+    circuit = l2n.netlist().top_circuit()
+    tied = {rule: db.Region() for rule in taps}
+    for net in circuit.each_net() if circuit else ():
+        names = (net.name or "").split(",")
+        for rule, tap in taps.items():
+            if RAILS[rule] in names:
+                tied[rule] += l2n.shapes_of_net(net, tap, True)
+    return {rule: region.merged() for rule, region in tied.items()}
+
+
+def _figure(rule, label, sources, ties, loose, dbu, subject=None):
     diffusion, tie = RULES[rule]
     if sources.is_empty():
-        return Figure(rule, "not applicable", reason=f"no {diffusion}")
+        return Figure(label, "not applicable", reason=f"no {diffusion}")
     if ties.is_empty():
-        return Figure(rule, "fail", reason=f"{diffusion} but no {tie} in the layout")
+        reason = f"{subject or diffusion} but no {tie} on {RAILS[rule]}"
+        if loose:
+            reason += f" (taps that do not reach {RAILS[rule]}: {loose})"
+        return Figure(label, "fail", reason=reason)
     distance, point = worst_distance(sources, ties, dbu)
     status = "fail" if distance > LIMIT_UM + 1e-9 else "pass"
-    return Figure(rule, status, round(distance, 4), (round(point[0], 3), round(point[1], 3)))
+    return Figure(label, status, round(distance, 4), (round(point[0], 3), round(point[1], 3)))
 
 
-def check(path):
-    """LU.b and LU.a figures of the top cell of one GDS file."""
+def unit_device(path):
+    """The unit device that a cell's metadata names, which sets the figures it must give."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"metadata {path} does not exist")
+    try:
+        meta = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise RuleError(f"metadata {path} is not JSON ({error})") from None
+    unit = meta.get("unit") if isinstance(meta, dict) else None
+    device = unit.get("device") if isinstance(unit, dict) else unit
+    if not isinstance(device, str) or device not in EXPECTED:
+        raise RuleError(f"metadata {path} names unit device {device!r}, not one of {', '.join(EXPECTED)}")
+    return device
+
+
+def check(path, meta_path=None):
+    """LU.b and LU.a figures of the top cell of one GDS file, with metadata from ../meta by default."""
     path = Path(path)
     layout = gds.read(path, RuleError)
     top = gds.single_top(layout, path, RuleError)
+    if meta_path is None:
+        meta_path = path.parent.parent / "meta" / f"{path.stem}.json"
+    device = unit_device(meta_path)
 
     # The gate is left in, because the channel counts as N+ Activ for these rules.
     activ = _region(layout, top, layers.ACTIV)
     psd = _region(layout, top, layers.PSD)
     nwell = _region(layout, top, layers.NWELL)
+    poly = _region(layout, top, layers.GATPOLY)
     if activ.is_empty():
         raise RuleError(f"{path}: no Activ ({layers.ACTIV[0]}/{layers.ACTIV[1]}) in top cell {top.name}")
 
+    # Diffusion that touches a gate is a source or drain, never a tie.
+    gates = activ & poly
+    taps = {
+        "lu_b": ((activ & psd) - nwell).not_interacting(gates),
+        "lu_a": ((activ & nwell) - psd).not_interacting(gates),
+    }
+    tied = _tied(layout, top, taps)
+
+    # SUBSTRATE
     dbu = layout.dbu
-    figures = {"lu_b": _figure("lu_b", activ - psd - nwell, (activ & psd) - nwell, dbu)}
-    wells = activ & psd & nwell
-    if not wells.is_empty():
-        figures["lu_a"] = _figure("lu_a", wells, (activ & nwell) - psd, dbu)
+    loose = (taps["lu_b"] - tied["lu_b"]).count()
+    figures = {"lu_b": _figure("lu_b", "lu_b", activ - psd - nwell, tied["lu_b"], loose, dbu)}
+
+    # EACH NWELL HOLDING P+
+    wells = sorted(nwell.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    holding = [(well, db.Region(well)) for well in wells if not (activ & psd & db.Region(well)).is_empty()]
+    for number, (well, region) in enumerate(holding, 1):
+        label = "lu_a" if number == 1 else f"lu_a_{number}"
+        sources = activ & psd & region
+        box = well.bbox().to_dtype(dbu)
+        subject = (f"P+ Activ in the NWell at ({box.left:.3f}, {box.bottom:.3f}; "
+                   f"{box.right:.3f}, {box.top:.3f})")
+        ties = tied["lu_a"] & region
+        loose = ((taps["lu_a"] & region) - ties).count()
+        figures[label] = _figure("lu_a", label, sources, ties, loose, dbu, subject)
+
+    wanted = EXPECTED[device]
+    if wanted not in figures or figures[wanted].status == "not applicable":
+        figures[wanted] = Figure(wanted, "fail", reason=f"no {RULES[wanted][0]}, which an array of "
+                                                        f"{device} units must have")
     return Report(path, top.name, figures)
 
 
@@ -214,12 +310,13 @@ def check(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rocksalt.checks.rules")
     parser.add_argument("gds", nargs="+", type=Path)
+    parser.add_argument("--meta", type=Path, help="folder of the cells' metadata (default: ../meta beside each GDS)")
     args = parser.parse_args(argv)
 
     passed = True
     for path in args.gds:
         try:
-            report = check(path)
+            report = check(path, args.meta / f"{path.stem}.json" if args.meta else None)
         except RuleError as error:
             print(error, file=sys.stderr)
             passed = False

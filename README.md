@@ -66,7 +66,7 @@ of the equations against `signoff sim` on a one-stage amplifier (sizing/check).
 | Command | What it measures |
 |---|---|
 | `make check-centroid` | devices extracted from each GDS, series chains joined, centroids of common-centroid devices within 0.01 um, unit counts, guard ring one closed loop |
-| `make check-lu` | LU.b, the largest distance from N+ Activ outside an NWell to a pSD tie, and LU.a for P+ Activ in an NWell, each at most 20 um |
+| `make check-lu` | LU.b, the largest distance from N+ Activ outside an NWell to a pSD tie contacted to VSS, and LU.a, the same from P+ Activ to an N+ tie on VDD in each NWell, each at most 20 um. The unit device in build/meta says which figure an array must give |
 | `python3 -m rocksalt.score --seed N --count M` | a score: M random patterns built and counted LVS-clean and checker-clean; it gates nothing |
 
 ## Layout
