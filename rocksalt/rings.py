@@ -6,6 +6,7 @@ from . import layers
 
 CONT = 0.16
 CONT_PITCH = 0.40
+CONT_END = 0.10  # contact to the end of its row
 PSD_OVER = 0.10  # pSD past a ptap's Activ
 
 # kind: Activ width of a ring or strip
@@ -24,7 +25,7 @@ def _contacts(shapes, strip):
     """One row of contacts along the long axis of a strip."""
     horizontal = strip.width() >= strip.height()
     length = strip.width() if horizontal else strip.height()
-    count = max(1, int((length - 2 * 0.1 - CONT) / CONT_PITCH) + 1)
+    count = max(1, int((length - 2 * CONT_END - CONT) / CONT_PITCH) + 1)
     used = (count - 1) * CONT_PITCH + CONT
     start = (length - used) / 2
     centre = strip.center()
@@ -57,10 +58,31 @@ def ring(cell, layout, inner, kind):
     return outer
 
 
-def tap_strip(cell, layout, strip, kind):
+def pieces(strip, crossings):
+    """The parts of strip left between the crossings, which cut it across its long axis."""
+    horizontal = strip.width() >= strip.height()
+    low, high = (strip.left, strip.right) if horizontal else (strip.bottom, strip.top)
+    cuts = sorted((c.left, c.right) if horizontal else (c.bottom, c.top) for c in crossings)
+    found = []
+    for cut_low, cut_high in cuts + [(high, high)]:
+        end = min(cut_low, high)
+        if end - low >= CONT + 2 * CONT_END:
+            if horizontal:
+                found.append(db.DBox(low, strip.bottom, end, strip.top))
+            else:
+                found.append(db.DBox(strip.left, low, strip.right, end))
+        low = max(low, cut_high)
+    return found
+
+
+def tap_strip(cell, layout, strip, kind, crossings=()):
     """A straight tap strip inside an array, tied by the Metal2 rail that crosses it."""
     _layer(layout, cell, layers.ACTIV).insert(_dbu(strip))
     _layer(layout, cell, layers.METAL1).insert(_dbu(strip))
     if kind == "ptap":
         _layer(layout, cell, layers.PSD).insert(_dbu(strip.enlarged(PSD_OVER, PSD_OVER)))
-    _contacts(_layer(layout, cell, layers.CONT), strip)
+
+    # Contacts stop short of every strip that crosses this one, because the two contact rows
+    # would interleave there closer than Cnt.b. The crossing strip keeps its own contacts.
+    for piece in pieces(strip, crossings):
+        _contacts(_layer(layout, cell, layers.CONT), piece)

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import gds, layers
-from .rings import WIDTH, ring, tap_strip
+from .rings import WIDTH, pieces, ring, tap_strip
 
 DBU = 0.001
 
@@ -35,6 +35,8 @@ TAP_END_GAP = 0.70  # an inner tap's end to the ring, so their pSD stays 0.31 ap
 NWELL_OVER = 0.50  # NWell past the ntap ring
 OXIDE_INSIDE = 0.40  # ring inner edge to ThickGateOx, which then covers inner taps by 0.3
 PSD_CLOSE = 0.20  # PMOS pSD gaps under 0.4 um are filled, since pSD.b wants 0.31
+TAP_VIA_PITCH = 2.0  # Via1 along a tap row
+TAP_VIA_END = 0.50  # tap row Via1 to the end of its piece
 MIN_STRAP = 0.60  # Metal3 area rule M3.d
 LU_SPAN_UM = 40.0  # wider or taller than this gets inner taps
 
@@ -254,18 +256,16 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
     if kind == "ntap":
         put(layers.NWELL, outer.enlarged(NWELL_OVER, NWELL_OVER).to_itype(DBU))
 
-    tap_columns = []
-    for gap in column_gaps:
-        x = column_x(gap) - TAP_GAP - tap_w / 2
-        tap_columns.append(x)
-        tap_strip(top, layout, db.DBox(x - tap_w / 2, inner.bottom + TAP_END_GAP,
-                                       x + tap_w / 2, inner.top - TAP_END_GAP), kind)
-    tap_rows = []
-    for gap in row_gaps:
-        y = row_y(gap) - below - TAP_GAP - tap_w / 2
-        tap_rows.append(y)
-        tap_strip(top, layout, db.DBox(inner.left + TAP_END_GAP, y - tap_w / 2,
-                                       inner.right - TAP_END_GAP, y + tap_w / 2), kind)
+    tap_columns = [column_x(gap) - TAP_GAP - tap_w / 2 for gap in column_gaps]
+    tap_rows = [row_y(gap) - below - TAP_GAP - tap_w / 2 for gap in row_gaps]
+    column_strips = [db.DBox(x - tap_w / 2, inner.bottom + TAP_END_GAP, x + tap_w / 2, inner.top - TAP_END_GAP)
+                     for x in tap_columns]
+    row_strips = [db.DBox(inner.left + TAP_END_GAP, y - tap_w / 2, inner.right - TAP_END_GAP, y + tap_w / 2)
+                  for y in tap_rows]
+    for strip in column_strips:
+        tap_strip(top, layout, strip, kind, crossings=row_strips)
+    for strip, y in zip(row_strips, tap_rows):
+        tap_strip(top, layout, strip, kind)
         tracks.append((rail, y))
 
     # STRAPS AND PORTS
@@ -283,10 +283,15 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
             inside = inner.bottom + TAP_END_GAP + LANDING / 2 <= y <= inner.top - TAP_END_GAP - LANDING / 2
             for x in ring_x + (tuple(tap_columns) if inside else ()):
                 put(layers.VIA1, square(x, y, VIA))
-    for y in tap_rows:
-        count = int((inner.width() - 2 * TAP_END_GAP - 1.0) / 2.0)
-        for i in range(count + 1):
-            put(layers.VIA1, square(inner.left + TAP_END_GAP + 0.5 + i * 2.0, y, VIA))
+
+    # Via1 on tap rows, between columns
+    for strip in row_strips:
+        for piece in pieces(strip, column_strips):
+            if piece.width() < 2 * TAP_VIA_END:
+                continue
+            count = int((piece.width() - 2 * TAP_VIA_END) / TAP_VIA_PITCH)
+            for i in range(count + 1):
+                put(layers.VIA1, square(piece.left + TAP_VIA_END + i * TAP_VIA_PITCH, strip.center().y, VIA))
 
     ports = {}
     for net in all_nets:

@@ -1,10 +1,13 @@
 import klayout.db as db
 import pytest
 
-from rocksalt import layers, tiler
+from rocksalt import layers, rings, tiler
 from rocksalt.pattern import parse
 from rocksalt.primitives import mirror_n
 from rocksalt.units import Unit, make_units
+
+CNT_B_UM = 0.18  # Cnt.b, least contact space
+V1_B_UM = 0.22  # V1.b, least Via1 space
 
 
 def region(array, spec):
@@ -113,3 +116,43 @@ def test_garbled_unit_file_fails(tmp_path):
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")
     with pytest.raises(tiler.TilerError, match="garbled.gds"):
         mirror_n().draw(garbled)
+
+
+@pytest.mark.parametrize("device", ["nmosHV", "pmosHV"])
+def test_crossing_tap_strips_keep_contacts_apart(tmp_path, device):
+    unit = Unit(device, "10u", "10u")
+    paths = make_units([unit], tmp_path)
+    rail = unit.rail
+    devices = {"A": {"d": "DA", "g": "GA", "s": rail}, "B": {"d": "DB", "g": "GB", "s": rail}}
+    array = tiler.tile("x", parse("ABBA/BAAB/ABBA"), unit, paths[unit.key], devices, ["DA", "GA", "DB", "GB", rail])
+    columns, rows = array.meta["inner_tap_columns_um"], array.meta["inner_tap_rows_um"]
+    assert columns and rows
+
+    # single contacts, no bars, at least Cnt.b apart
+    contacts = region(array, layers.CONT)
+    assert all(poly.is_box() and poly.bbox().width() == poly.bbox().height() == 160 for poly in contacts.each())
+    assert contacts.space_check(tiler.um(CNT_B_UM)).is_empty()
+    assert region(array, layers.VIA1).space_check(tiler.um(V1_B_UM)).is_empty()
+
+    # both strips still tied at and beside every crossing
+    width = array.meta["ring"]["width_um"]
+    via1 = region(array, layers.VIA1)
+    for x in columns:
+        for y in rows:
+            cross = db.Region(tiler.box(x - width / 2, y - width / 2, x + width / 2, y + width / 2))
+            above = db.Region(tiler.box(x - width / 2, y + width / 2, x + width / 2, y + width / 2 + 1.0))
+            below = db.Region(tiler.box(x - width / 2, y - width / 2 - 1.0, x + width / 2, y - width / 2))
+            for part in (cross, above, below):
+                assert contacts.interacting(part).count() >= 1
+            assert via1.inside(cross).count() == 1
+
+
+def test_tap_strip_pieces_between_crossings():
+    strip = db.DBox(0, 0, 10, 0.6)
+    cuts = [db.DBox(7, -1, 8, 2), db.DBox(3, -1, 4, 2)]
+    found = [(b.left, b.right) for b in rings.pieces(strip, cuts)]
+    assert found == [(0, 3), (4, 7), (8, 10)]
+    assert [(b.left, b.right) for b in rings.pieces(strip, [db.DBox(9.8, -1, 11, 2)])] == [(0, 9.8)]
+    assert rings.pieces(strip, [db.DBox(-1, -1, 11, 2)]) == []
+    column = db.DBox(0, 0, 0.6, 10)
+    assert [(b.bottom, b.top) for b in rings.pieces(column, [db.DBox(-1, 5, 2, 5.6)])] == [(0, 5), (5.6, 10)]
