@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from rocksalt.cases import CaseError, all_cases, load
+from rocksalt.cases import CASES, CaseError, all_cases, load
 from rocksalt.score import cases as score_cases
+from rocksalt.units import make_units
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,6 +25,14 @@ def test_cases_cover_the_pattern_kinds():
     assert any(p.nrows == 1 and not p.common_centroid_groups() for p in parsed)
     assert any(max(p.ratio) > 1 for p in parsed)
     assert any(set(p.rows[0]) == {"D"} for p in parsed)
+
+
+def test_cross_case_has_inner_tap_columns_and_rows(tmp_path):
+    case = load(CASES / "cross_nmos.toml")
+    paths = make_units([case.unit], tmp_path)
+    meta = case.draw(paths[case.unit.key]).meta
+    assert len(meta["inner_tap_columns_um"]) >= 1
+    assert len(meta["inner_tap_rows_um"]) >= 1
 
 
 def test_case_with_unknown_key_fails(tmp_path):
