@@ -69,7 +69,7 @@ of the equations against `signoff sim` on a one-stage amplifier (sizing/check).
 |---|---|
 | `make check-centroid` | devices extracted from each GDS, series chains joined, centroids of common-centroid devices within 0.01 um, unit counts, guard ring one closed loop |
 | `make check-lu` | LU.b, the largest distance from N+ Activ outside an NWell to a pSD tie, and LU.a for P+ Activ in an NWell, each at most 20 um |
-| `python3 -m rocksalt.score --seed N --count M` | a score: M random patterns built and counted LVS-clean and checker-clean; it gates nothing |
+| `python3 -m rocksalt.score --seed N --count M` | a score that gates nothing. M random patterns are built, every fourth one large enough for inner tap columns and rows, and counted LVS-clean and DRC-clean by `signoff run --only drc,lvs` and checker-clean by the centroid checker |
 
 ## Layout
 
