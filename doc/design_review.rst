@@ -181,9 +181,10 @@ Findings
        stay with the kit's deck in sign-off.
      - Built in steps 1 and 2. Inner tap columns and rows are drawn for
        arrays over 40 um (mirror_n has one inner column, tall_nmos one inner
-       row). rocksalt.checks.rules measures LU.b, and LU.a in PMOS arrays,
-       on every array in make test, with tests at 20.01 um and 19.99 um.
-       The largest LU.b of any array is 8.0 um (pair_n).
+       row, and cross_nmos one of each, crossing). rocksalt.checks.rules
+       measures LU.b, and LU.a in PMOS arrays, on every array in make test,
+       with tests at 20.01 um and 19.99 um. The largest LU.b of any array is
+       11.45 um (cross_nmos).
    * - R14
      - medium
      - ntap1 draws no nSD, and a closure check on the implant finds no shape
