@@ -51,7 +51,9 @@ builds.
   below it and gate tracks above it, one track per net, and Metal3 straps at both edges join
   each net's tracks. Ports are the labelled left-hand straps.
 - NMOS arrays are closed by a ptap ring on VSS, PMOS arrays sit in one NWell with an ntap
-  ring on VDD. An array wider or taller than 40 um gets inner tap columns or rows.
+  ring on VDD. An array wider or taller than 40 um gets inner tap columns or rows. Where a
+  column crosses a row, the column's contacts stop short of the row, whose own contacts
+  run through the crossing.
 
 ## Sizing
 
@@ -67,7 +69,7 @@ of the equations against `signoff sim` on a one-stage amplifier (sizing/check).
 |---|---|
 | `make check-centroid` | devices extracted from each GDS, series chains joined, centroids of common-centroid devices within 0.01 um, unit counts, guard ring one closed loop |
 | `make check-lu` | LU.b, the largest distance from N+ Activ outside an NWell to a pSD tie contacted to VSS, and LU.a, the same from P+ Activ to an N+ tie on VDD in each NWell, each at most 20 um. The unit device in build/meta says which figure an array must give |
-| `python3 -m rocksalt.score --seed N --count M` | a score: M random patterns built and counted LVS-clean and checker-clean; it gates nothing |
+| `python3 -m rocksalt.score --seed N --count M` | a score that gates nothing. M random patterns are built, every fourth one large enough for inner tap columns and rows, and counted LVS-clean and DRC-clean by `signoff run --only drc,lvs` and checker-clean by the centroid checker |
 
 ## Layout
 
