@@ -1,8 +1,10 @@
 """Placement patterns: rows of unit positions, read top row first."""
 
+import re
 from dataclasses import dataclass, field
 
 DUMMY = "D"
+RATIO = re.compile(r"[0-9]+(?::[0-9]+)*")  # ASCII digits only
 
 
 class PatternError(ValueError):
@@ -63,12 +65,13 @@ class Pattern:
 
 
 def parse_ratio(text, pattern_text):
-    try:
-        parts = tuple(int(part) for part in str(text).split(":"))
-    except ValueError:
-        raise PatternError(f"pattern {pattern_text!r}: ratio {text!r} is not of the form 1:1 or 1:4") from None
-    if not parts or any(part <= 0 for part in parts):
-        raise PatternError(f"pattern {pattern_text!r}: ratio {text!r} must hold whole numbers above zero")
+    # int() would also take '1_0', '+1', ' 1' and non-ASCII digits, so the form is matched first
+    if not isinstance(text, str) or not RATIO.fullmatch(text):
+        raise PatternError(f"pattern {pattern_text!r}: ratio {text!r} is not of the form 1:1 or 1:4, at column 1")
+    parts = tuple(int(part) for part in text.split(":"))
+    if any(part == 0 for part in parts):
+        raise PatternError(f"pattern {pattern_text!r}: ratio {text!r} must hold whole numbers above zero, "
+                           "at column 1")
     return parts
 
 
@@ -108,9 +111,8 @@ def parse(text, ratio="1:1", series=1):
             f"{len(labels)} ({', '.join(labels)}), at column 1")
 
     counts = [sum(row.count(label) for row in rows) for label in labels]
-    unit = counts[0] / parts[0]
     for label, count, part in zip(labels, counts, parts):
-        if count != unit * part:
+        if count * parts[0] != counts[0] * part:
             first = next((r, row.index(label)) for r, row in enumerate(rows) if label in row)
             raise PatternError(
                 f"pattern {text!r}: device {label} has {count} units, which does not fit the ratio {ratio} "

@@ -81,3 +81,63 @@ def test_common_centroid_groups():
     assert parse("DABBAD/DBAABD").common_centroid_groups() == [["A", "B"]]
     assert parse("AABB").common_centroid_groups() == []
     assert parse("DABCCBAD/DCBAABCD", "1:1:1").common_centroid_groups() == [["A", "B", "C"]]
+
+
+# RATIOS
+
+@pytest.mark.parametrize("ratio", [
+    "1_0:1",         # int() reads 10
+    "+1: 1",         # int() reads 1 and 1
+    " 1:4",
+    "1:4 ",
+    "1:4\n",
+    "\u0661:\u0664",  # Arabic-Indic digits
+    "\uff11:4",       # fullwidth one
+    "1::4",
+    ":1:4",
+    "1.0:4",
+    "0:4",
+    "1:00",
+    4,
+    None,
+])
+def test_garbled_ratio_names_pattern_and_ratio(ratio):
+    with pytest.raises(PatternError) as caught:
+        parse("DBBABBD/DBBABBD", ratio)
+    message = str(caught.value)
+    assert repr("DBBABBD/DBBABBD") in message
+    assert f"ratio {ratio!r}" in message
+    assert "column 1" in message
+
+
+def test_leading_zero_is_a_plain_digit_string():
+    assert parse("DBBABBD/DBBABBD", "01:4").ratio == (1, 4)
+
+
+# 15 A and 15 B stated as 11:11 is 1:1; the old test of count against counts[0] / parts[0] * part
+# missed it by rounding (15 / 11 * 11 = 14.999999999999998), and so did 11:22 and 22:11.
+FIFTEEN_EACH = "ABABABABABABABA/BABABABABABABAB"
+FIFTEEN_THIRTY = "ABBABBABBABBABB/ABBABBABBABBABB/ABBABBABBABBABB"
+THIRTY_FIFTEEN = FIFTEEN_THIRTY.translate(str.maketrans("AB", "BA"))
+
+
+@pytest.mark.parametrize("text, ratio, counts", [
+    (FIFTEEN_EACH, "11:11", (15, 15)),
+    (FIFTEEN_THIRTY, "11:22", (15, 30)),
+    (THIRTY_FIFTEEN, "22:11", (30, 15)),
+])
+def test_ratio_compared_in_whole_numbers(text, ratio, counts):
+    pattern = parse(text, ratio)
+    assert (pattern.count("A"), pattern.count("B")) == counts
+    assert pattern.ratio == tuple(int(part) for part in ratio.split(":"))
+
+
+@pytest.mark.parametrize("text, ratio, device", [
+    ("ABABABABABABABA/BABABABABABABAA", "11:11", "B"),  # 16 A, 14 B
+    ("ABABABABABABABB/BABABABABABABAB", "11:11", "B"),  # 14 A, 16 B
+    (FIFTEEN_THIRTY, "22:11", "B"),
+    (THIRTY_FIFTEEN, "11:22", "B"),
+])
+def test_counts_just_off_the_ratio_fail(text, ratio, device):
+    with pytest.raises(PatternError, match=f"device {device} has .* ratio {ratio} .* column"):
+        parse(text, ratio)
