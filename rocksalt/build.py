@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .cases import all_cases
+from .cases import CASES, CaseError, all_cases
 from .lef import write_lef
 from .primitives import CELLS
 from .units import make_units
@@ -23,9 +23,9 @@ def write_gds(array, path):
     array.layout.write(str(path), options)
 
 
-def every_cell():
+def every_cell(cases=CASES):
     cells = {name: make() for name, make in CELLS.items()}
-    for name, case in all_cases().items():
+    for name, case in all_cases(cases).items():
         if name in cells:
             raise SystemExit(f"case {name} has the name of a primitive")
         cells[name] = case
@@ -58,8 +58,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rocksalt.build")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--cases", default=CASES, help="folder of pattern cases, one TOML file each")
     args = parser.parse_args(argv)
-    cells = every_cell()
+    try:
+        cells = every_cell(args.cases)
+    except CaseError as error:
+        print(f"{parser.prog}: error: {error}", file=sys.stderr)
+        return 1
     unknown = [name for name in args.cells if name not in cells]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(sorted(cells))}")

@@ -3,11 +3,13 @@
 import tomllib
 from pathlib import Path
 
+from .pattern import PatternError, parse
 from .primitives import Primitive
-from .units import Unit
+from .units import Unit, UnitError
 
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 KEYS = {"pattern", "ratio", "series", "device", "w", "l", "nets"}
+TERMINALS = ("d", "g", "s")
 
 
 class CaseError(ValueError):
@@ -19,26 +21,52 @@ def load(path):
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CaseError(f"case {path}: {error}") from None
     unknown = sorted(set(data) - KEYS)
     missing = sorted({"pattern", "device", "w", "l"} - set(data))
     if unknown or missing:
         raise CaseError(f"case {path}: unknown keys {unknown} and missing keys {missing}")
-    unit = Unit(data["device"], data["w"], data["l"])
-    pattern = data["pattern"]
-    labels = sorted({char for char in pattern if char.isalpha() and char != "D"})
+
+    for key in ("pattern", "ratio", "device", "w", "l"):
+        if key in data and not isinstance(data[key], str):
+            raise CaseError(f"case {path}: {key} = {data[key]!r} must be a string")
+
+    # Parse here so that a bad pattern is reported against its file, not when the cell is drawn
+    try:
+        unit = Unit(data["device"], data["w"], data["l"])
+        pattern = parse(data["pattern"], data.get("ratio", "1:1"), data.get("series", 1))
+    except (UnitError, PatternError) as error:
+        raise CaseError(f"case {path}: {error}") from None
+
     nets = data.get("nets", {})
-    devices = {label: {"d": f"D{label}", "g": f"G{label}", "s": "S", **nets.get(label, {})} for label in labels}
+    if not isinstance(nets, dict):
+        raise CaseError(f"case {path}: nets must be a table of devices, not {nets!r}")
+    devices = {}
+    for label in pattern.labels:
+        terminals = nets.get(label, {})
+        if not isinstance(terminals, dict) or set(terminals) - set(TERMINALS) \
+                or not all(isinstance(net, str) and net for net in terminals.values()):
+            raise CaseError(f"case {path}: nets of device {label} must map d, g and s to net names, "
+                            f"not {terminals!r}")
+        devices[label] = {"d": f"D{label}", "g": f"G{label}", "s": "S", **terminals}
+    strangers = sorted(set(nets) - set(pattern.labels))
+    if strangers:
+        raise CaseError(f"case {path}: nets name {', '.join(strangers)}, which the pattern "
+                        f"{pattern.text!r} does not hold")
+
     ports = []
-    for label in labels:
-        for terminal in ("d", "g", "s"):
+    for label in pattern.labels:
+        for terminal in TERMINALS:
             if devices[label][terminal] not in ports and devices[label][terminal] != unit.rail:
                 ports.append(devices[label][terminal])
     ports.append(unit.rail)
-    return Primitive(name=path.stem, pattern=pattern, ratio=data.get("ratio", "1:1"), unit=unit,
-                     devices=devices, ports=tuple(ports), series=data.get("series", 1))
+    return Primitive(name=path.stem, pattern=pattern.text, ratio=data.get("ratio", "1:1"), unit=unit,
+                     devices=devices, ports=tuple(ports), series=pattern.series)
 
 
 def all_cases(folder=CASES):
-    return {path.stem: load(path) for path in sorted(Path(folder).glob("*.toml"))}
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CaseError(f"case folder {folder} is missing")
+    return {path.stem: load(path) for path in sorted(folder.glob("*.toml"))}

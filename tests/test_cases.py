@@ -1,3 +1,6 @@
+import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -47,3 +50,50 @@ def test_score_draws_are_fixed_by_the_seed():
     assert first == again != other
     for cell in score_cases(1, 20):
         cell.parsed()
+
+
+# MALFORMED CASES
+
+MALFORMED = ROOT / "tests" / "cases" / "malformed"
+MALFORMED_CASES = [
+    ("lower_case.toml", "column 3"),
+    ("short_row.toml", "column 6"),
+    ("off_ratio.toml", "column 2"),
+    ("signed_ratio.toml", "column 1"),
+    ("series_text.toml", "series = '2'"),
+    ("unknown_device.toml", "device 'nodevice'"),
+    ("stranger_net.toml", "nets name C"),
+    ("number_width.toml", "w = 2"),
+]
+
+
+@pytest.mark.parametrize("name, words", MALFORMED_CASES)
+def test_malformed_case_fails_when_loaded(name, words):
+    with pytest.raises(CaseError) as caught:
+        load(MALFORMED / name)
+    message = str(caught.value)
+    assert message.startswith(f"case {MALFORMED / name}: ")
+    assert words in message
+
+
+@pytest.mark.parametrize("name, words", MALFORMED_CASES)
+def test_build_names_the_malformed_case_in_one_line(tmp_path, name, words):
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    shutil.copy(ROOT / "tests" / "cases" / "abab_nmos.toml", cases)
+    shutil.copy(MALFORMED / name, cases)
+    command = [sys.executable, "-m", "rocksalt.build", "--cases", str(cases), "--out", str(tmp_path / "out")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1, done.stderr
+    assert str(cases / name) in lines[0] and words in lines[0]
+    assert not (tmp_path / "out").exists()
+
+
+def test_build_fails_on_a_missing_case_folder(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "rocksalt.build", "--cases", str(tmp_path / "none"),
+                           "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == [f"python3 -m rocksalt.build: error: case folder {tmp_path / 'none'} is missing"]

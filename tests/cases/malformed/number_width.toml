@@ -1,0 +1,4 @@
+pattern = "ABAB"
+device = "nmosHV"
+w = 2
+l = "1u"

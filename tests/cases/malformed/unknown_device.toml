@@ -1,0 +1,4 @@
+pattern = "DABBAD/DBAABD"
+device = "nodevice"
+w = "2u"
+l = "1u"

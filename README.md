@@ -35,7 +35,9 @@ off. `SIGNOFF OPEN` exits 0, but `make test` counts it as a failure.
 
 Every file in tests/cases/*.toml is a pattern case (pattern, ratio, series, device, W and
 L), drawn as a cell of its own name and signed off with the primitives. By default device X
-of a case has drain DX, gate GX and source S.
+of a case has drain DX, gate GX and source S. A case is parsed when it is loaded, so a bad
+pattern, ratio, series, device or net stops the build with one line that names the file.
+The files in tests/cases/malformed must fail in this way and are not cells.
 
 The build writes build/gds/CELL.gds, build/spice/CELL.spice, build/lef/CELL.lef and
 build/meta/CELL.json, the last holding the pattern, the grid centroids and each unit's gate
