@@ -345,8 +345,28 @@ def write_table(path, rows, command):
     partial.replace(path)
 
 
+def grid(device):
+    """Every key (device, corner, temp_c, l_um, w_um, ng, id_na) that a table of the device holds once."""
+    return {(device, corner, temp_c, size.l_um, size.w_um, size.ng, float(current_na))
+            for corner in CORNERS for temp_c in TEMPS_C for size in sizes(device) for current_na in CURRENTS_NA}
+
+
+def table_key(row):
+    return (row["device"], row["corner"], row["temp_c"], round(row["l_um"], 6), round(row["w_um"], 6), row["ng"],
+            row["id_na"])
+
+
+def describe(key):
+    device, corner, temp_c, l_um, w_um, ng, id_na = key
+    return f"{device} at {corner}, {temp_c} C, L = {l_um:g} um W = {w_um:g} um ng = {ng}, {id_na:g} nA"
+
+
 def read_table(path):
-    """Rows of one generated table as dicts with numbers already converted."""
+    """Rows of one generated table as dicts with numbers already converted.
+
+    A table must hold the full sweep grid of its device, every point once, because a worst case
+    taken over a table with rows missing is not a worst case over the corners.
+    """
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such table; make sizing writes it")
@@ -358,6 +378,8 @@ def read_table(path):
         raise TableError(f"{path}:2: header is not {','.join(COLUMNS)}")
 
     rows = []
+    seen = {}
+    expected = None
     for number, fields in enumerate(csv.reader(lines[2:]), 3):
         try:
             if len(fields) != len(COLUMNS):
@@ -376,14 +398,42 @@ def read_table(path):
                 raise ValueError
         except ValueError:
             raise TableError(f"{path}:{number}: garbled line {lines[number - 1]!r}") from None
+
+        if row["id_na"] <= 0:
+            raise TableError(f"{path}:{number}: current {row['id_na']:g} nA is not above zero")
+        key = table_key(row)
+        if key in seen:
+            raise TableError(f"{path}:{number}: {describe(key)} again, first on line {seen[key]}")
+        if expected is None:
+            expected = grid(row["device"])
+        if key not in expected:
+            raise TableError(f"{path}:{number}: {describe(key)} is not a point of the sweep grid")
+        seen[key] = number
         rows.append(row)
     if not rows:
         raise TableError(f"{path}: the table holds no rows")
+
+    # Grid check
+    missing = sorted(expected - set(seen), key=lambda key: (CORNERS.index(key[1]), *key[2:]))
+    if missing:
+        conditions = {}
+        for key in missing:
+            conditions.setdefault(key[1:3], []).append(key)
+        share = len(expected) // (len(CORNERS) * len(TEMPS_C))
+        gaps = [f"{corner}, {temp_c} C (all {share})" if len(keys) == share
+                else f"{corner}, {temp_c} C ({len(keys)} of {share}, first {describe(keys[0])})"
+                for (corner, temp_c), keys in conditions.items()]
+        more = f" and {len(gaps) - 3} more conditions" if len(gaps) > 3 else ""
+        raise TableError(f"{path}: {len(missing)} of the {len(expected)} points of the sweep grid are missing, "
+                         f"at {'; '.join(gaps[:3])}{more}")
     return rows
 
 
 def load_table(device, folder=TABLES):
-    return read_table(Path(folder) / f"{device}.csv")
+    rows = read_table(Path(folder) / f"{device}.csv")
+    if rows[0]["device"] != device:
+        raise TableError(f"{Path(folder) / f'{device}.csv'}: the table holds {rows[0]['device']}, not {device}")
+    return rows
 
 
 # LOOKUP

@@ -61,7 +61,9 @@ builds.
 27 and 125 C into sizing/tables (committed, first line names the command), measures kappa
 a second way with the tanh-intercept bench, and writes doc/sizing.md: device sizes, the
 predicted amplifier rows at their worst condition, the footprint of every array and a check
-of the equations against `signoff sim` on a one-stage amplifier (sizing/check).
+of the equations against `signoff sim` on a one-stage amplifier (sizing/check). A table is
+refused when it misses a point of the sweep grid (corner, temperature, size and current),
+holds one twice or holds a current that is not above zero.
 
 ## Checks
 
