@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import sizing, tanh_kappa
+from . import sizing, sweeps, tanh_kappa
 from .simulate import SimulateError, signoff_sim
 from .primitives import CELLS, Primitive
 from .units import Unit, make_units
@@ -27,6 +27,8 @@ TAIL_ARRAYS = {
         ("XREF", "XOUT", "IBIAS", "OUT", "VSS")),
 }
 
+
+COMMON_MODE_V = 3.3 / 2  # the amplifier's inputs at VDD/2, as in sizing.amplifier_at
 
 CHECK_CONFIG = "sizing/check/ota1.toml"
 CHECK_ROWS = {"ac": "gain", "gm": "gm", "offset": "offset"}
@@ -58,6 +60,19 @@ def spread(results, name, lowest=True, scale=1.0):
     return value, where(key)
 
 
+def body_effect(table_kappa, near_ground, common_mode):
+    """The pair's kappa at the amplifier's common mode against the table and the tanh bench near ground."""
+    def against(reference):
+        rise = common_mode.intercepts.kappa / reference - 1
+        return f"{abs(rise) * 100:.0f}% {'above' if rise >= 0 else 'below'}"
+
+    return (f"The pair's kappa is taken with its source grounded, as the tables are. In the amplifier the inputs "
+            f"sit at {common_mode.vcm:g} V and the pair's source {common_mode.vsource_origin:.2f} V above its bulk, "
+            f"so the body effect raises kappa. The tanh bench below gives {common_mode.intercepts.kappa:.4f} there, "
+            f"about {against(table_kappa)} the table's {table_kappa:.4f} and {against(near_ground.intercepts.kappa)} "
+            f"the same bench with its source at {near_ground.vsource_origin * 1e3:.0f} mV.")
+
+
 def footprints(units_folder):
     arrays = {"Q1, Q2 (pair_n)": CELLS["pair_n"](), "Q3, Q4 (mirror_p)": CELLS["mirror_p"](),
               "Q5, Q6 (mirror_p)": CELLS["mirror_p"](), "Q7, Q8 (mirror_n)": CELLS["mirror_n"]()}
@@ -70,7 +85,7 @@ def footprints(units_folder):
     return found
 
 
-def report(tables_folder, units_folder, tanh_result, check):
+def report(tables_folder, units_folder, tanh_result, check, tanh_common_mode):
     tables = sizing.Tables(tables_folder)
     results = sizing.over_corners(tables)
     typical = results[("tt", 27, 3.3)]
@@ -120,9 +135,8 @@ def report(tables_folder, units_folder, tanh_result, check):
         "",
         "The Early voltage of the pair is read at Vds = 0.5 V, of Q4 and Q8 at VDD/2 and of Q6 at VDD less Q7's Vgs, "
         "linear between the tables' 0.5 V and 1.65 V columns and held flat outside them. W/L between two "
-        "table sizes is interpolated in ln(W/L). The pair's kappa is taken with its source grounded, as "
-        "the tables are; the pair in the amplifier sits about 1 V above its bulk, which raises kappa by "
-        "about 7% through the body effect (tanh bench below).",
+        "table sizes is interpolated in ln(W/L). "
+        + body_effect(sizing.PAIR.value(tables, "kappa", "tt", 27, half), tanh_result, tanh_common_mode),
         "",
     ]
 
@@ -265,9 +279,13 @@ def report(tables_folder, units_folder, tanh_result, check):
         "| Method | kappa |",
         "|---|---|",
         f"| slope of ln(Id) against Vg, L = 2 um, W/L = 10, {half:g} nA, tt, 27 C | {table_kappa:.4f} |",
-        f"| tanh intercepts, pair_n at {half:g} nA per side, tt, 27 C | {tanh_result.intercepts.kappa:.4f} |",
+    ]
+    for bench in (tanh_result, tanh_common_mode):
+        lines.append(f"| tanh intercepts, pair_n at {half:g} nA per side, tt, 27 C, inputs at {bench.vcm:g} V, "
+                     f"source at {bench.vsource_origin * 1e3:.0f} mV | {bench.intercepts.kappa:.4f} |")
+    lines += [
         "",
-        f"The two differ by {difference:+.1f}%, "
+        f"The slope and the intercepts with the source near ground differ by {difference:+.1f}%, "
         + ("within the 10% that the comparison allows." if abs(difference) <= 10 else
            "outside the 10% that the comparison allows, so the sizing test fails."),
         "",
@@ -283,8 +301,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         result = tanh_kappa.measure()
-        text = report(args.tables, args.units, result, simulated_check())
-    except (sizing.SizingError, tanh_kappa.TanhError, ValueError) as error:
+        common_mode = tanh_kappa.measure(vcm=COMMON_MODE_V)
+        text = report(args.tables, args.units, result, simulated_check(), common_mode)
+    except (sizing.SizingError, sweeps.SweepError, tanh_kappa.TanhError, ValueError) as error:
         print(f"sizing_report: error: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)

@@ -1,4 +1,7 @@
 import math
+import re
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -119,3 +122,38 @@ def test_prediction_against_signoff_sim(tables):
     simulated = simulated_check()
     for figure in ("gain", "gm_s", "offset_sigma"):
         assert predicted[figure] == pytest.approx(simulated[figure], rel=AGREEMENT), figure
+
+
+# BODY EFFECT IN THE REPORT
+
+def bench(kappa, vcm, source_v):
+    return SimpleNamespace(vcm=vcm, vsource_origin=source_v, intercepts=SimpleNamespace(kappa=kappa))
+
+
+@pytest.mark.parametrize("table, near_ground, common_mode, words", [
+    # 0.84 / 0.70 = 1.20 and 0.84 / 0.75 = 1.12
+    (0.70, 0.75, 0.84, "gives 0.8400 there, about 20% above the table's 0.7000 and 12% above the same bench"),
+    # 0.72 / 0.80 = 0.90 and 0.72 / 0.78 = 0.923
+    (0.80, 0.78, 0.72, "gives 0.7200 there, about 10% below the table's 0.8000 and 8% below the same bench"),
+])
+def test_body_effect_figure_follows_the_kappas(table, near_ground, common_mode, words):
+    from rocksalt.sizing_report import body_effect
+
+    text = body_effect(table, bench(near_ground, 0.55, 0.069), bench(common_mode, 1.65, 0.933))
+    assert words in text
+    assert "inputs sit at 1.65 V and the pair's source 0.93 V above its bulk" in text
+    assert "with its source at 69 mV." in text
+
+
+def test_body_effect_in_the_document_follows_its_own_kappas():
+    text = (Path(__file__).resolve().parents[1] / "doc" / "sizing.md").read_text()
+    found = re.search(r"gives (0\.\d{4}) there, about (\d+)% (above|below) the table's (0\.\d{4}) and (\d+)% "
+                      r"(above|below) the same bench with its source at (\d+) mV", text)
+    assert found, "the body-effect sentence is missing from doc/sizing.md"
+    common_mode, to_table, table_sense, table, to_near, near_sense, source_mv = found.groups()
+    slope_row = re.search(r"^\| slope of ln\(Id\) .* \| (0\.\d{4}) \|$", text, re.MULTILINE)
+    near_row = re.search(rf"^\| tanh intercepts, .* source at {source_mv} mV \| (0\.\d{{4}}) \|$", text, re.MULTILINE)
+    assert slope_row.group(1) == table
+    sign = {"above": 1, "below": -1}
+    assert round((float(common_mode) / float(table) - 1) * 100) == sign[table_sense] * int(to_table)
+    assert round((float(common_mode) / float(near_row.group(1)) - 1) * 100) == sign[near_sense] * int(to_near)

@@ -15,7 +15,7 @@ The bias is Ib = 100 nA, so each side of the pair and each mirror carries 50 nA 
 | Q5, Q6 | PMOS mirror, Q5 diode on Q2's drain, Q6 feeds Q7 | mirror_p | 5 x 10 | 4 | 2 | 200 | 0.549 | 0.527 (ss, -40 C, 2.2 V) | 0.217 | 0.319 (ss, -40 C, 2.2 V) | 788.8 | 464.5 (ff, 125 C, 2.2 V) |
 | Q7, Q8 | NMOS mirror, Q7 diode, Q8 output sink | mirror_n | 4 x 10 | 4 | 1.6 | 160 | 0.647 | 0.615 (ss, -40 C, 2.2 V) | 0.143 | 0.254 (ss, -40 C, 2.2 V) | 117.8 | 67.9 (ff, -40 C, 2.2 V) |
 
-The Early voltage of the pair is read at Vds = 0.5 V, of Q4 and Q8 at VDD/2 and of Q6 at VDD less Q7's Vgs, linear between the tables' 0.5 V and 1.65 V columns and held flat outside them. W/L between two table sizes is interpolated in ln(W/L). The pair's kappa is taken with its source grounded, as the tables are; the pair in the amplifier sits about 1 V above its bulk, which raises kappa by about 7% through the body effect (tanh bench below).
+The Early voltage of the pair is read at Vds = 0.5 V, of Q4 and Q8 at VDD/2 and of Q6 at VDD less Q7's Vgs, linear between the tables' 0.5 V and 1.65 V columns and held flat outside them. W/L between two table sizes is interpolated in ln(W/L). The pair's kappa is taken with its source grounded, as the tables are. In the amplifier the inputs sit at 1.65 V and the pair's source 0.93 V above its bulk, so the body effect raises kappa. The tanh bench below gives 0.7959 there, about 9% above the table's 0.7282 and 7% above the same bench with its source at 69 mV.
 
 ## Predicted rows
 
@@ -89,6 +89,7 @@ The tanh-intercept bench (python3 -m rocksalt.tanh_kappa, tt, 27 C, inputs at 0.
 | Method | kappa |
 |---|---|
 | slope of ln(Id) against Vg, L = 2 um, W/L = 10, 50 nA, tt, 27 C | 0.7282 |
-| tanh intercepts, pair_n at 50 nA per side, tt, 27 C | 0.7411 |
+| tanh intercepts, pair_n at 50 nA per side, tt, 27 C, inputs at 0.55 V, source at 69 mV | 0.7411 |
+| tanh intercepts, pair_n at 50 nA per side, tt, 27 C, inputs at 1.65 V, source at 933 mV | 0.7959 |
 
-The two differ by +1.8%, within the 10% that the comparison allows.
+The slope and the intercepts with the source near ground differ by +1.8%, within the 10% that the comparison allows.
