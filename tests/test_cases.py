@@ -30,8 +30,9 @@ def test_cases_cover_the_pattern_kinds():
     assert any(set(p.rows[0]) == {"D"} for p in parsed)
 
 
-def test_cross_case_has_inner_tap_columns_and_rows(tmp_path):
-    case = load(CASES / "cross_nmos.toml")
+@pytest.mark.parametrize("name", ["cross_nmos", "cross_pmos"])
+def test_cross_case_has_inner_tap_columns_and_rows(tmp_path, name):
+    case = load(CASES / f"{name}.toml")
     paths = make_units([case.unit], tmp_path)
     meta = case.draw(paths[case.unit.key]).meta
     assert len(meta["inner_tap_columns_um"]) >= 1

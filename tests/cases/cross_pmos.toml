@@ -1,0 +1,4 @@
+pattern = "ABBA/BAAB/ABBA"
+device = "pmosHV"
+w = "10u"
+l = "10u"
