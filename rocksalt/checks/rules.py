@@ -1,4 +1,4 @@
-"""Latch-up tie distances LU.a and LU.b, measured at every point of the diffusion."""
+"""Latch-up tie distances LU.a and LU.b, and the space beside wide metal lines."""
 
 import argparse
 import math
@@ -209,12 +209,247 @@ def check(path):
     return Report(path, top.name, figures)
 
 
+# WIDE LINES
+
+@dataclass(frozen=True)
+class WideRule:
+    name: str
+    width_um: float  # a line wider than this is wide
+    run_um: float  # the rule holds over a parallel run longer than this
+    space_um: float  # a space equal to this passes
+
+
+_WIDE_UPPER = {"Metal2": layers.METAL2, "Metal3": layers.METAL3, "Metal4": layers.METAL4, "Metal5": layers.METAL5}
+
+# layer: GDS layer, search distance in um, rules
+WIDE_LAYERS = {
+    "Metal1": (layers.METAL1, 2.0, (WideRule("M1.e", 0.3, 1.0, 0.22), WideRule("M1.f", 10.0, 10.0, 0.6))),
+    **{name: (spec, 2.0, (WideRule(f"M{name[-1]}.e", 0.39, 1.0, 0.24), WideRule(f"M{name[-1]}.f", 10.0, 10.0, 0.6)))
+       for name, spec in _WIDE_UPPER.items()},
+    "TopMetal2": (layers.TOPMETAL2, 10.0, (WideRule("TM2.bR", 5.0, 50.0, 5.0),)),
+}
+
+# Each facing direction is turned to face up, so only upward spaces are measured.
+WIDE_ROTATIONS = (db.Trans.R0, db.Trans.R90, db.Trans.R180, db.Trans.R270)
+
+
+@dataclass(frozen=True)
+class WideFigure:
+    layer: str
+    status: str  # pass, fail or not applicable
+    margin_um: float | None = None
+    space_um: float | None = None
+    run_um: float | None = None
+    rule: WideRule | None = None
+    point_um: tuple[float, float] | None = None
+    reason: str = ""
+
+    @property
+    def failed(self):
+        return self.status == "fail"
+
+    def line(self, name):
+        if self.margin_um is None:
+            return f"{name} wide_space {self.layer}: {self.status}, {self.reason}"
+        x, y = self.point_um
+        return (f"{name} wide_space {self.layer}: least margin {self.margin_um:.3f} um "
+                f"(space {self.space_um:.3f}, run {self.run_um:.3f}, limit {self.rule.space_um:g}, "
+                f"{self.rule.name}) at ({x:.3f}, {y:.3f}), {self.status}")
+
+
+@dataclass(frozen=True)
+class WideReport:
+    path: Path
+    name: str
+    figures: dict
+
+    @property
+    def passed(self):
+        return not any(figure.failed for figure in self.figures.values())
+
+
+def _wide_steps(value_um, dbu, path):
+    steps = value_um / dbu
+    if abs(steps - round(steps)) > 1e-6:
+        raise RuleError(f"{path}: {value_um} um is off the {dbu} um database grid")
+    return round(steps)
+
+
+def _wide_part(metal, width):
+    """Every point of the metal that a square wider than width fits around.
+
+    Sizing runs on doubled coordinates, so an odd width stays on the grid. The opening of
+    a Manhattan region has its corners on the region's own coordinates, so halving back is
+    exact. A line exactly width wide erodes to nothing and is not wide.
+    """
+    doubled = metal.transformed(db.ICplxTrans(2.0))
+    opened = doubled.sized(-width).sized(width)
+    return opened.transformed(db.ICplxTrans(0.5)) & metal
+
+
+def _wide_rows(edges):
+    """Top and bottom edges as (y, left, right); the metal lies right of every edge."""
+    tops, bottoms = [], []
+    for edge in edges.each():
+        if edge.p1.y != edge.p2.y:
+            continue
+        if edge.p1.x < edge.p2.x:
+            tops.append((edge.p1.y, edge.p1.x, edge.p2.x))
+        else:
+            bottoms.append((edge.p1.y, edge.p2.x, edge.p1.x))
+    return (np.array(tops, dtype=np.int64).reshape(-1, 3),
+            np.array(bottoms, dtype=np.int64).reshape(-1, 3))
+
+
+def _wide_facing(wide_tops, metal_tops):
+    """The parts of the wide tops that are tops of the metal too, so nothing lies on them."""
+    pieces = []
+    for y, left, right in wide_tops:
+        same = metal_tops[(metal_tops[:, 0] == y) & (metal_tops[:, 1] < right) & (metal_tops[:, 2] > left)]
+        pieces.extend((y, max(left, low), min(right, high)) for _, low, high in same)
+    return pieces
+
+
+def _wide_spaces(pieces, bottoms, search):
+    """Each run from a facing piece up to the first metal edge it sees, as (space, run, left, right, y)."""
+    bottoms = bottoms[np.argsort(bottoms[:, 0], kind="stable")]
+    for y, left, right in pieces:
+        low, high = np.searchsorted(bottoms[:, 0], [y, y + search], side="right")
+        near = bottoms[low:high]
+        near = near[(near[:, 1] < right) & (near[:, 2] > left)]
+        if not len(near):
+            continue
+
+        # first edge above each stretch between cuts
+        cuts = np.unique(np.clip(np.concatenate(([left, right], near[:, 1], near[:, 2])), left, right))
+        middles = (cuts[:-1] + cuts[1:]) / 2
+        covers = (near[None, :, 1] < middles[:, None]) & (near[None, :, 2] > middles[:, None])
+        heights = np.where(covers, near[None, :, 0], np.iinfo(np.int64).max)
+        first = np.where(covers.any(axis=1), heights.argmin(axis=1), -1)
+
+        # join stretches that see the same edge
+        start = 0
+        for index in range(1, len(first) + 1):
+            if index < len(first) and first[index] == first[start]:
+                continue
+            if first[start] >= 0:
+                space = int(near[first[start], 0] - y)
+                yield space, int(cuts[index] - cuts[start]), int(cuts[start]), int(cuts[index]), int(y)
+            start = index
+
+
+def wide_pairs(metal, width, run, search):
+    """Every space beside a line wider than width over a run above run, as (space, run, x, y) in dbu.
+
+    Width is the side of the largest square that fits in the metal around a point, so a line
+    that is wide over part of its length is wide there only, and only that part counts for
+    the run. The run is the length over which the wide edge and the facing edge project onto
+    each other, less any part hidden behind other metal. A notch of one polygon counts as a
+    space like any other. The point lies halfway across the space, in doubled dbu.
+    """
+    wide = _wide_part(metal, width)
+    pairs = []
+    for turn in WIDE_ROTATIONS:
+        metal_tops, bottoms = _wide_rows(metal.transformed(turn).edges())
+        wide_tops = _wide_rows(wide.transformed(turn).edges())[0]
+        back = turn.inverted()
+        for space, length, left, right, y in _wide_spaces(_wide_facing(wide_tops, metal_tops), bottoms, search):
+            if length > run:
+                middle = back * db.Point(left + right, 2 * y + space)
+                pairs.append((space, length, middle.x, middle.y))
+    return pairs
+
+
+def _wide_region(layout, top, spec):
+    index = layout.find_layer(db.LayerInfo(*spec))
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def _wide_off_axis(metal):
+    for edge in metal.edges().each():
+        if edge.p1.x != edge.p2.x and edge.p1.y != edge.p2.y:
+            return edge
+    return None
+
+
+def _wide_figure(name, metal, dbu, path):
+    spec, search_um, branches = WIDE_LAYERS[name]
+    if metal.is_empty():
+        return WideFigure(name, "not applicable", reason=f"no {name} in the layout")
+    edge = _wide_off_axis(metal)
+    if edge is not None:
+        raise RuleError(f"{path}: {name} has an edge off the axes at ({edge.p1.x * dbu:.3f}, "
+                        f"{edge.p1.y * dbu:.3f}), which the wide-line check cannot measure")
+
+    search = _wide_steps(search_um, dbu, path)
+    worst = None
+    for rule in branches:
+        limit = _wide_steps(rule.space_um, dbu, path)
+        width, run = _wide_steps(rule.width_um, dbu, path), _wide_steps(rule.run_um, dbu, path)
+        for space, length, x, y in wide_pairs(metal, width, run, search):
+            key = (space - limit, x, y)
+            if worst is None or key < worst[0]:
+                worst = (key, space, length, rule)
+    if worst is None:
+        first = branches[0]
+        if _wide_part(metal, _wide_steps(first.width_um, dbu, path)).is_empty():
+            return WideFigure(name, "not applicable", reason=f"no line wider than {first.width_um:g} um")
+        return WideFigure(name, "not applicable",
+                          reason=f"no metal within {search_um:g} um of a line wider than "
+                                 f"{first.width_um:g} um over a run above {first.run_um:g} um")
+
+    (margin, x, y), space, run, rule = worst
+    return WideFigure(name, "fail" if margin < 0 else "pass", round(margin * dbu, 6),
+                      round(space * dbu, 6), round(run * dbu, 6), rule,
+                      (round(x * dbu / 2, 4), round(y * dbu / 2, 4)))
+
+
+def check_wide(path):
+    """Least margin beside wide lines on every metal of the top cell of one GDS file."""
+    path = Path(path)
+    layout = gds.read(path, RuleError)
+    top = gds.single_top(layout, path, RuleError)
+
+    metals = {name: _wide_region(layout, top, spec) for name, (spec, _, _) in WIDE_LAYERS.items()}
+    if all(metal.is_empty() for metal in metals.values()):
+        raise RuleError(f"{path}: no metal from Metal1 to TopMetal2 in top cell {top.name}")
+
+    figures = {name: _wide_figure(name, metal, layout.dbu, path) for name, metal in metals.items()}
+    return WideReport(path, top.name, figures)
+
+
+def wide_main(paths):
+    passed = True
+    for path in paths:
+        try:
+            report = check_wide(path)
+        except RuleError as error:
+            print(error, file=sys.stderr)
+            passed = False
+            continue
+        except Exception as error:
+            print(f"{path}: unexpected {type(error).__name__}: {error}", file=sys.stderr)
+            passed = False
+            continue
+        for figure in report.figures.values():
+            print(figure.line(report.name))
+        passed = passed and report.passed
+
+    print("WIDE PASS" if passed else "WIDE FAIL")
+    return 0 if passed else 1
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rocksalt.checks.rules")
+    parser.add_argument("--wide", action="store_true", help="space beside wide metal lines instead of LU")
     parser.add_argument("gds", nargs="+", type=Path)
     args = parser.parse_args(argv)
+    if args.wide:
+        return wide_main(args.gds)
 
     passed = True
     for path in args.gds:
