@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CASES := $(basename $(notdir $(wildcard tests/cases/*.toml)))
 CELLS := mirror_n mirror_p pair_n $(CASES)
 
-.PHONY: all cells views sizing checks check-centroid check-lu test signoff clean
+.PHONY: all cells views sizing checks check-centroid check-lu check-wide test signoff clean
 
 all: cells
 
@@ -34,7 +34,10 @@ check-centroid:
 check-lu:
 	$(PYTHON) -m rocksalt.checks.rules $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
-checks: check-centroid check-lu
+check-wide:
+	$(PYTHON) -m rocksalt.checks.rules --wide $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+checks: check-centroid check-lu check-wide
 
 test: all
 	$(PYTHON) -m pytest -q

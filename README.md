@@ -67,6 +67,7 @@ of the equations against `signoff sim` on a one-stage amplifier (sizing/check).
 |---|---|
 | `make check-centroid` | devices extracted from each GDS, series chains joined, centroids of common-centroid devices within 0.01 um, unit counts, guard ring one closed loop |
 | `make check-lu` | LU.b, the largest distance from N+ Activ outside an NWell to a pSD tie, and LU.a for P+ Activ in an NWell, each at most 20 um |
+| `make check-wide` | the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, M2.e to M5.f, TM2.bR), as the least margin per layer within 2 um of the line (10 um on TopMetal2) |
 | `python3 -m rocksalt.score --seed N --count M` | a score: M random patterns built and counted LVS-clean and checker-clean; it gates nothing |
 
 ## Layout
