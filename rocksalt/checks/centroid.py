@@ -9,14 +9,21 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 
-from ..pattern import PatternError, parse
+from ..pattern import DUMMY, PatternError, parse
 from .. import gds
 
 TOLERANCE_UM = 0.01
+TIE_GAP_UM = 1.0  # longest stretch of a ring side without a tie contact
+SHOWN = 12  # placement faults printed per cell
 
 ACTIV, PSD, NWELL, GATPOLY, CONT = (1, 0), (14, 0), (31, 0), (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3, METAL3_TEXT = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (30, 25)
+
+# metadata key: type the checker needs
+NEEDED = {"cell": str, "pattern": str, "ratio": str, "series": int, "labels": list, "devices": dict,
+          "rail": str, "ring": dict, "unit": dict, "units": list}
 
 
 class CheckError(Exception):
@@ -33,16 +40,27 @@ class Element:
 
 
 @dataclass
+class Extraction:
+    elements: list
+    l2n: db.LayoutToNetlist
+    circuit: db.Circuit
+    layers: dict  # name: region known to l2n
+
+
+@dataclass
 class Report:
     cell: str
     faults: list = field(default_factory=list)
     centroids: dict = field(default_factory=dict)
     worst: tuple = None  # (distance, label, label)
+    tie_gap: tuple = None  # (um, side) of the ring side with the longest stretch without a tie
 
     @property
     def passed(self):
         return not self.faults
 
+
+# METADATA
 
 def read_meta(path):
     path = Path(path)
@@ -52,11 +70,75 @@ def read_meta(path):
         meta = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise CheckError(f"metadata {path} is not JSON: {error}") from None
-    needed = {"cell", "pattern", "ratio", "series", "labels", "devices", "rail", "ring", "unit"}
-    if not isinstance(meta, dict) or needed - set(meta):
-        missing = sorted(needed - set(meta)) if isinstance(meta, dict) else sorted(needed)
+    if not isinstance(meta, dict):
+        raise CheckError(f"metadata {path} lacks {', '.join(sorted(NEEDED))}")
+    missing = sorted(set(NEEDED) - set(meta))
+    if missing:
         raise CheckError(f"metadata {path} lacks {', '.join(missing)}")
+    for key, kind in NEEDED.items():
+        if not isinstance(meta[key], kind) or isinstance(meta[key], bool):
+            raise CheckError(f"metadata {path}: {key} is not of type {kind.__name__}")
     return meta
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_entries(meta, pattern, path):
+    for label in pattern.labels:
+        nets = meta["devices"].get(label)
+        if not isinstance(nets, dict):
+            raise CheckError(f"metadata {path} lacks devices.{label}")
+        for terminal in "dgs":
+            if not isinstance(nets.get(terminal), str) or not nets[terminal]:
+                raise CheckError(f"metadata {path} lacks devices.{label}.{terminal}")
+    if not isinstance(meta["ring"].get("kind"), str):
+        raise CheckError(f"metadata {path} lacks ring.kind")
+
+
+def read_positions(meta, pattern, tolerance, path):
+    """Gate centres of every pattern position, keyed by (row from top, column), from the unit list."""
+    wanted = {(r, c) for r, c, _ in pattern.units()}
+    positions = {}
+    for index, unit in enumerate(meta["units"]):
+        where = f"units[{index}]"
+        if not isinstance(unit, dict):
+            raise CheckError(f"metadata {path}: {where} is not an object")
+        for key in ("row", "column", "gate_centres_um"):
+            if key not in unit:
+                raise CheckError(f"metadata {path} lacks {where}.{key}")
+        row, column, points = unit["row"], unit["column"], unit["gate_centres_um"]
+        if not all(isinstance(v, int) and not isinstance(v, bool) for v in (row, column)):
+            raise CheckError(f"metadata {path}: {where} has no whole row and column")
+        if (row, column) not in wanted:
+            raise CheckError(f"metadata {path}: {where} is at row {row + 1}, column {column + 1}, "
+                             f"outside pattern {pattern.text!r}")
+        if (row, column) in positions:
+            raise CheckError(f"metadata {path}: units holds row {row + 1}, column {column + 1} twice")
+        good = (isinstance(points, list) and points
+                and all(isinstance(p, list) and len(p) == 2 and all(map(is_number, p)) for p in points))
+        if not good:
+            raise CheckError(f"metadata {path}: {where}.gate_centres_um must hold (x, y) points")
+        positions[row, column] = [(float(x), float(y)) for x, y in points]
+    for row, column in sorted(wanted - set(positions)):
+        raise CheckError(f"metadata {path} lacks units at row {row + 1}, column {column + 1}")
+
+    # Positions too close together, or out of grid order, would let a unit match the wrong position.
+    points = np.array([p for key in sorted(positions) for p in positions[key]])
+    apart = np.hypot(*(points[:, None, :] - points[None, :, :]).transpose(2, 0, 1))
+    np.fill_diagonal(apart, np.inf)
+    if apart.min() <= 2 * tolerance:
+        raise CheckError(f"metadata {path}: two gate centres of units lie within {2 * tolerance} um")
+    centre = {key: np.mean(value, axis=0) for key, value in positions.items()}
+    for (row, column), (x, y) in centre.items():
+        if (row, column + 1) in centre and centre[row, column + 1][0] <= x:
+            raise CheckError(f"metadata {path}: units at row {row + 1}, column {column + 2} "
+                             f"are not right of column {column + 1}")
+        if (row + 1, column) in centre and centre[row + 1, column][1] >= y:
+            raise CheckError(f"metadata {path}: units at row {row + 2}, column {column + 1} "
+                             f"are not below row {row + 1}")
+    return positions
 
 
 def read_layout(path):
@@ -64,6 +146,8 @@ def read_layout(path):
     gds.single_top(layout, path, CheckError)
     return layout
 
+
+# EXTRACTION
 
 def extract(layout):
     """MOS elements of the flattened top cell, each with its nets and gate centre."""
@@ -89,13 +173,13 @@ def extract(layout):
         l2n.register(diffusion, f"{kind}_sd")
         l2n.extract_devices(db.DeviceExtractorMOS3Transistor(kind.upper()), {"SD": diffusion, "G": gate, "P": poly})
         diffusions.append(diffusion)
-    taps = (activ - well) & implant, (activ & well) - implant
-    for index, tap in enumerate(taps):
-        l2n.register(tap, f"tap{index}")
+    taps = {"ptap": (activ - well) & implant, "ntap": (activ & well) - implant}
+    for name, tap in taps.items():
+        l2n.register(tap, name)
 
-    for layer in (poly, cont, metal1, via1, metal2, via2, metal3, *diffusions, *taps):
+    for layer in (poly, cont, metal1, via1, metal2, via2, metal3, *diffusions, *taps.values()):
         l2n.connect(layer)
-    for layer in (poly, *diffusions, *taps):
+    for layer in (poly, *diffusions, *taps.values()):
         l2n.connect(layer, cont)
     for lower, upper in ((cont, metal1), (metal1, via1), (via1, metal2), (metal2, via2), (via2, metal3)):
         l2n.connect(lower, upper)
@@ -122,7 +206,8 @@ def extract(layout):
         centre = (device.trans.disp.x, device.trans.disp.y)
         elements.append(Element(ends=tuple(ends), gate=gate, centre=centre,
                                 kind=device.device_class().name.lower(), inner=tuple(inner)))
-    return elements
+    return Extraction(elements=elements, l2n=l2n, circuit=circuit,
+                      layers={"cont": cont, "metal1": metal1, **taps})
 
 
 def chains(elements):
@@ -141,6 +226,7 @@ def chains(elements):
 
     loose = []
     for node, members in sharing.items():
+        members = sorted(set(members))
         if len(members) == 2:
             parent[root(members[0])] = root(members[1])
         else:
@@ -151,8 +237,116 @@ def chains(elements):
     return list(groups.values()), loose
 
 
-def ring_faults(layout, meta, centres):
-    """The ring must be one closed loop, with exactly one hole holding every gate."""
+# PLACEMENT
+
+def placement_faults(pattern, positions, owners, tolerance):
+    """Every element at a gate centre of the pattern position that carries its own label.
+
+    owners pairs each chain with its label, D for a dummy, or None where the chain matched no device.
+    """
+    keys = [(row, column) for row, column in sorted(positions) for _ in positions[row, column]]
+    points = np.array([p for key in sorted(positions) for p in positions[key]])
+    taken = [False] * len(keys)
+    faults, wrong = [], {}
+
+    for chain, label in owners:
+        spots = set()
+        for element in chain:
+            x, y = element.centre
+            distance = np.hypot(points[:, 0] - x, points[:, 1] - y)
+            nearest = int(np.argmin(distance))
+            row, column = keys[nearest]
+            if distance[nearest] > tolerance:
+                faults.append(f"unit at ({x:.3f}, {y:.3f}) lies at no pattern position "
+                              f"(nearest is row {row + 1}, column {column + 1}, {distance[nearest]:.4f} um away)")
+                continue
+            if taken[nearest]:
+                faults.append(f"row {row + 1}, column {column + 1} holds a second unit at ({x:.3f}, {y:.3f})")
+                continue
+            taken[nearest] = True
+            spots.add((row, column))
+            if label is not None and label != pattern.rows[row][column]:
+                wrong.setdefault((row, column), set()).add(label)
+        if len(spots) > 1:
+            x, y = chain[0].centre
+            faults.append(f"chain at ({x:.3f}, {y:.3f}) spans {len(spots)} pattern positions")
+
+    for (row, column), labels in sorted(wrong.items()):
+        for label in sorted(labels):
+            faults.append(f"row {row + 1}, column {column + 1} holds {label} "
+                          f"where the pattern has {pattern.rows[row][column]}")
+    empty = {}
+    for key, used in zip(keys, taken):
+        if not used:
+            empty[key] = empty.get(key, 0) + 1
+    for (row, column), count in sorted(empty.items()):
+        faults.append(f"row {row + 1}, column {column + 1} ({pattern.rows[row][column]}): "
+                      f"{count} of {len(positions[row, column])} units missing")
+
+    if len(faults) > SHOWN:
+        faults = faults[:SHOWN] + [f"{len(faults) - SHOWN} more placement faults"]
+    return faults
+
+
+# GUARD RING
+
+def loops_around(region, points):
+    """(polygon, hole count) of every polygon of region with a hole that holds every point."""
+    found = []
+    for polygon in region.each():
+        holes = [db.Polygon(list(polygon.each_point_hole(i))) for i in range(polygon.holes())]
+        if any(all(hole.inside(p) for p in points) for hole in holes):
+            found.append((polygon, len(holes)))
+    return found
+
+
+def side_boxes(loop):
+    """The four sides of a ring polygon with one hole; the corners belong to bottom and top."""
+    outer = loop.bbox()
+    inner = db.Polygon(list(loop.each_point_hole(0))).bbox()
+    return {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    }
+
+
+def longest_gap(spans, start, end):
+    """Longest stretch of [start, end] that no span covers."""
+    gap, reach = 0, start
+    for low, high in sorted(spans):
+        gap = max(gap, low - reach)
+        reach = max(reach, high)
+    return max(gap, end - reach)
+
+
+def tie_gaps(extraction, loop, kind, rail):
+    """Longest stretch without a tie on each side, in dbu, or None where no net carries the rail's name.
+
+    A tie is a Cont that sits inside the ring's tap Activ and under Metal1, both on the rail net.
+    """
+    net = extraction.circuit.net_by_name(rail)
+    if net is None:
+        return None
+    l2n, layers = extraction.l2n, extraction.layers
+    tap = l2n.shapes_of_net(net, layers[kind], True)
+    metal = l2n.shapes_of_net(net, layers["metal1"], True)
+    contacts = l2n.shapes_of_net(net, layers["cont"], True)
+    ties = [polygon.bbox() for polygon in contacts.inside(db.Region(loop) & tap & metal).each()]
+
+    gaps = {}
+    for side, strip in side_boxes(loop).items():
+        inside = [tie for tie in ties if strip.contains(tie.center())]
+        if side in ("bottom", "top"):
+            gaps[side] = longest_gap([(t.left, t.right) for t in inside], strip.left, strip.right)
+        else:
+            gaps[side] = longest_gap([(t.bottom, t.top) for t in inside], strip.bottom, strip.top)
+    return gaps
+
+
+def ring_faults(layout, meta, centres, extraction, report):
+    """The ring must be one closed loop, with exactly one hole holding every gate, tied along every side."""
     top = layout.top_cell()
 
     def region(spec):
@@ -163,10 +357,12 @@ def ring_faults(layout, meta, centres):
 
     activ, implant, well, metal1 = region(ACTIV), region(PSD), region(NWELL), region(METAL1)
     kind = meta["ring"]["kind"]
+    rail = meta["rail"]
     if kind == "ptap":
         layers_to_check = {"Activ": (activ & implant) - well, "pSD": implant - well, "Metal1": metal1}
     elif kind == "ntap":
-        layers_to_check = {"Activ": (activ & well) - implant, "Metal1": metal1}
+        # The loop is found on all Activ, so that the well and implant tests below can see a fault.
+        layers_to_check = {"Activ": activ, "Metal1": metal1}
     else:
         return [f"ring kind {kind!r} is neither ptap nor ntap"]
 
@@ -175,20 +371,37 @@ def ring_faults(layout, meta, centres):
     faults = []
     loops = {}
     for name, shapes in layers_to_check.items():
-        found = []
-        for polygon in shapes.each():
-            if polygon.holes() == 0:
-                continue
-            holes = [db.Polygon(list(polygon.each_point_hole(i))) for i in range(polygon.holes())]
-            holding = [hole for hole in holes if all(hole.inside(p) for p in points)]
-            if holding:
-                found.append((polygon, len(holes)))
+        found = loops_around(shapes, points)
         if len(found) != 1:
             faults.append(f"ring on {name}: {len(found)} closed loops enclose every device, not 1")
-        elif found[0][1] != 1:
+            continue
+        if found[0][1] != 1:
             faults.append(f"ring on {name}: the loop has {found[0][1]} holes, not 1")
+            continue
+        loop = found[0][0]
+        loops[name] = loop
+
+        # Two sides that meet only at a corner point merge into one loop, so closure is
+        # tested again on the ring shrunk by just under half its narrowest side.
+        width = min(box.width() if side in ("left", "right") else box.height()
+                    for side, box in side_boxes(loop).items())
+        depth = (width - 1) // 2
+        shrunk = loops_around(db.Region(loop).sized(-depth), points)
+        if len(shrunk) != 1 or shrunk[0][1] != 1:
+            faults.append(f"ring on {name}: open when shrunk by {depth * dbu:.3f} um, "
+                          f"just under half its {width * dbu:.3f} um width")
+
+    if "Activ" in loops:
+        gaps = tie_gaps(extraction, loops["Activ"], kind, rail)
+        if gaps is None:
+            faults.append(f"ring on Activ: no net named {rail} in the layout, so nothing ties the ring")
         else:
-            loops[name] = found[0][0]
+            side = max(gaps, key=gaps.get)
+            report.tie_gap = (gaps[side] * dbu, side)
+            for side, gap in gaps.items():
+                if gap * dbu > TIE_GAP_UM:
+                    faults.append(f"ring on Activ: {gap * dbu:.3f} um of the {side} side without a "
+                                  f"contact to Metal1 on {rail} (at most {TIE_GAP_UM} um)")
 
     if kind == "ntap" and "Activ" in loops:
         ring = db.Region(loops["Activ"])
@@ -199,6 +412,8 @@ def ring_faults(layout, meta, centres):
     return faults
 
 
+# CHECK
+
 def check(gds, meta_path, tolerance=TOLERANCE_UM):
     meta = read_meta(meta_path)
     layout = read_layout(gds)
@@ -207,11 +422,17 @@ def check(gds, meta_path, tolerance=TOLERANCE_UM):
         pattern = parse(meta["pattern"], meta["ratio"], meta["series"])
     except PatternError as error:
         raise CheckError(f"metadata {meta_path}: {error}") from None
+    check_entries(meta, pattern, meta_path)
+    positions = read_positions(meta, pattern, tolerance, meta_path)
     rail = meta["rail"]
     devices = meta["devices"]
     series = pattern.series
+    counts = sorted({len(points) for points in positions.values()})
+    if counts != [series]:
+        report.faults.append(f"the unit list has {counts} gate centres per position where series is {series}")
 
-    elements = extract(layout)
+    extraction = extract(layout)
+    elements = extraction.elements
     if not elements:
         report.faults.append("no MOS device found in the layout")
         return report
@@ -221,24 +442,29 @@ def check(gds, meta_path, tolerance=TOLERANCE_UM):
 
     by_label = {label: [] for label in pattern.labels}
     dummies = []
+    owners = []
     for chain in groups:
         gates = {element.gate for element in chain}
         ends = [end for element in chain for end in element.ends if end is not None]
         where = "(%.3f, %.3f)" % chain[0].centre
         if len(gates) != 1 or None in gates:
             report.faults.append(f"chain at {where} has gates on {sorted(map(str, gates))}")
+            owners.append((chain, None))
             continue
         gate = gates.pop()
         if all(end == rail for end in ends) and gate == rail and len(chain) == 1:
             dummies.append(chain)
+            owners.append((chain, DUMMY))
             continue
         matches = [label for label in pattern.labels
                    if devices[label]["g"] == gate and sorted(ends) == sorted([devices[label]["d"], devices[label]["s"]])]
         if len(matches) != 1:
             report.faults.append(f"chain at {where} with ends {ends} and gate {gate} matches "
                                  f"{len(matches)} devices of the pattern")
+            owners.append((chain, None))
             continue
         by_label[matches[0]].append(chain)
+        owners.append((chain, matches[0]))
 
     for label, found in by_label.items():
         wanted = pattern.count(label)
@@ -247,9 +473,10 @@ def check(gds, meta_path, tolerance=TOLERANCE_UM):
         short = [len(chain) for chain in found if len(chain) != series]
         if short:
             report.faults.append(f"device {label}: chains of {short} elements where series is {series}")
-    if len(dummies) != pattern.count("D") * series:
+    if len(dummies) != pattern.count(DUMMY) * series:
         report.faults.append(f"dummies: {len(dummies)} elements in the layout, "
-                             f"{pattern.count('D') * series} in the pattern")
+                             f"{pattern.count(DUMMY) * series} in the pattern")
+    report.faults += placement_faults(pattern, positions, owners, tolerance)
 
     for label, found in by_label.items():
         centres = [element.centre for chain in found for element in chain]
@@ -269,7 +496,7 @@ def check(gds, meta_path, tolerance=TOLERANCE_UM):
         report.faults.append(f"centroids of {first} and {second} are {distance:.4f} um apart "
                              f"(at most {tolerance} um)")
 
-    report.faults += ring_faults(layout, meta, [e.centre for e in elements])
+    report.faults += ring_faults(layout, meta, [e.centre for e in elements], extraction, report)
     return report
 
 
@@ -286,12 +513,13 @@ def main(argv=None):
         try:
             report = check(gds, meta)
         except CheckError as error:
-            print(f"{name}: cannot check: {error}")
+            print(f"{name}: FAIL cannot check: {error}")
             failed = True
             continue
         worst = f", worst pair {report.worst[1]}-{report.worst[2]} {report.worst[0]:.4f} um" if report.worst else ""
+        tie = f", ring tie gap {report.tie_gap[0]:.3f} um ({report.tie_gap[1]})" if report.tie_gap else ""
         shown = " ".join(f"{label}=({x:.3f}, {y:.3f})" for label, (x, y) in sorted(report.centroids.items()))
-        print(f"{name}: centroids {shown}{worst}")
+        print(f"{name}: centroids {shown}{worst}{tie}")
         for fault in report.faults:
             print(f"{name}: FAIL {fault}")
         failed |= not report.passed
