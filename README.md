@@ -65,7 +65,7 @@ of the equations against `signoff sim` on a one-stage amplifier (sizing/check).
 
 | Command | What it measures |
 |---|---|
-| `make check-centroid` | devices extracted from each GDS, series chains joined, centroids of common-centroid devices within 0.01 um, unit counts, guard ring one closed loop |
+| `make check-centroid` | devices extracted from each GDS and series chains joined, every unit within 0.01 um of a pattern position that carries its label, centroids of common-centroid devices within 0.01 um, unit counts, guard ring one closed loop also when shrunk by just under half its width, and at most 1 um of any ring side without a Cont to Metal1 on the rail |
 | `make check-lu` | LU.b, the largest distance from N+ Activ outside an NWell to a pSD tie, and LU.a for P+ Activ in an NWell, each at most 20 um |
 | `python3 -m rocksalt.score --seed N --count M` | a score: M random patterns built and counted LVS-clean and checker-clean; it gates nothing |
 
