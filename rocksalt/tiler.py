@@ -1,6 +1,7 @@
 """Tiler: unit cells on a fixed pitch, Metal2 tracks per row, Metal3 straps at both edges."""
 
 import math
+from fractions import Fraction
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -104,14 +105,45 @@ class Array:
     meta: dict = field(default_factory=dict)
 
 
-def gaps_for(count, span, extra):
-    """Gap indices (1..count-1) between positions that take an inner tap."""
+def balanced_gaps(pattern, axis):
+    """Gaps (1..count-1) where an inner tap shifts the same share of every common-centroid device.
+
+    A tap in gap g moves every position at or past g by the tap's width, so a device's centroid
+    moves by that width times its share of units past g. The devices of a common-centroid group
+    keep one centroid only where those shares are equal.
+    """
+    count = pattern.ncols if axis == 0 else pattern.nrows
+    groups = pattern.common_centroid_groups()
+
+    def share(label, gap):
+        points = pattern.positions(label)
+        return Fraction(sum(1 for point in points if point[axis] >= gap), len(points))
+
+    return [gap for gap in range(1, count)
+            if all(len({share(label, gap) for label in group}) == 1 for group in groups)]
+
+
+def gaps_for(count, pitch, extra, candidates=None, what="array"):
+    """Gap indices (1..count-1) that take an inner tap, chosen from candidates, so that no run
+    of positions between two taps or a tap and the ring spans more than LU_SPAN_UM."""
+    span = count * pitch
     if span <= LU_SPAN_UM:
         return []
+    allowed = list(range(1, count)) if candidates is None else sorted(candidates)
     needed = math.ceil((span + extra) / LU_SPAN_UM) - 1
-    if needed > count - 1:
-        raise TilerError(f"array is {span:.1f} um across with too few gaps for its inner taps")
-    return sorted({round(count * (i + 1) / (needed + 1)) for i in range(needed)})
+    while needed <= len(allowed):
+        ideals = [count * (i + 1) / (needed + 1) for i in range(needed)]
+        chosen = sorted({min(allowed, key=lambda gap: (abs(gap - ideal), abs(gap - round(ideal))))
+                         for ideal in ideals})
+        bounds = [0, *chosen, count]
+        longest = max(high - low for low, high in zip(bounds, bounds[1:])) * pitch
+        if len(chosen) == needed and longest <= LU_SPAN_UM:
+            return chosen
+        needed += 1
+    if len(allowed) < count - 1:
+        raise TilerError(f"{what} is {span:.1f} um across, and the gaps that keep its common-centroid "
+                         f"devices centred ({', '.join(map(str, allowed)) or 'none'}) cannot hold its inner taps")
+    raise TilerError(f"{what} is {span:.1f} um across with too few gaps for its inner taps")
 
 
 def read_unit(layout, unit, unit_path):
@@ -170,8 +202,10 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
 
     tap_w = WIDTH[kind]
     tap_extra = 2 * TAP_GAP + tap_w - UNIT_GAP
-    column_gaps = gaps_for(pattern.ncols, pattern.ncols * pitch_x, tap_extra)
-    row_gaps = gaps_for(pattern.nrows, pattern.nrows * pitch_y, tap_extra)
+    column_gaps = gaps_for(pattern.ncols, pitch_x, tap_extra, balanced_gaps(pattern, 0),
+                           f"array {name} ({pattern.text})")
+    row_gaps = gaps_for(pattern.nrows, pitch_y, tap_extra, balanced_gaps(pattern, 1),
+                        f"array {name} ({pattern.text})")
 
     def column_x(c):
         return c * pitch_x + sum(tap_extra for gap in column_gaps if gap <= c)

@@ -1,7 +1,11 @@
+import json
+
 import klayout.db as db
 import pytest
 
 from rocksalt import layers, rings, tiler
+from rocksalt.build import write_gds
+from rocksalt.checks.centroid import check
 from rocksalt.pattern import parse
 from rocksalt.primitives import mirror_n
 from rocksalt.units import Unit, make_units
@@ -156,3 +160,58 @@ def test_tap_strip_pieces_between_crossings():
     assert rings.pieces(strip, [db.DBox(-1, -1, 11, 2)]) == []
     column = db.DBox(0, 0, 0.6, 10)
     assert [(b.bottom, b.top) for b in rings.pieces(column, [db.DBox(-1, 5, 2, 5.6)])] == [(0, 5), (5.6, 10)]
+
+
+# INNER TAPS AND COMMON CENTROID
+
+def test_balanced_gaps_of_an_offset_pattern():
+    # DDDABBA: A at columns 3 and 6, B at 4 and 5. A tap in gap g moves the units at or past g.
+    # Gap 4 moves half of A and all of B, gap 6 half of A and none of B; gaps 1 to 3 and 5 move
+    # equal shares.
+    pattern = parse("DDDABBA")
+    assert tiler.balanced_gaps(pattern, 0) == [1, 2, 3, 5]
+    assert tiler.balanced_gaps(pattern, 1) == []
+
+
+def test_balanced_gaps_of_two_rows():
+    # ABBA over BAAB: a row tap moves the top row, half of A and half of B, and every column
+    # holds one A and one B, so each column gap moves equal shares too.
+    pattern = parse("ABBA/BAAB")
+    assert tiler.balanced_gaps(pattern, 1) == [1]
+    assert tiler.balanced_gaps(pattern, 0) == [1, 2, 3]
+
+
+@pytest.mark.parametrize("candidates, chosen", [(None, [2, 5]), ([1, 2, 3, 5], [2, 5]), ([2, 3, 4], [2, 4])])
+def test_gaps_nearest_the_even_spread(candidates, chosen):
+    # 7 positions of 11.28 um need two taps; the even spread sits at 2.33 and 4.67.
+    assert tiler.gaps_for(7, 11.28, 1.8, candidates) == chosen
+
+
+def test_gaps_that_leave_a_long_run_fail():
+    # Gaps 1 and 6 leave five positions, 56.4 um, between two taps.
+    with pytest.raises(tiler.TilerError, match="common-centroid devices centred \\(1, 6\\)"):
+        tiler.gaps_for(7, 11.28, 1.8, [1, 6], "array x")
+
+
+def test_inner_tap_keeps_an_offset_common_centroid(tmp_path):
+    unit = Unit("nmosHV", "2u", "1u")
+    paths = make_units([unit], tmp_path)
+    devices = {"A": {"d": "DA", "g": "GA", "s": "S"}, "B": {"d": "DB", "g": "GB", "s": "S"}}
+    array = tiler.tile("offset", parse("DDDABBA", series=3), unit, paths[unit.key], devices,
+                       ["DA", "GA", "DB", "GB", "S", "VSS"])
+    assert len(array.meta["inner_tap_columns_um"]) == 1
+    gds, meta = tmp_path / "offset.gds", tmp_path / "offset.json"
+    write_gds(array, gds)
+    meta.write_text(json.dumps(array.meta))
+    report = check(gds, meta)
+    assert report.passed, report.faults
+
+
+def test_common_centroid_with_no_balanced_gap_fails(tmp_path):
+    # ABCBA needs one tap column at 10 um units, and every gap moves A, B and C by unequal shares.
+    unit = Unit("nmosHV", "10u", "10u")
+    paths = make_units([unit], tmp_path)
+    devices = {label: {"d": f"D{label}", "g": f"G{label}", "s": "S"} for label in "ABC"}
+    with pytest.raises(tiler.TilerError, match="ABCBA.*common-centroid devices centred \\(none\\)"):
+        tiler.tile("abcba", parse("ABCBA", "2:2:1"), unit, paths[unit.key], devices,
+                   ["DA", "GA", "DB", "GB", "DC", "GC", "S", "VSS"])
