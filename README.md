@@ -53,9 +53,12 @@ builds.
   below it and gate tracks above it, one track per net, and Metal3 straps at both edges join
   each net's tracks. Ports are the labelled left-hand straps.
 - NMOS arrays are closed by a ptap ring on VSS, PMOS arrays sit in one NWell with an ntap
-  ring on VDD. An array wider or taller than 40 um gets inner tap columns or rows. Where a
-  column crosses a row, the column's contacts stop short of the row, whose own contacts
-  run through the crossing.
+  ring on VDD. An array wider or taller than 40 um gets inner tap columns or rows, so that
+  no run of positions between taps spans more than 40 um. A tap goes only into a gap that
+  moves every device of a common-centroid group by the same share of its units, so the
+  centroids still coincide, and a pattern with no such gap is refused with an error that
+  names it. Where a column crosses a row, the column's contacts stop short of the row, whose
+  own contacts run through the crossing.
 
 ## Sizing
 
