@@ -16,9 +16,10 @@ Step 2 added interdigitated, 1:N and series-stacked patterns, PMOS arrays with
 the ntap ring, the LEF writer, eleven pattern cases matched in LVS, the
 centroid checker with its faults and the LU distances. Step 3 added the device
 sweep tables, the sizing equations, the tanh-intercept kappa and the sizing
-report doc/sizing.md. Every array is signed off in CI by the configuration
-signoff/arrays.toml. Where a covering test belongs to a later step, the row
-says that it is not built yet and names the step.
+report doc/sizing.md. The repair of our own checks that opens step 4 is built
+too (Review of the built arrays, below). Every array is signed off in CI by the
+configuration signoff/arrays.toml. Where a covering test belongs to a later
+step, the row says that it is not built yet and names the step.
 
 Findings
 --------
@@ -178,7 +179,8 @@ Findings
        the ring passes the deck and still breaks the rule as written.
      - Our own LU.b measurement, with a test case at 20.01 um. Inner tap rows
        or columns where an array exceeds 40 um. The wide-line spacing rules
-       stay with the kit's deck in sign-off.
+       stayed with the kit's deck in sign-off. The plan now asks for our own
+       measurement of them as well (A7 below).
      - Built in steps 1 and 2. Inner tap columns and rows are drawn for
        arrays over 40 um (mirror_n has one inner column, tall_nmos one inner
        row, and cross_nmos one of each, crossing). rocksalt.checks.rules
@@ -280,3 +282,123 @@ steps 9 and 10. Each row gives the rule that the design will follow.
        of XI. The amplitude bench couples its sine into XI through a
        capacitor, so that XI keeps its self-bias.
      - Not built yet, build order steps 9 and 10.
+
+Review of the built arrays
+--------------------------
+
+The built arrays were tried with patterns that the project had never drawn
+and with built GDS files changed as real faults would change them. Every such
+pattern built and matched in LVS, but our own checks passed several broken
+layouts, and one pattern broke the kit's Cnt.b rule. A1 to A7 are those
+findings. A8 was found while the repairs were tried on random patterns. Each
+row names the test that fails on the checker or tiler as it was and passes
+on the repaired one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 27 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A1
+     - high
+     - The centroid checker compared only centroids. DABBAD/DABBAD drawn
+       for DABBAD/DBAABD passed, although every A unit sits beside a dummy
+       and no B unit does. Rows exchanged, DAABBD/DBBAAD for DABBAD/DBAABD
+       and ABABABAB for AABBAABB passed too. Neither LVS nor extraction sees
+       such an edge mismatch.
+     - Every extracted unit, after series joining, must lie within 0.01 um
+       of a pattern position, and its device must be the label that the
+       pattern text puts there. The tiler's own record of what it drew is
+       not trusted. A missing, extra or misplaced unit or dummy fails.
+     - test_swap_keeping_centroids_fails,
+       test_interdigitation_against_pairs_fails,
+       test_labels_recorded_by_the_tiler_are_not_trusted and
+       test_unit_position_tolerance (0.011 um fails, 0.009 um passes). The
+       row_labels fault of the arrays sign-off draws the second row with the
+       first row's labels, and the checker prints "mirror_n: FAIL row 2,
+       column 2 holds A where the pattern has B".
+   * - A2
+     - high
+     - A tap without contacts counted as a tie. With the ring's Cont removed,
+       mirror_n still read LU.b 6.4 um and its ring passed, where the nearest
+       contacted tie is 33.8 um away.
+     - Only tap Activ that carries Cont to Metal1 on the rail net is a tie,
+       in LU.b, LU.a and the ring check. The ring fails where any side runs
+       more than 1.0 um without such a contact.
+     - test_uncontacted_tap_is_no_tie, test_tap_off_the_rail_is_no_tie,
+       test_ring_without_contacts_fails, test_ring_metal_off_the_rail_fails
+       and test_tie_gap_limit (1.005 um fails, 0.995 um passes). mirror_n
+       with its ring contacts deleted now reads LU.b 33.84 um and fails.
+   * - A3
+     - medium
+     - A ring with one corner square deleted passed, because its two sides
+       still meet at a point and merge into one polygon with a hole.
+     - The loop must also be closed when shrunk by just under half its
+       width, so sides that meet at a corner only are open.
+     - test_ring_with_a_corner_cut_fails and test_narrowed_ring_side. The
+       ring_corner fault of the arrays sign-off deletes the lower left
+       corner, and the checker prints "FAIL ring on Activ: open when
+       shrunk".
+   * - A4
+     - high
+     - A PMOS well without a tap passed. A 0.3 um moat cut in the NWell just
+       inside the ntap ring left the units' well with P+ and no tie, and
+       LU.a still read 5.0 um.
+     - LU.a is measured per NWell polygon, to ties in that same well. A well
+       that holds P+ and no tie fails.
+     - test_moat_leaves_a_well_without_a_tie,
+       test_lu_a_counts_ties_of_the_same_well_only,
+       test_every_well_is_judged (both orders) and
+       test_lu_a_far_corner_of_a_rectangle (20.01 um fails, 19.99 um
+       passes).
+   * - A5
+     - medium
+     - A PMOS cell with its NWell deleted passed LU, because its P+ source and
+       drain were taken for substrate ties.
+     - The figures an array must give follow from its unit device (LU.b for
+       nmosHV, LU.a for pmosHV), and a missing one fails. Diffusion that
+       touches a gate is never a tie.
+     - test_pmos_without_its_nwell_fails, test_gated_diffusion_is_no_tie and
+       test_nmos_cell_must_give_lu_b.
+   * - A6
+     - medium
+     - An array with inner tap columns and rows broke Cnt.b where they
+       cross, because both strips drew their own contacts through the
+       crossing, 0.04 um apart. No case had both, so only sign-off DRC on an
+       unseen pattern found it.
+     - A tap column leaves out its contacts where a tap row crosses it, and
+       the tap row's Via1 stops at the column.
+     - test_crossing_tap_strips_keep_contacts_apart (NMOS and PMOS) and the
+       cases cross_nmos and cross_pmos, which the arrays sign-off checks in
+       DRC and LVS.
+   * - A7
+     - medium
+     - The space beside a wide line (M1.e, M1.f, M2.e to M5.f, TM2.bR) was
+       left to the kit's deck, which runs these rules only outside its
+       precheck mode and finds wide lines by a sizing opening.
+     - rocksalt.checks.rules measures the space from the rule text on every
+       array and prints the least margin per layer (make check-wide).
+     - tests/test_wide_lines.py, with a space 0.005 um inside each limit and
+       one on it, runs of 0.995 um and 1.005 um, widths either side of each
+       threshold and the 10 um branch. The least Metal1 margin of any array
+       is 0.385 um (mirror_n, mirror_p, series3_pmos and both cross cases).
+   * - A8
+     - high
+     - An inner tap column shifts every position past it. In DDDABBA the gap
+       chosen for it moved half of A and all of B, so the two centroids of a
+       common-centroid pattern ended 0.6 um apart, and the checker failed
+       the layout.
+     - An inner tap goes only into a gap that moves the same share of every
+       device of a common-centroid group. The gap nearest the even spread is
+       taken, more taps are added while a run between taps exceeds 40 um,
+       and a pattern with no such gap is refused with an error that names
+       it.
+     - test_balanced_gaps_of_an_offset_pattern,
+       test_inner_tap_keeps_an_offset_common_centroid,
+       test_gaps_that_leave_a_long_run_fail and
+       test_common_centroid_with_no_balanced_gap_fails. The signed-off cells
+       are unchanged.
