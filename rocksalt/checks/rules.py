@@ -516,42 +516,14 @@ def check_wide(path):
     return WideReport(path, top.name, figures)
 
 
-def wide_main(paths):
+# COMMAND LINE
+
+def report_all(paths, measure, rule):
+    """Print every figure of every file and one verdict line; a file that can't be measured fails."""
     passed = True
     for path in paths:
         try:
-            report = check_wide(path)
-        except RuleError as error:
-            print(error, file=sys.stderr)
-            passed = False
-            continue
-        except Exception as error:
-            print(f"{path}: unexpected {type(error).__name__}: {error}", file=sys.stderr)
-            passed = False
-            continue
-        for figure in report.figures.values():
-            print(figure.line(report.name))
-        passed = passed and report.passed
-
-    print("WIDE PASS" if passed else "WIDE FAIL")
-    return 0 if passed else 1
-
-
-# COMMAND LINE
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rocksalt.checks.rules")
-    parser.add_argument("--wide", action="store_true", help="space beside wide metal lines instead of LU")
-    parser.add_argument("gds", nargs="+", type=Path)
-    parser.add_argument("--meta", type=Path, help="folder of the cells' metadata (default: ../meta beside each GDS)")
-    args = parser.parse_args(argv)
-    if args.wide:
-        return wide_main(args.gds)
-
-    passed = True
-    for path in args.gds:
-        try:
-            report = check(path, args.meta / f"{path.stem}.json" if args.meta else None)
+            report = measure(path)
         except RuleError as error:
             print(error, file=sys.stderr)
             passed = False
@@ -565,8 +537,20 @@ def main(argv=None):
             print(figure.line(report.name))
         passed = passed and report.passed
 
-    print("LU PASS" if passed else "LU FAIL")
+    print(f"{rule} PASS" if passed else f"{rule} FAIL")
     return 0 if passed else 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rocksalt.checks.rules")
+    parser.add_argument("--wide", action="store_true", help="space beside wide metal lines instead of LU")
+    parser.add_argument("gds", nargs="+", type=Path)
+    parser.add_argument("--meta", type=Path, help="folder of the cells' metadata (default: ../meta beside each GDS)")
+    args = parser.parse_args(argv)
+    if args.wide:
+        return report_all(args.gds, check_wide, "WIDE")
+    return report_all(args.gds, lambda path: check(path, args.meta / f"{path.stem}.json" if args.meta else None),
+                      "LU")
 
 
 if __name__ == "__main__":
