@@ -384,8 +384,10 @@ on the repaired one.
        array and prints the least margin per layer (make check-wide).
      - tests/test_wide_lines.py, with a space 0.005 um inside each limit and
        one on it, runs of 0.995 um and 1.005 um, widths either side of each
-       threshold and the 10 um branch. The least Metal1 margin of any array
-       is 0.385 um (mirror_n, mirror_p, series3_pmos and both cross cases).
+       threshold and the 10 um branch. A neighbour whose facing edge steps
+       inside the limit is one run (test_stepped_neighbour). The least
+       Metal1 margin of any array is 0.385 um (mirror_n, mirror_p,
+       series3_pmos and both cross cases).
    * - A8
      - high
      - An inner tap column shifts every position past it. In DDDABBA the gap

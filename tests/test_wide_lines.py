@@ -150,6 +150,19 @@ def test_notch_of_one_polygon(tmp_path, notch, status):
     assert found.status == status
 
 
+@pytest.mark.parametrize("upper, status", [(0.71, "fail"), (0.72, "not applicable")])
+def test_stepped_neighbour(tmp_path, upper, status):
+    # The neighbour sits 0.20 um above the wide line over x = 2 to 2.6 and upper - 0.5 over 2.6
+    # to 3.2. At 0.21 um it runs closer than 0.22 um for 1.2 um in all and fails with the least
+    # space; at 0.22 um only the 0.6 um step is too close, which is no run above 1 um.
+    step = [(2, 0.7), (2, 0.9), (3.2, 0.9), (3.2, upper), (2.6, upper), (2.6, 0.7)]
+    found = figure(tmp_path, [("Metal1", (0, 0, 6, 0.5)), ("Metal1", step)], "Metal1")
+    assert found.status == status
+    if found.failed:
+        assert (found.space_um, found.run_um) == (pytest.approx(0.2, abs=1e-6), pytest.approx(1.2, abs=1e-6))
+        assert found.point_um == pytest.approx((2.3, 0.6), abs=1e-6)
+
+
 def test_neighbour_beyond_the_search(tmp_path):
     found = figure(tmp_path, facing("Metal1", 0.5, 2, 2.005), "Metal1")
     assert (found.status, found.reason) == (

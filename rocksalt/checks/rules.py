@@ -434,14 +434,16 @@ def _wide_spaces(pieces, bottoms, search):
             start = index
 
 
-def wide_pairs(metal, width, run, search):
+def wide_pairs(metal, width, run, search, limit=0):
     """Every space beside a line wider than width over a run above run, as (space, run, x, y) in dbu.
 
     Width is the side of the largest square that fits in the metal around a point, so a line
     that is wide over part of its length is wide there only, and only that part counts for
     the run. The run is the length over which the wide edge and the facing edge project onto
-    each other, less any part hidden behind other metal. A notch of one polygon counts as a
-    space like any other. The point lies halfway across the space, in doubled dbu.
+    each other, less any part hidden behind other metal. Neighbouring stretches that are all
+    closer than limit join into one run, so a facing edge that steps inside the limit is one
+    run. A notch of one polygon counts as a space like any other. The point lies halfway
+    across the least space, in doubled dbu.
     """
     wide = _wide_part(metal, width)
     pairs = []
@@ -449,7 +451,17 @@ def wide_pairs(metal, width, run, search):
         metal_tops, bottoms = _wide_rows(metal.transformed(turn).edges())
         wide_tops = _wide_rows(wide.transformed(turn).edges())[0]
         back = turn.inverted()
+        runs = []  # [space, length, left, right, y, least left, least right]
         for space, length, left, right, y in _wide_spaces(_wide_facing(wide_tops, metal_tops), bottoms, search):
+            last = runs[-1] if runs else None
+            if last and space < limit and last[0] < limit and (last[3], last[4]) == (left, y):
+                if space < last[0]:
+                    last[0], last[5], last[6] = space, left, right
+                last[1] += length
+                last[3] = right
+            else:
+                runs.append([space, length, left, right, y, left, right])
+        for space, length, _, _, y, left, right in runs:
             if length > run:
                 middle = back * db.Point(left + right, 2 * y + space)
                 pairs.append((space, length, middle.x, middle.y))
@@ -484,7 +496,7 @@ def _wide_figure(name, metal, dbu, path):
     for rule in branches:
         limit = _wide_steps(rule.space_um, dbu, path)
         width, run = _wide_steps(rule.width_um, dbu, path), _wide_steps(rule.run_um, dbu, path)
-        for space, length, x, y in wide_pairs(metal, width, run, search):
+        for space, length, x, y in wide_pairs(metal, width, run, search, limit):
             key = (space - limit, x, y)
             if worst is None or key < worst[0]:
                 worst = (key, space, length, rule)
