@@ -2,7 +2,7 @@
 
 ```
 make        # units, arrays, netlists and metadata under build/
-make test   # make, then pytest, then signoff run on every configuration
+make test   # make, then pytest, then our own checks, then signoff run on every configuration
 ```
 
 rocksalt-cells draws matched analog arrays on IHP SG13G2. A unit device and a placement
@@ -23,7 +23,9 @@ The project needs these on PATH, with the kit in `$PDK_ROOT/ihp-sg13g2`:
 
 `make` sets up a virtual environment in build/venv with the package and its test extra
 (klayout, numpy, pytest). Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` exits 0, but `make test` counts it as a failure.
+off. `SIGNOFF OPEN` exits 0, but `make test` counts it as a failure. The one configuration,
+signoff/arrays.toml, is signed off. The amplifier and the oscillator have no configuration
+yet, and signoff/pending lists every item of the plan that is not met.
 
 ## Cells
 
