@@ -353,17 +353,6 @@ class WideFigure:
                 f"{self.rule.name}) at ({x:.3f}, {y:.3f}), {self.status}")
 
 
-@dataclass(frozen=True)
-class WideReport:
-    path: Path
-    name: str
-    figures: dict
-
-    @property
-    def passed(self):
-        return not any(figure.failed for figure in self.figures.values())
-
-
 def _wide_steps(value_um, dbu, path):
     steps = value_um / dbu
     if abs(steps - round(steps)) > 1e-6:
@@ -525,7 +514,7 @@ def check_wide(path):
         raise RuleError(f"{path}: no metal from Metal1 to TopMetal2 in top cell {top.name}")
 
     figures = {name: _wide_figure(name, metal, layout.dbu, path) for name, metal in metals.items()}
-    return WideReport(path, top.name, figures)
+    return Report(path, top.name, figures)
 
 
 # COMMAND LINE
