@@ -11,15 +11,13 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from ..pattern import DUMMY, PatternError, parse
 from .. import gds
+from ..layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_TEXT, NWELL, PSD, VIA1, VIA2
+from ..pattern import DUMMY, PatternError, parse
 
 TOLERANCE_UM = 0.01
 TIE_GAP_UM = 1.0  # longest stretch of a ring side without a tie contact
 SHOWN = 12  # placement faults printed per cell
-
-ACTIV, PSD, NWELL, GATPOLY, CONT = (1, 0), (14, 0), (31, 0), (5, 0), (6, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3, METAL3_TEXT = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (30, 25)
 
 # metadata key: type the checker needs
 NEEDED = {"cell": str, "pattern": str, "ratio": str, "series": int, "labels": list, "devices": dict,
