@@ -11,7 +11,7 @@ all: cells
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet ".[test]"
+	$(VENV)/bin/pip install --quiet --editable ".[test]"
 	touch $(PYTHON)
 
 cells: $(PYTHON)
@@ -24,8 +24,8 @@ views: cells
 
 # Device tables and doc/sizing.md; the tables are committed, so CI does not remake them
 sizing: cells
-	$(PYTHON) -m rocksalt.sweeps --out sizing/tables
-	$(PYTHON) -m rocksalt.sizing_report
+	$(PYTHON) -m rocksalt.sizing.sweeps --out sizing/tables
+	$(PYTHON) -m rocksalt.sizing.report
 
 # Commands run from the project root, so its rocksalt/ comes before the installed copy.
 check-centroid:

@@ -3,9 +3,9 @@
 import tomllib
 from pathlib import Path
 
-from .pattern import PatternError, parse
+from .compiler.pattern import PatternError, parse
 from .primitives import Primitive
-from .units import Unit, UnitError
+from .compiler.units import Unit, UnitError
 
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 KEYS = {"pattern", "ratio", "series", "device", "w", "l", "nets"}

@@ -2,10 +2,10 @@
 
 from dataclasses import dataclass
 
-from .netlist import subckt
-from .pattern import parse
-from .tiler import tile
-from .units import Unit
+from .compiler.netlist import subckt
+from .compiler.pattern import parse
+from .compiler.tiler import tile
+from .compiler.units import Unit
 
 
 @dataclass(frozen=True)

@@ -15,7 +15,7 @@ from pathlib import Path
 from .build import write_gds
 from .checks.centroid import CheckError, check
 from .primitives import Primitive
-from .units import Unit, make_units
+from .compiler.units import Unit, make_units
 
 SIZES = {"nmosHV": [("2u", "1u"), ("1u", "2u")], "pmosHV": [("2u", "1u"), ("1u", "2u")]}
 LARGE = ("10u", "10u")

@@ -1,7 +1,7 @@
 import pytest
 
 from rocksalt.primitives import mirror_n, pair_n
-from rocksalt.units import make_units
+from rocksalt.compiler.units import make_units
 
 
 @pytest.fixture(scope="session")

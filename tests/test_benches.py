@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from rocksalt import simulate
+from rocksalt.sizing import simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 

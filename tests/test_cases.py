@@ -8,7 +8,7 @@ import pytest
 
 from rocksalt.cases import CASES, CaseError, all_cases, load
 from rocksalt.score import cases as score_cases
-from rocksalt.units import make_units
+from rocksalt.compiler.units import make_units
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -3,12 +3,12 @@ import json
 import klayout.db as db
 import pytest
 
-from rocksalt import layers
+from rocksalt.compiler import layers
 from rocksalt.build import write_gds
 from rocksalt.checks.centroid import SHOWN, TIE_GAP_UM, CheckError, Element, check, main, placement_faults
-from rocksalt.pattern import parse
-from rocksalt.tiler import tile
-from rocksalt.units import Unit, make_units
+from rocksalt.compiler.pattern import parse
+from rocksalt.compiler.tiler import tile
+from rocksalt.compiler.units import Unit, make_units
 
 NMOS = Unit("nmosHV", "2u", "1u")
 PMOS = Unit("pmosHV", "2u", "1u")

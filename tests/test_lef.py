@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from rocksalt import lef
+from rocksalt.compiler import lef
 from rocksalt.primitives import CELLS
 
 # SYNTHETIC CELL

@@ -2,10 +2,10 @@ import re
 
 import pytest
 
-from rocksalt.netlist import NetlistError, subckt
-from rocksalt.pattern import parse
+from rocksalt.compiler.netlist import NetlistError, subckt
+from rocksalt.compiler.pattern import parse
 from rocksalt.primitives import mirror_n, pair_n
-from rocksalt.units import Unit
+from rocksalt.compiler.units import Unit
 
 
 def instances(text):

@@ -1,6 +1,6 @@
 import pytest
 
-from rocksalt.pattern import PatternError, parse
+from rocksalt.compiler.pattern import PatternError, parse
 
 
 @pytest.mark.parametrize("text, ratio, column", [

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from rocksalt import layers
+from rocksalt.compiler import layers
 from rocksalt.checks import rules
 
 PSD_OVER = 0.1

@@ -2,7 +2,7 @@ import json
 import subprocess
 
 from rocksalt import score
-from rocksalt.units import make_units
+from rocksalt.compiler.units import make_units
 
 CELLS = ["score_1_1", "score_1_10", "score_1_2"]
 

@@ -1,59 +1,61 @@
 import math
 import re
+import subprocess
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from rocksalt import sizing
+from rocksalt.sizing import equations
 
 
 def test_thermal_voltage_at_room_temperature():
-    assert sizing.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-4)
+    assert equations.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-4)
 
 
 def test_gm_equation_5_6():
     # Ib = 100 nA, kappa = 0.7, UT = 25.865 mV: Gm = 100n x 0.7 / 51.73 mV = 1.353 uS
-    assert sizing.gm(100e-9, 0.7, 27) == pytest.approx(1.3532e-6, rel=1e-3)
+    assert equations.gm(100e-9, 0.7, 27) == pytest.approx(1.3532e-6, rel=1e-3)
 
 
 def test_gain_forms_differ_by_two():
     # kappa 0.61, VN 63 V, VP 240 V at 27 C: 0.61 / (25.865 mV x 0.020040) = 1176.8, 61.4 dB;
     # equation 5.10 gives half of it, 55.4 dB (design review R1).
-    derived = sizing.gain_derived(0.61, 63, 240, 27)
-    mead = sizing.gain_mead(0.61, 63, 240, 27)
-    assert sizing.db(derived) == pytest.approx(61.4, abs=0.05)
-    assert sizing.db(mead) == pytest.approx(55.4, abs=0.05)
+    derived = equations.gain_derived(0.61, 63, 240, 27)
+    mead = equations.gain_mead(0.61, 63, 240, 27)
+    assert equations.db(derived) == pytest.approx(61.4, abs=0.05)
+    assert equations.db(mead) == pytest.approx(55.4, abs=0.05)
     assert derived / mead == pytest.approx(2)
 
 
 def test_pair_offset_against_pelgrom():
     # sqrt(2) x 7 mV um / sqrt(40 um2) = 1.565 mV; the mobility term adds about 0.04 mV
-    sigma = sizing.pair_offset_sigma(40, 0.007, 0.005, 0.7, 27)
+    sigma = equations.pair_offset_sigma(40, 0.007, 0.005, 0.7, 27)
     assert sigma == pytest.approx(1.5657e-3, rel=0.01)
     assert sigma > math.sqrt(2) * 0.007 / math.sqrt(40)
 
 
 def test_mirror_offset_in_weak_inversion_equals_its_threshold_term():
     # With kappa_mirror = kappa_pair and no mobility term, the input-referred sigma is the mirror's delta Vt
-    sigma = sizing.mirror_offset_sigma(160, 0.0045, 0.0, 0.6, 0.6, 27)
+    sigma = equations.mirror_offset_sigma(160, 0.0045, 0.0, 0.6, 0.6, 27)
     assert sigma == pytest.approx(math.sqrt(2) * 0.0045 / math.sqrt(160), rel=1e-6)
 
 
 def test_mismatch_coefficients_from_the_kit():
-    found = sizing.mismatch_coefficients()
+    found = equations.mismatch_coefficients()
     assert found["sg13_hv_nmos"] == (0.007, 0.005)
     assert found["sg13_hv_pmos"] == (0.0045, 0.004)
 
 
 def test_wrong_kit_fails():
-    with pytest.raises(sizing.SizingError, match="nokit"):
-        sizing.mismatch_coefficients("nokit")
+    with pytest.raises(equations.SizingError, match="nokit"):
+        equations.mismatch_coefficients("nokit")
 
 
 def test_missing_mismatch_library_fails(tmp_path):
-    with pytest.raises(sizing.SizingError, match="missing"):
-        sizing.mismatch_coefficients(root=tmp_path)
+    with pytest.raises(equations.SizingError, match="missing"):
+        equations.mismatch_coefficients(root=tmp_path)
 
 
 @pytest.mark.parametrize("values, lowest, expected", [
@@ -63,19 +65,19 @@ def test_missing_mismatch_library_fails(tmp_path):
     ({"ss": 1.0, "tt": 2.0}, False, (2.0, "tt")),
 ])
 def test_worst_in_either_order(values, lowest, expected):
-    assert sizing.worst(values, lowest) == expected
+    assert equations.worst(values, lowest) == expected
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(sizing.SizingError):
-        sizing.worst({})
+    with pytest.raises(equations.SizingError):
+        equations.worst({})
 
 
 # TABLES AND THE CHECK AMPLIFIER
 
 @pytest.fixture(scope="module")
 def tables():
-    return sizing.Tables()
+    return equations.Tables()
 
 
 def test_wl_between_table_sizes_lies_between_their_values(tables):
@@ -87,7 +89,7 @@ def test_wl_between_table_sizes_lies_between_their_values(tables):
 
 @pytest.mark.parametrize("l_um, w_over_l, words", [(3, 2, "not a table length"), (10, 25, "outside")])
 def test_size_off_the_table_fails(tables, l_um, w_over_l, words):
-    with pytest.raises(sizing.SizingError, match=words):
+    with pytest.raises(equations.SizingError, match=words):
         tables.value("kappa", "sg13_hv_nmos", "tt", 27, l_um, w_over_l, 50)
 
 
@@ -101,7 +103,7 @@ def test_early_voltage_between_the_two_columns(tables):
 
 def test_two_kappas_agree(tables):
     # The tanh bench runs pair_n with its source near ground, the table's bias: 50 nA per side, L = 2 um, W/L = 10
-    from rocksalt import tanh_kappa
+    from rocksalt.sizing import tanh_kappa
     from rocksalt.primitives import pair_n
 
     import tempfile
@@ -111,14 +113,14 @@ def test_two_kappas_agree(tables):
         netlist = Path(folder) / "pair_n.spice"
         netlist.write_text(pair_n().netlist())
         result = tanh_kappa.measure(netlist=netlist, runs=Path(folder) / "runs")
-    table = sizing.PAIR.value(tables, "kappa", "tt", 27, 50)
+    table = equations.PAIR.value(tables, "kappa", "tt", 27, 50)
     assert result.intercepts.kappa == pytest.approx(table, rel=0.10)
 
 
 def test_prediction_against_signoff_sim(tables):
-    from rocksalt.sizing_report import AGREEMENT, simulated_check
+    from rocksalt.sizing.report import AGREEMENT, simulated_check
 
-    predicted = sizing.simple_amplifier(tables, "tt", 27, 3.3)
+    predicted = equations.simple_amplifier(tables, "tt", 27, 3.3)
     simulated = simulated_check()
     for figure in ("gain", "gm_s", "offset_sigma"):
         assert predicted[figure] == pytest.approx(simulated[figure], rel=AGREEMENT), figure
@@ -137,7 +139,7 @@ def bench(kappa, vcm, source_v):
     (0.80, 0.78, 0.72, "gives 0.7200 there, about 10% below the table's 0.8000 and 8% below the same bench"),
 ])
 def test_body_effect_figure_follows_the_kappas(table, near_ground, common_mode, words):
-    from rocksalt.sizing_report import body_effect
+    from rocksalt.sizing.report import body_effect
 
     text = body_effect(table, bench(near_ground, 0.55, 0.069), bench(common_mode, 1.65, 0.933))
     assert words in text
@@ -157,3 +159,9 @@ def test_body_effect_in_the_document_follows_its_own_kappas():
     sign = {"above": 1, "below": -1}
     assert round((float(common_mode) / float(table) - 1) * 100) == sign[table_sense] * int(to_table)
     assert round((float(common_mode) / float(near_row.group(1)) - 1) * 100) == sign[near_sense] * int(to_near)
+
+
+def test_sweeps_load_without_the_sizing_equations():
+    code = "import sys, rocksalt.sizing.sweeps; print('rocksalt.sizing.equations' in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
+    assert done.stdout.strip() == "False"

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from rocksalt import tanh_kappa
+from rocksalt.sizing import tanh_kappa
 from rocksalt.primitives import pair_n
-from rocksalt.tanh_kappa import COLUMNS, Sweep, TanhError
+from rocksalt.sizing.tanh_kappa import COLUMNS, Sweep, TanhError
 
 VDIFF = np.round(np.arange(-300, 301) * 1e-3, 9)
 

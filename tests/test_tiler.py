@@ -3,12 +3,12 @@ import json
 import klayout.db as db
 import pytest
 
-from rocksalt import layers, rings, tiler
+from rocksalt.compiler import layers, rings, tiler
 from rocksalt.build import write_gds
 from rocksalt.checks.centroid import check
-from rocksalt.pattern import parse
+from rocksalt.compiler.pattern import parse
 from rocksalt.primitives import mirror_n
-from rocksalt.units import Unit, make_units
+from rocksalt.compiler.units import Unit, make_units
 
 CNT_B_UM = 0.18  # Cnt.b, least contact space
 V1_B_UM = 0.22  # V1.b, least Via1 space

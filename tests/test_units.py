@@ -1,6 +1,6 @@
 import pytest
 
-from rocksalt.units import Unit, UnitError
+from rocksalt.compiler.units import Unit, UnitError
 
 
 def test_unit_key_and_model():

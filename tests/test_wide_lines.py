@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from rocksalt import layers
+from rocksalt.compiler import layers
 from rocksalt.checks import rules
 
 SPECS = {name: spec for name, (spec, _, _) in rules.WIDE_LAYERS.items()}

@@ -11,9 +11,9 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from .. import gds
-from ..layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_TEXT, NWELL, PSD, VIA1, VIA2
-from ..pattern import DUMMY, PatternError, parse
+from ..compiler import gds
+from ..compiler.layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_TEXT, NWELL, PSD, VIA1, VIA2
+from ..compiler.pattern import DUMMY, PatternError, parse
 
 TOLERANCE_UM = 0.01
 TIE_GAP_UM = 1.0  # longest stretch of a ring side without a tie contact

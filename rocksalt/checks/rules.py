@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from .. import gds, layers
+from ..compiler import gds, layers
 
 LIMIT_UM = 20.0
 STEP_UM = 0.25  # first sampling grid

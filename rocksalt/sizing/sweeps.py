@@ -15,9 +15,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .sizing import thermal_voltage
+from .physics import thermal_voltage
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "sizing" / "decks" / "device_sweep.sp"
 TABLES = ROOT / "sizing" / "tables"
 
@@ -487,7 +487,7 @@ def worst(rows, column, device, l_um, w_over_l, id_na, highest=False):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="python3 -m rocksalt.sweeps")
+    parser = argparse.ArgumentParser(prog="python3 -m rocksalt.sizing.sweeps")
     parser.add_argument("--out", type=Path, default=Path("sizing/tables"))
     parser.add_argument("--runs", type=Path, default=Path("build/sizing/runs"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
@@ -524,7 +524,7 @@ def main(argv=None):
                 pool.shutdown(wait=True, cancel_futures=True)
                 raise
 
-        command = shlex.join(["python3", "-m", "rocksalt.sweeps", *argv])
+        command = shlex.join(["python3", "-m", "rocksalt.sizing.sweeps", *argv])
         for device, found in rows.items():
             write_table(args.out / f"{device}.csv", found, command)
             print(f"{args.out / f'{device}.csv'}: {len(found)} rows")

@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .sizing import thermal_voltage
+from .physics import thermal_voltage
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "sizing" / "decks" / "tanh_pair.sp"
 NETLIST = ROOT / "build" / "spice" / "pair_n.spice"
 RUNS = ROOT / "build" / "sizing" / "tanh"
@@ -319,7 +319,7 @@ def measure(corner="tt", temp_c=27.0, vcm=VCM_V, **paths):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rocksalt.tanh_kappa")
+    parser = argparse.ArgumentParser(prog="python3 -m rocksalt.sizing.tanh_kappa")
     parser.add_argument("--corner", default="tt", choices=CORNERS)
     parser.add_argument("--temp", type=float, default=27.0, help="temperature in C")
     parser.add_argument("--vcm", type=float, default=VCM_V, help="common mode of the gates in V")

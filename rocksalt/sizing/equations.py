@@ -5,17 +5,14 @@ import os
 import re
 from pathlib import Path
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
+from . import sweeps
+from .physics import thermal_voltage
+
 KIT = "ihp-sg13g2"
 
 
 class SizingError(ValueError):
     pass
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
 def gm(ib, kappa, temp_c):
@@ -109,9 +106,6 @@ class Tables:
     """Both device tables, with W/L interpolated geometrically between table sizes."""
 
     def __init__(self, folder="sizing/tables"):
-        from . import sweeps
-
-        self.sweeps = sweeps
         self.rows = {model: sweeps.load_table(model, folder) for model in ("sg13_hv_nmos", "sg13_hv_pmos")}
 
     def value(self, column, model, corner, temp_c, l_um, w_over_l, id_na):
@@ -123,10 +117,10 @@ class Tables:
             raise SizingError(f"{model}: W/L = {w_over_l:g} lies outside the table's {ratios[0]:g} to {ratios[-1]:g}")
         low = max(r for r in ratios if r <= w_over_l + 1e-9)
         high = min(r for r in ratios if r >= w_over_l - 1e-9)
-        at_low = self.sweeps.lookup(rows, column, model, corner, temp_c, l_um, low, id_na)
+        at_low = sweeps.lookup(rows, column, model, corner, temp_c, l_um, low, id_na)
         if math.isclose(low, high):
             return at_low
-        at_high = self.sweeps.lookup(rows, column, model, corner, temp_c, l_um, high, id_na)
+        at_high = sweeps.lookup(rows, column, model, corner, temp_c, l_um, high, id_na)
         share = math.log(w_over_l / low) / math.log(high / low)
         return at_low + share * (at_high - at_low)
 

@@ -1,0 +1,1 @@
+"""Array compiler: patterns, units, tiler, rings, netlister, LEF writer."""

@@ -1,0 +1,1 @@
+"""Device sweeps, sizing equations, the tanh-intercept kappa and the sizing report."""

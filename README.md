@@ -81,6 +81,16 @@ holds one twice or holds a current that is not above zero.
 | `make check-wide` | the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, M2.e to M5.f, TM2.bR), as the least margin per layer within 2 um of the line (10 um on TopMetal2) |
 | `python3 -m rocksalt.score --seed N --count M` | a score that gates nothing. M random patterns are built, every fourth one large enough for inner tap columns and rows, and counted LVS-clean and DRC-clean by `signoff run --only drc,lvs` and checker-clean by the centroid checker |
 
+## Package
+
+| Folder or module | Contents |
+|---|---|
+| rocksalt/compiler | pattern parser, unit PCells, tiler, guard rings, netlister, LEF writer, GDS and layer helpers |
+| rocksalt/sizing | device sweeps and their tables, sizing equations, tanh-intercept kappa, the sizing report |
+| rocksalt/checks | the centroid checker, LU and the wide-line space |
+| rocksalt/primitives.py | the primitive arrays |
+| rocksalt/cases.py, rocksalt/build.py, rocksalt/score.py | pattern cases, the build and the score |
+
 ## Layout
 
 - doc/design_review.rst holds the review table of the plan and what covers each finding.
