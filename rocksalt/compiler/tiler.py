@@ -153,69 +153,118 @@ def read_unit(layout, unit, unit_path):
     return cell
 
 
-def tile(name, pattern, unit, unit_path, devices, port_order):
-    """Draw pattern with one stack of pattern.series units per position.
+@dataclass
+class Nets:
+    rail: str
+    diffusion: list  # source/drain track order, rail first
+    gate: list
+    every: list  # strap order, rail first
 
-    devices maps each label to its {'d', 'g', 's'} nets; dummies sit on the unit's rail.
-    """
+    def of(self, char, devices):
+        """(drain, gate, source) of one pattern character; dummies sit on the rail."""
+        if char == "D":
+            return self.rail, self.rail, self.rail
+        terminals = devices[char]
+        return terminals["d"], terminals["g"], terminals["s"]
+
+
+@dataclass
+class Grid:
+    unit_pitch: float
+    pitch_x: float
+    pitch_y: float
+    below: float  # row base to the bottom of its lowest track
+    tap_extra: float
+    column_gaps: list
+    row_gaps: list
+
+    def column_x(self, c):
+        return c * self.pitch_x + sum(self.tap_extra for gap in self.column_gaps if gap <= c)
+
+    def row_y(self, g):
+        return g * self.pitch_y + sum(self.tap_extra for gap in self.row_gaps if gap <= g)
+
+
+@dataclass
+class Drawing:
+    """The cell being drawn and what every step needs of it."""
+    name: str
+    pattern: object
+    unit: object
+    devices: dict
+    layout: db.Layout
+    top: db.Cell
+    unit_cell: db.Cell
+    shape: UnitShape
+    kind: str
+
+    def put(self, spec, item):
+        self.top.shapes(self.layout.layer(*spec)).insert(item)
+
+
+def check_inputs(name, pattern, unit, devices):
     if unit.device not in WELLS:
         raise TilerError(f"array {name}: no well rules for {unit.device}")
     missing = [label for label in pattern.labels if label not in devices]
     if missing:
         raise TilerError(f"array {name}: pattern {pattern.text!r} has labels {', '.join(missing)} with no nets")
-    rail = unit.rail
-    kind = WELLS[unit.device]
-    series = pattern.series
 
+
+def start_drawing(name, pattern, unit, unit_path, devices):
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(name)
     unit_cell = read_unit(layout, unit, unit_path)
-    shape = UnitShape.of(layout, unit_cell)
+    return Drawing(name=name, pattern=pattern, unit=unit, devices=devices, layout=layout, top=top,
+                   unit_cell=unit_cell, shape=UnitShape.of(layout, unit_cell), kind=WELLS[unit.device])
 
-    def put(spec, item):
-        top.shapes(layout.layer(*spec)).insert(item)
 
-    # NETS AND TRACK SLOTS
-    def nets_of(char):
-        if char == "D":
-            return rail, rail, rail
-        terminals = devices[char]
-        return terminals["d"], terminals["g"], terminals["s"]
-
+def plan_nets(drawing, port_order):
+    """One track slot per net, with the rail first so that it sits nearest the units."""
+    pattern, rail = drawing.pattern, drawing.unit.rail
+    nets = Nets(rail=rail, diffusion=[], gate=[], every=[])
     chars = "".join(pattern.rows)
-    diffusion_nets = [rail] + sorted({net for char in chars for net in (nets_of(char)[0], nets_of(char)[2])} - {rail})
-    gate_nets = sorted({nets_of(char)[1] for char in chars})
-    all_nets = sorted(set(diffusion_nets) | set(gate_nets), key=lambda n: (n != rail, n))
+    terminals = [nets.of(char, drawing.devices) for char in chars]
+    nets.diffusion = [rail] + sorted({net for d, _, s in terminals for net in (d, s)} - {rail})
+    nets.gate = sorted({g for _, g, _ in terminals})
+    nets.every = sorted(set(nets.diffusion) | set(nets.gate), key=lambda n: (n != rail, n))
     for net in port_order:
-        if net not in all_nets:
-            raise TilerError(f"array {name}: port {net} is on no unit of pattern {pattern.text!r}")
+        if net not in nets.every:
+            raise TilerError(f"array {drawing.name}: port {net} is on no unit of pattern {pattern.text!r}")
+    return nets
 
-    # PITCH
-    width = shape.activ.width()
+
+def plan_grid(drawing, nets):
+    """Unit pitch from the unit and its tracks, and the gaps that take inner taps."""
+    pattern, shape = drawing.pattern, drawing.shape
+    unit_pitch = shape.activ.width() + UNIT_GAP
+    pitch_x = pattern.series * unit_pitch
+    below = BOTTOM_GAP + TRACK_W + (len(nets.diffusion) - 1) * TRACK_PITCH
+    above = TOP_GAP + TRACK_W + (len(nets.gate) - 1) * TRACK_PITCH
+    pitch_y = below + shape.activ.height() + above + ROW_GAP
+
+    tap_extra = 2 * TAP_GAP + WIDTH[drawing.kind] - UNIT_GAP
+    what = f"array {drawing.name} ({pattern.text})"
+    column_gaps = gaps_for(pattern.ncols, pitch_x, tap_extra, balanced_gaps(pattern, 0), what)
+    row_gaps = gaps_for(pattern.nrows, pitch_y, tap_extra, balanced_gaps(pattern, 1), what)
+    return Grid(unit_pitch=unit_pitch, pitch_x=pitch_x, pitch_y=pitch_y, below=below, tap_extra=tap_extra,
+                column_gaps=column_gaps, row_gaps=row_gaps)
+
+
+def place_units(drawing, nets, grid):
+    """Every unit with its source/drain drops, series bridges and gate contact; one record per position."""
+    pattern, shape, put = drawing.pattern, drawing.shape, drawing.put
+    series, rail = pattern.series, nets.rail
     height = shape.activ.height()
-    unit_pitch = width + UNIT_GAP
-    pitch_x = series * unit_pitch
-    below = BOTTOM_GAP + TRACK_W + (len(diffusion_nets) - 1) * TRACK_PITCH
-    above = TOP_GAP + TRACK_W + (len(gate_nets) - 1) * TRACK_PITCH
-    pitch_y = below + height + above + ROW_GAP
+    row_y = grid.row_y
+    unit_pitch = grid.unit_pitch
 
-    tap_w = WIDTH[kind]
-    tap_extra = 2 * TAP_GAP + tap_w - UNIT_GAP
-    column_gaps = gaps_for(pattern.ncols, pitch_x, tap_extra, balanced_gaps(pattern, 0),
-                           f"array {name} ({pattern.text})")
-    row_gaps = gaps_for(pattern.nrows, pitch_y, tap_extra, balanced_gaps(pattern, 1),
-                        f"array {name} ({pattern.text})")
-
-    def column_x(c):
-        return c * pitch_x + sum(tap_extra for gap in column_gaps if gap <= c)
-
-    def row_y(g):
-        return g * pitch_y + sum(tap_extra for gap in row_gaps if gap <= g)
+    def nets_of(char):
+        return nets.of(char, drawing.devices)
 
     def drop(x, base, net):
         """A strip's Metal1 down to its source/drain track."""
-        y = base - BOTTOM_GAP - TRACK_W / 2 - diffusion_nets.index(net) * TRACK_PITCH
+        y = base - BOTTOM_GAP - TRACK_W / 2 - nets.diffusion.index(net) * TRACK_PITCH
         put(layers.METAL1, box(x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, base + 0.1))
         put(layers.VIA1, square(x, y, VIA))
 
@@ -228,9 +277,10 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
         roof = base + height
         centres = []
         for j in range(series):
-            x0 = column_x(c) + j * unit_pitch - shape.activ.left
+            x0 = grid.column_x(c) + j * unit_pitch - shape.activ.left
             y0 = base - shape.activ.bottom
-            top.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(db.Vector(um(x0), um(y0)))))
+            drawing.top.insert(db.CellInstArray(drawing.unit_cell.cell_index(),
+                                                db.Trans(db.Vector(um(x0), um(y0)))))
             source_x, drain_x = x0 + shape.source.center().x, x0 + shape.drain.center().x
 
             if char == "D":
@@ -250,28 +300,51 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
             gx = x0 + shape.gate.center().x
             put(layers.GATPOLY, box(x0 + shape.gate.left, roof, x0 + shape.gate.right, roof + POLY_PAD_TOP))
             put(layers.CONT, box(gx - CONT / 2, roof + CONT_LOW, gx + CONT / 2, roof + CONT_LOW + CONT))
-            y = roof + TOP_GAP + TRACK_W / 2 + gate_nets.index(gate) * TRACK_PITCH
+            y = roof + TOP_GAP + TRACK_W / 2 + nets.gate.index(gate) * TRACK_PITCH
             put(layers.METAL1, box(gx - LANDING / 2, roof + GATE_PAD_LOW, gx + LANDING / 2, y + LANDING / 2))
             put(layers.VIA1, square(gx, y, VIA))
             centres.append([gx, y0 + shape.gate.center().y])
 
         placed.append({"row": r, "column": c, "label": char, "grid": [c, g], "gate_centres_um": centres,
                        "nets": {"d": drain, "g": gate, "s": source_net}})
+    return placed
 
-    tracks = []  # (net, y)
+
+def row_tracks(drawing, nets, grid):
+    """(net, y) of every Metal2 track, only for nets that the row uses."""
+    pattern, height = drawing.pattern, drawing.shape.activ.height()
+    tracks = []
     for g in range(pattern.nrows):
         row = pattern.rows[pattern.nrows - 1 - g]
-        used_diffusion = {rail} | {n for char in row for n in (nets_of(char)[0], nets_of(char)[2])}
-        used_gate = {nets_of(char)[1] for char in row}
-        base = row_y(g)
-        for slot, net in enumerate(diffusion_nets):
+        terminals = [nets.of(char, drawing.devices) for char in row]
+        used_diffusion = {nets.rail} | {n for d, _, s in terminals for n in (d, s)}
+        used_gate = {gate for _, gate, _ in terminals}
+        base = grid.row_y(g)
+        for slot, net in enumerate(nets.diffusion):
             if net in used_diffusion:
                 tracks.append((net, base - BOTTOM_GAP - TRACK_W / 2 - slot * TRACK_PITCH))
-        for slot, net in enumerate(gate_nets):
+        for slot, net in enumerate(nets.gate):
             if net in used_gate:
                 tracks.append((net, base + height + TOP_GAP + TRACK_W / 2 + slot * TRACK_PITCH))
+    return tracks
 
-    # OXIDE, RING AND INNER TAPS
+
+@dataclass
+class Enclosure:
+    inner: db.DBox
+    outer: db.DBox
+    tap_columns: list  # x of each inner tap column
+    tap_rows: list  # y of each inner tap row
+    column_strips: list
+    row_strips: list
+
+
+def draw_ring_and_taps(drawing, grid, tracks):
+    """ThickGateOx, the ring, the NWell of a PMOS array and the inner tap strips.
+
+    Tap rows join the rail's tracks, so they are appended to tracks.
+    """
+    layout, top, shape, kind, put = drawing.layout, drawing.top, drawing.shape, drawing.kind, drawing.put
     core = db.DBox()
     for inst in top.each_inst():
         core += shape.oxide.transformed(db.DCplxTrans(inst.dcplx_trans.disp))
@@ -280,18 +353,18 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
     inner = core.enlarged(RING_GAP, RING_GAP)
     put(layers.THICKGATEOX, inner.enlarged(-OXIDE_INSIDE, -OXIDE_INSIDE).to_itype(DBU))
     if kind == "ntap":
-        implant = db.Region(unit_cell.begin_shapes_rec(layout.layer(*layers.PSD)))
+        implant = db.Region(drawing.unit_cell.begin_shapes_rec(layout.layer(*layers.PSD)))
         placed_implant = db.Region()
         for inst in top.each_inst():
             placed_implant += implant.transformed(inst.trans)
         put(layers.PSD, placed_implant.sized(um(PSD_CLOSE)).sized(-um(PSD_CLOSE)).merged())
     outer = ring(top, layout, inner, kind)
-    ring_x = (outer.left + tap_w / 2, outer.right - tap_w / 2)
     if kind == "ntap":
         put(layers.NWELL, outer.enlarged(NWELL_OVER, NWELL_OVER).to_itype(DBU))
 
-    tap_columns = [column_x(gap) - TAP_GAP - tap_w / 2 for gap in column_gaps]
-    tap_rows = [row_y(gap) - below - TAP_GAP - tap_w / 2 for gap in row_gaps]
+    tap_w = WIDTH[kind]
+    tap_columns = [grid.column_x(gap) - TAP_GAP - tap_w / 2 for gap in grid.column_gaps]
+    tap_rows = [grid.row_y(gap) - grid.below - TAP_GAP - tap_w / 2 for gap in grid.row_gaps]
     column_strips = [db.DBox(x - tap_w / 2, inner.bottom + TAP_END_GAP, x + tap_w / 2, inner.top - TAP_END_GAP)
                      for x in tap_columns]
     row_strips = [db.DBox(inner.left + TAP_END_GAP, y - tap_w / 2, inner.right - TAP_END_GAP, y + tap_w / 2)
@@ -300,27 +373,35 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
         tap_strip(top, layout, strip, kind, crossings=row_strips)
     for strip, y in zip(row_strips, tap_rows):
         tap_strip(top, layout, strip, kind)
-        tracks.append((rail, y))
+        tracks.append((drawing.unit.rail, y))
+    return Enclosure(inner=inner, outer=outer, tap_columns=tap_columns, tap_rows=tap_rows,
+                     column_strips=column_strips, row_strips=row_strips)
 
-    # STRAPS AND PORTS
+
+def draw_straps(drawing, nets, tracks, enclosure, port_order):
+    """Metal2 tracks across the array, Metal3 straps at both edges, and the labelled ports."""
+    put, top, layout = drawing.put, drawing.top, drawing.layout
+    inner, outer = enclosure.inner, enclosure.outer
+    tap_w = WIDTH[drawing.kind]
+    ring_x = (outer.left + tap_w / 2, outer.right - tap_w / 2)
     x_left = outer.left - STRAP_GAP - TRACK_W / 2
     x_right = outer.right + STRAP_GAP + TRACK_W / 2
-    strap_x = {net: (x_left - i * TRACK_PITCH, x_right + i * TRACK_PITCH) for i, net in enumerate(all_nets)}
-    far_left = x_left - (len(all_nets) - 1) * TRACK_PITCH - TRACK_W / 2
-    far_right = x_right + (len(all_nets) - 1) * TRACK_PITCH + TRACK_W / 2
+    strap_x = {net: (x_left - i * TRACK_PITCH, x_right + i * TRACK_PITCH) for i, net in enumerate(nets.every)}
+    far_left = x_left - (len(nets.every) - 1) * TRACK_PITCH - TRACK_W / 2
+    far_right = x_right + (len(nets.every) - 1) * TRACK_PITCH + TRACK_W / 2
 
     for net, y in tracks:
         put(layers.METAL2, box(far_left, y - TRACK_W / 2, far_right, y + TRACK_W / 2))
         for x in strap_x[net]:
             put(layers.VIA2, square(x, y, VIA))
-        if net == rail:
+        if net == nets.rail:
             inside = inner.bottom + TAP_END_GAP + LANDING / 2 <= y <= inner.top - TAP_END_GAP - LANDING / 2
-            for x in ring_x + (tuple(tap_columns) if inside else ()):
+            for x in ring_x + (tuple(enclosure.tap_columns) if inside else ()):
                 put(layers.VIA1, square(x, y, VIA))
 
     # Via1 on tap rows, between columns
-    for strip in row_strips:
-        for piece in pieces(strip, column_strips):
+    for strip in enclosure.row_strips:
+        for piece in pieces(strip, enclosure.column_strips):
             if piece.width() < 2 * TAP_VIA_END:
                 continue
             count = int((piece.width() - 2 * TAP_VIA_END) / TAP_VIA_PITCH)
@@ -328,7 +409,7 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
                 put(layers.VIA1, square(piece.left + TAP_VIA_END + i * TAP_VIA_PITCH, strip.center().y, VIA))
 
     ports = {}
-    for net in all_nets:
+    for net in nets.every:
         ys = [y for n, y in tracks if n == net]
         low, high = min(ys) - TRACK_W / 2, max(ys) + TRACK_W / 2
         if high - low < MIN_STRAP:
@@ -343,8 +424,12 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
             top.shapes(layout.layer(*layers.METAL3_TEXT)).insert(
                 db.Text(net, db.Trans(db.Vector(um(x), um((low + high) / 2)))))
             ports[net] = pin.to_dtype(DBU)
+    return ports
 
-    # ORIGIN AT THE LOWER LEFT CORNER
+
+def metadata(drawing, nets, grid, placed, enclosure, ports):
+    """Move the cell's lower left corner to the origin and describe what was drawn, in the moved um."""
+    pattern, unit, top = drawing.pattern, drawing.unit, drawing.top
     corner = top.dbbox().p1
     shift_x, shift_y = corner.x, corner.y
     top.transform(db.Trans(db.Vector(-um(shift_x), -um(shift_y))))
@@ -360,24 +445,42 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
     ports = {net: b.moved(db.DVector(-shift_x, -shift_y)) for net, b in ports.items()}
     bbox = top.dbbox()
     meta = {
-        "cell": name,
+        "cell": drawing.name,
         "pattern": pattern.text,
         "ratio": ":".join(str(p) for p in pattern.ratio),
-        "series": series,
+        "series": pattern.series,
         "labels": list(pattern.labels),
-        "devices": {label: dict(devices[label]) for label in pattern.labels},
+        "devices": {label: dict(drawing.devices[label]) for label in pattern.labels},
         "common_centroid": pattern.common_centroid_groups(),
         "unit": {"device": unit.device, "model": unit.model, "w": unit.w, "l": unit.l, "ng": unit.ng},
-        "rail": rail,
-        "body": rail,
-        "pitch_um": [round(pitch_x, 4), round(pitch_y, 4)],
+        "rail": nets.rail,
+        "body": nets.rail,
+        "pitch_um": [round(grid.pitch_x, 4), round(grid.pitch_y, 4)],
         "grid_centroids": {label: list(pattern.centroid(label)) for label in pattern.labels},
         "units": placed,
-        "ring": {"kind": kind, "net": rail, "width_um": tap_w, "inner_um": span(inner), "outer_um": span(outer)},
-        "inner_tap_columns_um": [round(x - shift_x, 4) for x in tap_columns],
-        "inner_tap_rows_um": [round(y - shift_y, 4) for y in tap_rows],
+        "ring": {"kind": drawing.kind, "net": nets.rail, "width_um": WIDTH[drawing.kind],
+                 "inner_um": span(enclosure.inner), "outer_um": span(enclosure.outer)},
+        "inner_tap_columns_um": [round(x - shift_x, 4) for x in enclosure.tap_columns],
+        "inner_tap_rows_um": [round(y - shift_y, 4) for y in enclosure.tap_rows],
         "ports": {net: [round(v, 4) for v in (b.left, b.bottom, b.right, b.top)] for net, b in ports.items()},
         "bbox_um": [round(v, 4) for v in (bbox.left, bbox.bottom, bbox.right, bbox.top)],
         "area_um2": round(bbox.width() * bbox.height(), 3),
     }
-    return Array(name=name, layout=layout, cell=top, ports=ports, units=placed, meta=meta)
+    return ports, meta
+
+
+def tile(name, pattern, unit, unit_path, devices, port_order):
+    """Draw pattern with one stack of pattern.series units per position.
+
+    devices maps each label to its {'d', 'g', 's'} nets; dummies sit on the unit's rail.
+    """
+    check_inputs(name, pattern, unit, devices)
+    drawing = start_drawing(name, pattern, unit, unit_path, devices)
+    nets = plan_nets(drawing, port_order)
+    grid = plan_grid(drawing, nets)
+    placed = place_units(drawing, nets, grid)
+    tracks = row_tracks(drawing, nets, grid)
+    enclosure = draw_ring_and_taps(drawing, grid, tracks)
+    ports = draw_straps(drawing, nets, tracks, enclosure, port_order)
+    ports, meta = metadata(drawing, nets, grid, placed, enclosure, ports)
+    return Array(name=name, layout=drawing.layout, cell=drawing.top, ports=ports, units=placed, meta=meta)

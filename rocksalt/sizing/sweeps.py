@@ -32,6 +32,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS_C = (-40, 27, 125)
 LENGTHS_UM = (1.0, 2.0, 5.0, 10.0)  # after the model's least L
 RATIOS = (1, 2, 5, 10, 20)
+NARROW_RATIOS = (0.1, 0.2)  # at the longest L only, for the tail's long bottom units
 CURRENTS_NA = (5, 10, 20, 50, 100, 200)
 MAX_L_UM = 10.0
 MIN_FINGER_UM = 0.3
@@ -88,7 +89,8 @@ class Size:
 
 def sizes(device):
     lengths = (DEVICES[device][1], *LENGTHS_UM)
-    return [Size(length, round(length * ratio, 6)) for length in lengths for ratio in RATIOS]
+    narrow = [Size(MAX_L_UM, round(MAX_L_UM * ratio, 6)) for ratio in NARROW_RATIOS]
+    return narrow + [Size(length, round(length * ratio, 6)) for length in lengths for ratio in RATIOS]
 
 
 # KIT
