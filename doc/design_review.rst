@@ -16,10 +16,12 @@ Step 2 added interdigitated, 1:N and series-stacked patterns, PMOS arrays with
 the ntap ring, the LEF writer, eleven pattern cases matched in LVS, the
 centroid checker with its faults and the LU distances. Step 3 added the device
 sweep tables, the sizing equations, the tanh-intercept kappa and the sizing
-report doc/sizing.md. The repair of our own checks that opens step 4 is built
-too (Review of the built arrays, below). Every array is signed off in CI by the
-configuration signoff/arrays.toml. Where a covering test belongs to a later
-step, the row says that it is not built yet and names the step.
+report doc/sizing.md. Step 4 opens with the repair of our own checks, which is
+built (Review of the built arrays, below). The cascoded tail, the 1:N mirror
+and the block assembler are the block case of the same step. Every array is
+signed off in CI by the configuration signoff/arrays.toml. Where a covering
+test belongs to a later step, the row says that it is not built yet and names
+the step.
 
 Findings
 --------
@@ -121,7 +123,7 @@ Findings
        headroom.
      - PMOS core and PMOS rectifiers, which put the regulator inputs near
        VDD - 0.7 V. The amplitude bench prints the regulator's tail
-       headroom.
+       headroom. The third review corrects these levels (T7).
      - Pierce amplitude bench. Not built yet, build order steps 9 and 10.
    * - R8
      - high
@@ -149,7 +151,8 @@ Findings
      - With 4 uS of start-up gm the margin is 5.32 with nothing else
        connected, and about 4.6 with the capacitors at wcs and a real bias
        element.
-     - Start-up gm of at least 6 uS.
+     - Start-up gm of at least 6 uS. The third review found that 300 nA
+       cannot give it at 125 C and sizes the core instead (T6).
      - Pierce margin row. Not built yet, build order steps 9 and 10.
    * - R11
      - medium
@@ -404,3 +407,128 @@ on the repaired one.
        test_gaps_that_leave_a_long_run_fail and
        test_common_centroid_with_no_balanced_gap_fails. The signed-off cells
        are unchanged.
+
+Third review
+------------
+
+After the second review the plan changed in three places: the regulator
+became proportional, blocks are assembled from primitives, and the space
+beside wide lines became a rule that we measure ourselves. One more review of
+the whole plan followed, worked by calculation through the parts that had
+changed. A feasibility simulation of the Pierce core alone (kit models, ideal
+capacitors, sink and bias resistor) was run alongside it, and the figures of
+the two were checked against each other before the plan was fixed. No
+requirement was eased. T3 and T4 concern the arrays and blocks of step 4, and
+the other five concern the Pierce oscillator of build order steps 9 and 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 27 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - T1
+     - high
+     - The reference filter on the mean of XI adds a pole to the amplitude
+       loop, and the phase-margin model had only two. At tt and 27 C the
+       loop gain is about 12. With a 10 GOhm, 2 pF filter (tau_f of 20 ms)
+       the margin is 41 degrees, and 29 degrees at ff and -40 C, while the
+       two-pole model reads about 92 degrees for the same loop.
+     - The margin is taken from three poles, with the filter pole lowered
+       by the local loop that the mean shift of XI closes around the
+       regulator. tau_f stays under about 4 ms at ff and -40 C. The
+       amplitude bench measures tau_f and the hold pole with a small step,
+       and the overshoot of the closed-loop transient is compared with the
+       computed margin.
+     - Locked pierce row phase_margin_deg (at least 45 degrees at every
+       corner) and the outside-CI transient record. Not built yet, build
+       order steps 9 and 10. It stands in signoff/pending under ``pierce:*``.
+   * - T2
+     - high
+     - With the sink off, only leakage flows in the core, and XI and XO rise
+       to within 0.1 V of VDD. Both rectifiers are then cut off and the
+       regulator amplifier sees only its own offset. Where that offset is
+       negative, in about half the dies, it keeps the sink off. The startup
+       bench steps the supply with XI near 0 V and never reaches this state.
+     - A floor current of about 1 nA flows into the diode of the sink's 1:N
+       mirror, so the core always carries at least about 30 nA. The new
+       locked row startup_off_ms starts from XI = XO = VDD with the
+       regulator's offset at -3 sigma.
+     - Pierce row startup_off_ms. Not built yet, build order steps 9 and 10.
+       It stands in signoff/pending under ``pierce:*``.
+   * - T3
+     - medium
+     - The plan asked for our own measurement of the space beside wide
+       lines but gave it no build step and no pending row. Had it never
+       been written, nothing in sign-off or in the pending list would have
+       shown it.
+     - The measurement is scheduled with the repair of our own checks
+       before the blocks of step 4, and proof:wide_line_spacing stood in the
+       locked pending list until it ran.
+     - Built with the repair (A7). ``python -m rocksalt.checks.rules
+       --wide`` measures every built cell and prints the least margin per
+       layer. ``make check-wide`` runs it within ``make checks``, which
+       ``make test`` runs in CI. tests/test_wide_lines.py covers a space
+       0.005 um inside each limit and one on it for every branch from M1.e
+       to TM2.bR, widths and runs either side of their thresholds, the
+       least of two pairs in both orders, a figure compared with a hand
+       calculation in four rotations, and missing, truncated and garbled
+       files, which fail. proof:wide_line_spacing has left signoff/pending
+       because the measurement runs in CI.
+   * - T4
+     - medium
+     - The amplifier block holds three mirrors whose ports have the same
+       names, and four ptap rings. A checker that reads one array per GDS
+       finds the labels repeated and more than one ring, and fails a
+       correct block.
+     - The checker takes each array instance of a block on its own,
+       clipped to that instance's ring, and applies the instance's
+       transform to its pattern metadata.
+     - The tail block case tail_n (the cascoded tail as two arrays, each in
+       its own ring) and its test in tests/test_blocks.py, in the block
+       case of build order step 4.
+   * - T5
+     - medium
+     - C1 and C2 are 12 pF cap_cmim arrays inside the Pierce block. A Metal5
+       track of the block router across one of them shorts its bottom
+       plate, and Via3 reaches neither plate.
+     - The router treats the Metal5 and TopMetal1 of a capacitor array as
+       blockages and joins its straps with Via4 and TopVia1. The wide-line
+       space is kept beside every plate, and the LEF writer puts each pin on
+       the layer of its strap.
+     - DRC and LVS of the pierce block in its sign-off. Not built yet, build
+       order steps 9 and 10. It stands in signoff/pending under ``pierce:*``.
+   * - T6
+     - medium
+     - At 125 C, 300 nA gives at most 5.35 uS even in deep weak inversion,
+       so the start-up gm of 6 uS from R10 cannot be reached. A single
+       10u x 2u core device is in moderate inversion at 300 nA and leaves a
+       margin of only 5.5 at ss and 125 C.
+     - The margin row keeps its limit of 5. The core has a W/L of about 50
+       (for example ten 10u x 2u units), which gives a margin of 6.7 at ss
+       and 125 C with the capacitors at wcs, and the plan's table of the
+       oscillator gives that figure.
+     - Pierce margin row. Not built yet, build order steps 9 and 10. It
+       stands in signoff/pending under ``pierce:*``.
+   * - T7
+     - medium
+     - At the settled 200 mV the core's mean source-gate voltage is only
+       0.2 V to 0.5 V, so XI and XO sit that far below VDD and not 0.7 V
+       below it (R7). At 125 C the core's least source-drain voltage at the
+       current peak is under 0.05 V, which compresses Gm1 below the Bessel
+       relation.
+     - The plan gives these levels, with the regulator inputs near VDD less
+       0.1 V to 0.3 V. At the hot corners the sizing takes the figures that
+       the amplitude bench measures instead of the Bessel relation alone.
+     - Pierce amplitude bench. Not built yet, build order steps 9 and 10.
+       It stands in signoff/pending under ``pierce:*``.
+
+The same simulation agreed with the plan's other figures for the oscillator.
+The critical gm was 0.65 uS (0.76 uS with the capacitors at wcs), including the
+core's own capacitance. The settled core current at 200 mV was 60 nA to 92 nA
+over every corner. A proportional loop gain of 10 to 30 spread the amplitude
+from 159 mV to 268 mV, and at a margin of 6.7 the oscillator started from
+noise in about 0.5 s.
