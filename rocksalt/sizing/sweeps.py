@@ -90,7 +90,7 @@ class Size:
 def sizes(device):
     lengths = (DEVICES[device][1], *LENGTHS_UM)
     narrow = [Size(MAX_L_UM, round(MAX_L_UM * ratio, 6)) for ratio in NARROW_RATIOS]
-    return narrow + [Size(length, round(length * ratio, 6)) for length in lengths for ratio in RATIOS]
+    return [Size(length, round(length * ratio, 6)) for length in lengths for ratio in RATIOS] + narrow
 
 
 # KIT
