@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CASES := $(basename $(notdir $(wildcard tests/cases/*.toml)))
-CELLS := mirror_n mirror_p pair_n $(CASES)
+CELLS := mirror_n mirror_p pair_n mirror_1to4_n tail_n $(CASES)
 
 .PHONY: all cells views sizing checks check-centroid check-lu check-wide test signoff clean
 

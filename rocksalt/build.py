@@ -8,9 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .blocks import BLOCKS
 from .cases import CASES, CaseError, all_cases
 from .compiler.lef import write_lef
-from .primitives import CELLS
+from .primitives import CELLS, Primitive
 from .compiler.units import make_units
 
 
@@ -24,7 +25,7 @@ def write_gds(array, path):
 
 
 def every_cell(cases=CASES):
-    cells = {name: make() for name, make in CELLS.items()}
+    cells = {name: make() for name, make in {**CELLS, **BLOCKS}.items()}
     for name, case in all_cases(cases).items():
         if name in cells:
             raise SystemExit(f"case {name} has the name of a primitive")
@@ -37,20 +38,19 @@ def build(cells, out):
     for folder in ("units", "gds", "spice", "meta", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     started = time.time()
-    paths = make_units([cell.unit for cell in cells], out / "units")
+    paths = make_units([unit for cell in cells for unit in cell.units], out / "units")
     unit_seconds = time.time() - started
 
     for cell in cells:
         began = time.time()
-        array = cell.draw(paths[cell.unit.key])
+        array = cell.draw(paths[cell.unit.key]) if isinstance(cell, Primitive) else cell.draw(paths)
         write_gds(array, out / "gds" / f"{cell.name}.gds")
         (out / "spice" / f"{cell.name}.spice").write_text(cell.netlist())
         lef = write_lef(out / "gds" / f"{cell.name}.gds", cell.name, list(cell.ports))
         (out / "lef" / f"{cell.name}.lef").write_text(f"# {LEF_HEADER}\n{lef}")
         array.meta["build_seconds"] = round(time.time() - began, 3)
         (out / "meta" / f"{cell.name}.json").write_text(json.dumps(array.meta, indent=1) + "\n")
-        print(f"{cell.name}: {array.meta['area_um2']} um2, {len(array.units)} positions, "
-              f"{array.meta['build_seconds']} s")
+        print(f"{cell.name}: {array.meta['area_um2']} um2, {array.meta['build_seconds']} s")
     print(f"units: {len(paths)} in {unit_seconds:.2f} s")
 
 

@@ -18,6 +18,10 @@ class Primitive:
     ports: tuple
     series: int = 1
 
+    @property
+    def units(self):
+        return [self.unit]
+
     def parsed(self):
         return parse(self.pattern, self.ratio, self.series)
 
@@ -52,4 +56,30 @@ def pair_n(pattern="DABBAD/DBAABD", w="5u", l="2u"):
         ports=("D1", "D2", "G1", "G2", "S", "VSS"))
 
 
-CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "pair_n": pair_n}
+def mirror_1to4_n(pattern="DBBABBD/DBBABBD", w="2u", l="4u"):
+    """1:4 NMOS mirror, A the diode on IN and B the output on OUT."""
+    return Primitive(
+        name="mirror_1to4_n", pattern=pattern, ratio="1:4", unit=Unit("nmosHV", w, l),
+        devices={"A": {"d": "IN", "g": "IN", "s": "VSS"}, "B": {"d": "OUT", "g": "IN", "s": "VSS"}},
+        ports=("IN", "OUT", "VSS"))
+
+
+# CASCODED TAIL ARRAYS
+
+def tail_bottom(pattern="DABD/DBAD", w="1u", l="10u", series=2):
+    """Long bottom devices of the tail, A under the reference and B under the output, gates on G."""
+    return Primitive(
+        name="tail_n_bottom", pattern=pattern, ratio="1:1", unit=Unit("nmosHV", w, l), series=series,
+        devices={"A": {"d": "XREF", "g": "G", "s": "VSS"}, "B": {"d": "XOUT", "g": "G", "s": "VSS"}},
+        ports=("G", "XREF", "XOUT", "VSS"))
+
+
+def tail_top(pattern="DABBAD", w="10u", l="1u"):
+    """Wide top devices of the tail, A the reference diode on IBIAS and B the output on OUT."""
+    return Primitive(
+        name="tail_n_top", pattern=pattern, ratio="1:1", unit=Unit("nmosHV", w, l),
+        devices={"A": {"d": "IBIAS", "g": "IBIAS", "s": "XREF"}, "B": {"d": "OUT", "g": "IBIAS", "s": "XOUT"}},
+        ports=("IBIAS", "OUT", "XREF", "XOUT", "VSS"))
+
+
+CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "pair_n": pair_n, "mirror_1to4_n": mirror_1to4_n}

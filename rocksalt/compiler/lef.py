@@ -181,7 +181,7 @@ def write_lef(gds_path, cell_name=None, ports=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rocksalt.lef")
+    parser = argparse.ArgumentParser(prog="python3 -m rocksalt.compiler.lef")
     parser.add_argument("gds")
     parser.add_argument("out")
     parser.add_argument("--cell", help="cell to abstract (default: the file's only top cell)")
