@@ -26,6 +26,16 @@ let rout_100n_gohm = 0.2 / (iout_high - {$plot_low}.iout_low) / 1e9
 echo "error_100n_pct = $&error_100n_pct"
 echo "rout_100n_gohm = $&rout_100n_gohm"
 
+* KNEE AT 100 NA
+* The OUT voltage where Iout is 1% under its value at 1.0 V
+alter vout dc = 1.0
+op
+let target = -0.99 * i(vout)
+set target_a = $&target
+dc vout 0.05 1.0 0.002
+let iout = -i(vout)
+meas dc knee_100n_v when iout = $target_a cross = 1
+
 * 10 NA
 alter ibias dc = 10n
 alter vout dc = 0.35

@@ -56,7 +56,7 @@ def pair_n(pattern="DABBAD/DBAABD", w="5u", l="2u"):
         ports=("D1", "D2", "G1", "G2", "S", "VSS"))
 
 
-def mirror_1to4_n(pattern="DBBABBD/DBBABBD", w="2u", l="4u"):
+def mirror_1to4_n(pattern="DBBABBD/DBBABBD", w="2u", l="10u"):
     """1:4 NMOS mirror, A the diode on IN and B the output on OUT."""
     return Primitive(
         name="mirror_1to4_n", pattern=pattern, ratio="1:4", unit=Unit("nmosHV", w, l),

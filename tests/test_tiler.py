@@ -5,6 +5,7 @@ import pytest
 
 from rocksalt.compiler import layers, rings, tiler
 from rocksalt.build import write_gds
+from rocksalt.checks import rules
 from rocksalt.checks.centroid import check
 from rocksalt.compiler.pattern import parse
 from rocksalt.primitives import mirror_n
@@ -208,10 +209,36 @@ def test_inner_tap_keeps_an_offset_common_centroid(tmp_path):
 
 
 def test_common_centroid_with_no_balanced_gap_fails(tmp_path):
-    # ABCBA needs one tap column at 10 um units, and every gap moves A, B and C by unequal shares.
+    # Three rows of ABCBA at 10 um units are over 40 um both ways; every column gap moves A, B and C
+    # by unequal shares, and the rows are too tall for the ring alone.
     unit = Unit("nmosHV", "10u", "10u")
     paths = make_units([unit], tmp_path)
     devices = {label: {"d": f"D{label}", "g": f"G{label}", "s": "S"} for label in "ABC"}
     with pytest.raises(tiler.TilerError, match="ABCBA.*common-centroid devices centred \\(none\\)"):
-        tiler.tile("abcba", parse("ABCBA", "2:2:1"), unit, paths[unit.key], devices,
+        tiler.tile("abcba", parse("ABCBA/ABCBA/ABCBA", "6:6:3"), unit, paths[unit.key], devices,
                    ["DA", "GA", "DB", "GB", "DC", "GC", "S", "VSS"])
+
+
+def test_short_array_with_no_balanced_gap_needs_no_column(tmp_path):
+    # One row of ABCBA is 56 um wide but only one row tall, so the ring keeps it within LU.b.
+    unit = Unit("nmosHV", "10u", "10u")
+    paths = make_units([unit], tmp_path)
+    devices = {label: {"d": f"D{label}", "g": f"G{label}", "s": "S"} for label in "ABC"}
+    array = tiler.tile("abcba", parse("ABCBA", "2:2:1"), unit, paths[unit.key], devices,
+                       ["DA", "GA", "DB", "GB", "DC", "GC", "S", "VSS"])
+    assert array.meta["inner_tap_columns_um"] == []
+    gds = tmp_path / "abcba.gds"
+    write_gds(array, gds)
+    (tmp_path / "abcba.json").write_text(json.dumps(array.meta))
+    report = rules.check(gds, tmp_path / "abcba.json")
+    assert report.passed
+    assert report.figures["lu_b"].distance_um < 20
+
+
+@pytest.mark.parametrize("across, fails", [(39.9, False), (40.1, True)])
+def test_no_column_only_when_short_the_other_way(across, fails):
+    if fails:
+        with pytest.raises(tiler.TilerError, match="\\(1, 6\\)"):
+            tiler.gaps_for(7, 11.28, 1.8, [1, 6], "array x", across=across)
+    else:
+        assert tiler.gaps_for(7, 11.28, 1.8, [1, 6], "array x", across=across) == []

@@ -123,12 +123,26 @@ def balanced_gaps(pattern, axis):
             if all(len({share(label, gap) for label in group}) == 1 for group in groups)]
 
 
-def gaps_for(count, pitch, extra, candidates=None, what="array"):
+def gaps_for(count, pitch, extra, candidates=None, what="array", across=None):
     """Gap indices (1..count-1) that take an inner tap, chosen from candidates, so that no run
-    of positions between two taps or a tap and the ring spans more than LU_SPAN_UM."""
+    of positions between two taps or a tap and the ring spans more than LU_SPAN_UM.
+
+    Where no candidate gap can hold the taps but the array spans at most LU_SPAN_UM the other
+    way (across), the ring on the long sides already keeps every unit within half of that of a
+    tie, so the array is drawn without inner taps on this axis.
+    """
     span = count * pitch
     if span <= LU_SPAN_UM:
         return []
+    try:
+        return _choose_gaps(count, pitch, extra, candidates, what, span)
+    except TilerError:
+        if across is not None and across <= LU_SPAN_UM:
+            return []
+        raise
+
+
+def _choose_gaps(count, pitch, extra, candidates, what, span):
     allowed = list(range(1, count)) if candidates is None else sorted(candidates)
     needed = math.ceil((span + extra) / LU_SPAN_UM) - 1
     while needed <= len(allowed):
@@ -245,8 +259,10 @@ def plan_grid(drawing, nets):
 
     tap_extra = 2 * TAP_GAP + WIDTH[drawing.kind] - UNIT_GAP
     what = f"array {drawing.name} ({pattern.text})"
-    column_gaps = gaps_for(pattern.ncols, pitch_x, tap_extra, balanced_gaps(pattern, 0), what)
-    row_gaps = gaps_for(pattern.nrows, pitch_y, tap_extra, balanced_gaps(pattern, 1), what)
+    column_gaps = gaps_for(pattern.ncols, pitch_x, tap_extra, balanced_gaps(pattern, 0), what,
+                           across=pattern.nrows * pitch_y)
+    row_gaps = gaps_for(pattern.nrows, pitch_y, tap_extra, balanced_gaps(pattern, 1), what,
+                        across=pattern.ncols * pitch_x)
     return Grid(unit_pitch=unit_pitch, pitch_x=pitch_x, pitch_y=pitch_y, below=below, tap_extra=tap_extra,
                 column_gaps=column_gaps, row_gaps=row_gaps)
 

@@ -21,3 +21,35 @@ def signoff_sim(config, bench, *extra, root="."):
         raise SimulateError(f"signoff sim {config} {bench} failed: {(done.stdout + done.stderr)[-800:]}")
     with open(table) as handle:
         return [(entry["row"], entry["where"], float(entry["value"])) for entry in csv.DictReader(handle)]
+
+
+def printed(config, bench, *extra, root="."):
+    """{where: {name: value}} of every figure that a schematic run of bench prints."""
+    if not shutil.which("signoff"):
+        raise SimulateError("signoff is not on PATH")
+    done = subprocess.run(["signoff", "sim", str(config), bench, "--schematic", *extra],
+                          cwd=root, capture_output=True, text=True)
+    if done.returncode:
+        raise SimulateError(f"signoff sim {config} {bench} failed: {(done.stdout + done.stderr)[-800:]}")
+    return parse_printed(done.stdout, bench)
+
+
+def parse_printed(text, bench):
+    """Lines 'BENCH WHERE: name=value, ...' of signoff sim's output."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith(f"{bench} ") or ": " not in line:
+            continue
+        where, figures = line[len(bench) + 1:].split(": ", 1)
+        entry = found.setdefault(where, {})
+        for item in figures.split(", "):
+            name, equals, value = item.partition("=")
+            try:
+                entry[name.strip()] = float(value)
+            except ValueError:
+                raise SimulateError(f"signoff sim {bench}: garbled figure {item!r} in {line!r}") from None
+            if not equals or not name.strip():
+                raise SimulateError(f"signoff sim {bench}: garbled figure {item!r} in {line!r}")
+    if not found:
+        raise SimulateError(f"signoff sim {bench} printed no figures")
+    return found

@@ -34,6 +34,8 @@ yet, and signoff/pending lists every item of the plan that is not met.
 | mirror_n | IN, OUT, VSS | DABBAD/DBAABD | sg13_hv_nmos, W = 4 um, L = 10 um |
 | mirror_p | IN, OUT, VDD | DABBAD/DBAABD | sg13_hv_pmos, W = 5 um, L = 10 um |
 | pair_n | D1, D2, G1, G2, S, VSS | DABBAD/DBAABD | sg13_hv_nmos, W = 5 um, L = 2 um |
+| mirror_1to4_n | IN, OUT, VSS | DBBABBD/DBBABBD, A the diode, N = 4 | sg13_hv_nmos, W = 2 um, L = 10 um |
+| tail_n (block) | IBIAS, OUT, VSS | tail_n_bottom DABD/DBAD with series = 2, tail_n_top DABBAD | bottom sg13_hv_nmos, W = 1 um, L = 10 um; top sg13_hv_nmos, W = 10 um, L = 1 um |
 
 Every file in tests/cases/*.toml is a pattern case (pattern, ratio, series, device, W and
 L), drawn as a cell of its own name and signed off with the primitives. By default device X
