@@ -165,3 +165,19 @@ def test_sweeps_load_without_the_sizing_equations():
     code = "import sys, rocksalt.sizing.sweeps; print('rocksalt.sizing.equations' in sys.modules)"
     done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
     assert done.stdout.strip() == "False"
+
+
+@pytest.mark.parametrize("text, words", [("ss temp=125 vdd=2.2", "ss, 125 C, 2.2 V"),
+                                         ("tt temp=-40 vdd=3.6", "tt, -40 C, 3.6 V")])
+def test_bench_conditions_in_the_page_words(text, words):
+    from rocksalt.sizing.report import bench_where
+
+    assert bench_where(text) == words
+
+
+@pytest.mark.parametrize("text", ["ss", "ss temp125 vdd=2.2", "ss temp=hot vdd=2.2"])
+def test_garbled_bench_conditions_fail(text):
+    from rocksalt.sizing.report import bench_where
+
+    with pytest.raises((KeyError, ValueError)):
+        bench_where(text)

@@ -181,12 +181,22 @@ def mirror_error(device, tables, corner, temp_c, id_na, vds_diode, vds_out):
     return (vds_out - vds_diode) / early
 
 
-def amplifier_at(tables, corner, temp_c, vdd, devices=AMPLIFIER, ib_na=IB_NA):
-    """Predicted figures of the wide-range amplifier with inputs and output at VDD/2."""
+def amplifier_at(tables, corner, temp_c, vdd, devices=AMPLIFIER, ib_na=IB_NA, tail=None):
+    """Predicted figures of the wide-range amplifier with inputs and output at VDD/2.
+
+    tail(corner, temp_c, id_na, vout) gives the tail's Iout/Ibias - 1 with its output at vout;
+    without it the tail is taken as exact.
+    """
     pair, load_one, load_two, sink = devices
     half = ib_na / 2
     ut = thermal_voltage(temp_c)
     vout = vdd / 2
+
+    # Tail output at the pair's common source, at Ib and at Ib / 10
+    tail_errors = {}
+    for current in (ib_na, ib_na / 10):
+        common_source = vdd / 2 - pair.value(tables, "vgs_v", corner, temp_c, current / 2)
+        tail_errors[current] = tail(corner, temp_c, current, common_source) if tail else 0.0
     kappa_pair = pair.value(tables, "kappa", corner, temp_c, half)
     vn = sink.early(tables, corner, temp_c, half, vout)
     vp = load_one.early(tables, corner, temp_c, half, vdd - vout)
@@ -223,7 +233,8 @@ def amplifier_at(tables, corner, temp_c, vdd, devices=AMPLIFIER, ib_na=IB_NA):
     sinking = share * saturation * (1 + mirror_error(load_two, tables, corner, temp_c, ib_na, vsg_full,
                                                      vdd - vgs_full)) \
         * (1 + mirror_error(sink, tables, corner, temp_c, ib_na, vgs_full, SWING_MARGIN_V))
-    supply = max(2 + (e34 + e56) / 4, 2 + mirror_error(load_one, tables, corner, temp_c, ib_na, vsg_full, vout))
+    supply = max(2 + (e34 + e56) / 4, 2 + mirror_error(load_one, tables, corner, temp_c, ib_na, vsg_full, vout)) \
+        + tail_errors[ib_na]
 
     return {
         "kappa_pair": kappa_pair,
@@ -231,7 +242,9 @@ def amplifier_at(tables, corner, temp_c, vdd, devices=AMPLIFIER, ib_na=IB_NA):
         "vp": vp,
         "gain": gain_derived(kappa_pair, vn, vp, temp_c),
         "gain_510": gain_mead(kappa_pair, vn, vp, temp_c),
-        "gm_ratio": gm_ratio(pair.value(tables, "kappa", corner, temp_c, half / 10), kappa_pair),
+        "gm_ratio": gm_ratio(pair.value(tables, "kappa", corner, temp_c, half / 10), kappa_pair)
+        * (1 + tail_errors[ib_na / 10]) / (1 + tail_errors[ib_na]),
+        "tail_errors": tail_errors,
         "gm_s": gm(ib_na * 1e-9, kappa_pair, temp_c),
         "offset_sigmas": sigmas,
         "offset_sigma": combined(*sigmas.values()),
@@ -247,8 +260,8 @@ def conditions():
     return [(corner, temp_c, vdd) for corner in CORNERS for temp_c in TEMPS for vdd in SUPPLIES]
 
 
-def over_corners(tables, devices=AMPLIFIER, ib_na=IB_NA):
-    return {where: amplifier_at(tables, *where, devices=devices, ib_na=ib_na) for where in conditions()}
+def over_corners(tables, devices=AMPLIFIER, ib_na=IB_NA, tail=None):
+    return {where: amplifier_at(tables, *where, devices=devices, ib_na=ib_na, tail=tail) for where in conditions()}
 
 
 def simple_amplifier(tables, corner, temp_c, vdd, ib_na=IB_NA):
