@@ -63,10 +63,28 @@ builds.
   centroids still coincide, and a pattern with no such gap is refused with an error that
   names it. Where a column crosses a row, the column's contacts stop short of the row, whose
   own contacts run through the crossing.
+- A pattern with no such gap is still drawn when the array is at most 40 um the other way,
+  because the ring along its long sides then keeps every unit within 20 um of a tie. The
+  1:4 mirror (79 um wide, 14 um tall) is drawn this way.
+
+## Blocks
+
+A block (rocksalt/blocks.py) places primitive arrays left to right, 3 um apart, each with its
+own ring. Every net gets one Metal5 track above the arrays (VSS 1 um wide, the others
+0.3 um, 0.6 um apart), and a Metal4 stub with Via3 and Via4 joins each array's labelled
+Metal3 strap to it. The block's ports are labelled on Metal5 at the left end of their
+tracks, in the top cell. Its subcircuit holds the primitives' own subcircuits and one
+instance line for each placement, and nothing else. The metadata of a block lists each
+instance with its displacement and the array's own metadata.
+
+The cascoded tail tail_n is the first block. Each branch is a self-cascode of a bottom
+device of 2u x 20u (two parallel stacks of two 1u x 10u units, tail_n_bottom) under a top
+device of 20u x 1u (two 10u x 1u units, tail_n_top), and the reference is the same composite
+on IBIAS. doc/sizing.md gives its output resistance by hand against its bench.
 
 ## Sizing
 
-`make sizing` sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner and at -40,
+`make sizing` (python3 -m rocksalt.sizing.sweeps, then python3 -m rocksalt.sizing.report) sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner and at -40,
 27 and 125 C into sizing/tables (committed, first line names the command), measures kappa
 a second way with the tanh-intercept bench, and writes doc/sizing.md: device sizes, the
 predicted amplifier rows at their worst condition, the footprint of every array and a check
