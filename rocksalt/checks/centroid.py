@@ -60,23 +60,31 @@ class Report:
 
 # METADATA
 
-def read_meta(path):
+def load_meta(path):
     path = Path(path)
     if not path.exists():
         raise CheckError(f"metadata {path} is missing")
     try:
-        meta = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise CheckError(f"metadata {path} is not JSON: {error}") from None
+
+
+def array_meta(meta, source):
+    """meta itself once it holds every key an array check needs; source names it in errors."""
     if not isinstance(meta, dict):
-        raise CheckError(f"metadata {path} lacks {', '.join(sorted(NEEDED))}")
+        raise CheckError(f"metadata {source} lacks {', '.join(sorted(NEEDED))}")
     missing = sorted(set(NEEDED) - set(meta))
     if missing:
-        raise CheckError(f"metadata {path} lacks {', '.join(missing)}")
+        raise CheckError(f"metadata {source} lacks {', '.join(missing)}")
     for key, kind in NEEDED.items():
         if not isinstance(meta[key], kind) or isinstance(meta[key], bool):
-            raise CheckError(f"metadata {path}: {key} is not of type {kind.__name__}")
+            raise CheckError(f"metadata {source}: {key} is not of type {kind.__name__}")
     return meta
+
+
+def read_meta(path):
+    return array_meta(load_meta(path), path)
 
 
 def is_number(value):
@@ -415,6 +423,11 @@ def ring_faults(layout, meta, centres, extraction, report):
 def check(gds, meta_path, tolerance=TOLERANCE_UM):
     meta = read_meta(meta_path)
     layout = read_layout(gds)
+    return check_array(layout, meta, meta_path, tolerance)
+
+
+def check_array(layout, meta, meta_path, tolerance=TOLERANCE_UM):
+    """The array in the top cell of layout against its metadata; meta_path names the metadata in errors."""
     report = Report(cell=meta["cell"])
     try:
         pattern = parse(meta["pattern"], meta["ratio"], meta["series"])
@@ -498,6 +511,214 @@ def check(gds, meta_path, tolerance=TOLERANCE_UM):
     return report
 
 
+# BLOCKS
+
+@dataclass
+class Instance:
+    name: str
+    report: Report = None
+    error: str = ""  # why the instance cannot be checked
+
+    @property
+    def passed(self):
+        return self.report is not None and self.report.passed
+
+
+@dataclass
+class BlockReport:
+    cell: str
+    instances: list = field(default_factory=list)
+    faults: list = field(default_factory=list)  # of the block as a whole
+
+    @property
+    def passed(self):
+        return not self.faults and all(instance.passed for instance in self.instances)
+
+
+def is_block(meta):
+    return isinstance(meta, dict) and meta.get("kind") == "block"
+
+
+def block_entries(meta, path):
+    """The block's instance entries, each with a name, a cell, a displacement and the array's own metadata."""
+    cell = meta.get("cell")
+    if not isinstance(cell, str) or not cell:
+        raise CheckError(f"metadata {path}: the block has no cell name")
+    entries = meta.get("instances")
+    if not isinstance(entries, list) or not entries:
+        raise CheckError(f"metadata {path}: block {cell} lists no array instances")
+
+    names = set()
+    for index, entry in enumerate(entries):
+        where = f"metadata {path}: instances[{index}]"
+        if not isinstance(entry, dict):
+            raise CheckError(f"{where} is not an object")
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise CheckError(f"{where} has no name")
+        where += f" ({name})"
+        if name in names:
+            raise CheckError(f"{where} repeats the name {name}")
+        names.add(name)
+        if not isinstance(entry.get("cell"), str) or not entry["cell"]:
+            raise CheckError(f"{where} has no cell")
+        shift = entry.get("displacement_um")
+        if not (isinstance(shift, list) and len(shift) == 2 and all(map(is_number, shift))):
+            raise CheckError(f"{where}: displacement_um must be [dx, dy]")
+        inner = entry.get("meta")
+        if not isinstance(inner, dict):
+            raise CheckError(f"{where} has no meta of its array")
+        if inner.get("cell") != entry["cell"]:
+            raise CheckError(f"{where} places cell {entry['cell']} but its meta describes {inner.get('cell')!r}")
+        bbox = inner.get("bbox_um")
+        if not (isinstance(bbox, list) and len(bbox) == 4 and all(map(is_number, bbox))
+                and bbox[0] < bbox[2] and bbox[1] < bbox[3]):
+            raise CheckError(f"{where}: meta.bbox_um must be [left, bottom, right, top]")
+    return entries
+
+
+def placed_at(inst):
+    text = ", ".join(f"({t.disp.x * inst.layout().dbu:.3f}, {t.disp.y * inst.layout().dbu:.3f}) "
+                     f"{t.to_s().split()[0]}" for t in inst.cell_inst.each_cplx_trans())
+    return f"{text}{' with magnification' if inst.is_complex() else ''}"
+
+
+def is_plain(inst, shift):
+    """A single placement by a pure displacement of exactly shift dbu."""
+    trans = inst.trans
+    return (not inst.is_regular_array() and not inst.is_complex() and trans.rot == 0
+            and not trans.is_mirror() and trans.disp == shift)
+
+
+def intruders(layout, box, others):
+    """The instances among others whose shapes touch or enter box."""
+    area = db.Region(box)
+    found = []
+    for inst in others:
+        if not inst.bbox().touches(box):
+            continue
+        for trans in inst.cell_inst.each_cplx_trans():
+            inside = trans.inverted() * box
+            shapes = db.Region()
+            for index in layout.layer_indexes():
+                shapes += db.Region(db.RecursiveShapeIterator(layout, inst.cell, index, inside, False))
+            if not shapes.transformed(trans).interacting(area).is_empty():
+                found.append(inst)
+                break
+    return found
+
+
+def clip(layout, top, box, shift, name):
+    """A flat layout of every shape of top within box, moved by -shift into the instance's own coordinates."""
+    part = db.Layout()
+    part.dbu = layout.dbu
+    cell = part.create_cell(name)
+    back = db.Trans(-shift)
+    area = db.Region(box)
+    for index in layout.layer_indexes():
+        target = cell.shapes(part.layer(layout.get_info(index)))
+        polygons = db.Region(db.RecursiveShapeIterator(layout, top, index, box, False))
+        target.insert((polygons & area).transformed(back))
+        texts = db.Texts(db.RecursiveShapeIterator(layout, top, index, box, False))
+        for text in texts.each():
+            if box.contains(db.Point(text.x, text.y)):
+                target.insert(text.transformed(back))
+    return part
+
+
+def check_block(gds, meta_path, tolerance=TOLERANCE_UM):
+    """Every array instance of a block, clipped to its own box and checked against its own metadata."""
+    meta = load_meta(meta_path)
+    entries = block_entries(meta, meta_path)
+    layout = read_layout(gds)
+    top = layout.top_cell()
+    block = BlockReport(cell=meta["cell"])
+    if top.name != meta["cell"]:
+        raise CheckError(f"GDS file {gds} has top cell {top.name}, metadata {meta_path} describes {meta['cell']}")
+
+    dbu = layout.dbu
+    placements = list(top.each_inst())
+    claimed = []  # (GDS instance, entry name)
+    for entry in entries:
+        instance = Instance(entry["name"])
+        block.instances.append(instance)
+        shift = db.Vector(round(entry["displacement_um"][0] / dbu), round(entry["displacement_um"][1] / dbu))
+        wanted = f"{entry['cell']} at ({shift.x * dbu:.3f}, {shift.y * dbu:.3f})"
+        found = [inst for inst in placements if inst.cell.name == entry["cell"]]
+        exact = [inst for inst in found if is_plain(inst, shift)]
+        if not exact:
+            seen = "; ".join(placed_at(inst) for inst in found) or "nowhere"
+            instance.error = (f"top cell {top.name} holds no unrotated, unmirrored instance of {wanted}; "
+                              f"{entry['cell']} is placed {seen}")
+            continue
+        if len(exact) > 1:
+            instance.error = f"top cell {top.name} places {wanted} {len(exact)} times"
+            continue
+        owner = next((name for inst, name in claimed if inst == exact[0]), None)
+        if owner is not None:
+            instance.error = f"the instance of {wanted} is already the one of entry {owner}"
+            continue
+        claimed.append((exact[0], entry["name"]))
+
+        left, bottom, right, upper = (round(value / dbu) for value in entry["meta"]["bbox_um"])
+        own = db.Box(left, bottom, right, upper)
+        if not exact[0].cell.bbox().inside(own):
+            instance.error = (f"cell {entry['cell']} spans {exact[0].cell.dbbox()}, "
+                              f"outside its meta.bbox_um {entry['meta']['bbox_um']}")
+            continue
+        box = own.moved(shift)
+        others = [inst for inst in placements if inst != exact[0]]
+        reaching = [f"{inst.cell.name} at {placed_at(inst)}" for inst in intruders(layout, box, others)]
+
+        source = f"{meta_path} instance {entry['name']}"
+        try:
+            inner = array_meta(entry["meta"], source)
+            instance.report = check_array(clip(layout, top, box, shift, entry["cell"]), inner, source, tolerance)
+        except CheckError as error:
+            instance.error = str(error)
+            continue
+        instance.report.faults[:0] = [f"shapes of {intruder} reach into the box of this instance"
+                                      for intruder in reaching]
+
+    for inst in placements:
+        if not any(inst == own for own, _ in claimed):
+            block.faults.append(f"top cell {top.name} places {inst.cell.name} at {placed_at(inst)}, "
+                                f"which no instance entry of the metadata describes")
+    return block
+
+
+def check_cell(gds, meta_path, tolerance=TOLERANCE_UM):
+    """A block instance by instance, anything else as one array."""
+    if is_block(load_meta(meta_path)):
+        return check_block(gds, meta_path, tolerance)
+    return check(gds, meta_path, tolerance)
+
+
+def show(name, report):
+    worst = f", worst pair {report.worst[1]}-{report.worst[2]} {report.worst[0]:.4f} um" if report.worst else ""
+    tie = f", ring tie gap {report.tie_gap[0]:.3f} um ({report.tie_gap[1]})" if report.tie_gap else ""
+    shown = " ".join(f"{label}=({x:.3f}, {y:.3f})" for label, (x, y) in sorted(report.centroids.items()))
+    print(f"{name}: centroids {shown}{worst}{tie}")
+    for fault in report.faults:
+        print(f"{name}: FAIL {fault}")
+
+
+def show_block(name, block):
+    for instance in block.instances:
+        label = f"{name}/{instance.name}"
+        if instance.report is None:
+            print(f"{label}: FAIL cannot check: {instance.error}")
+        else:
+            show(label, instance.report)
+    for fault in block.faults:
+        print(f"{name}: FAIL {fault}")
+    failing = [instance.name for instance in block.instances if not instance.passed]
+    if block.passed:
+        print(f"{name}: PASS, every array instance passes ({', '.join(i.name for i in block.instances)})")
+    else:
+        print(f"{name}: FAIL, failing array instances: {', '.join(failing) or 'none, the block itself fails'}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rocksalt.checks.centroid")
     parser.add_argument("cells", nargs="+", help="cell names, read from BUILD/gds and BUILD/meta")
@@ -509,17 +730,15 @@ def main(argv=None):
         gds = Path(args.build) / "gds" / f"{name}.gds"
         meta = Path(args.build) / "meta" / f"{name}.json"
         try:
-            report = check(gds, meta)
+            report = check_cell(gds, meta)
         except CheckError as error:
             print(f"{name}: FAIL cannot check: {error}")
             failed = True
             continue
-        worst = f", worst pair {report.worst[1]}-{report.worst[2]} {report.worst[0]:.4f} um" if report.worst else ""
-        tie = f", ring tie gap {report.tie_gap[0]:.3f} um ({report.tie_gap[1]})" if report.tie_gap else ""
-        shown = " ".join(f"{label}=({x:.3f}, {y:.3f})" for label, (x, y) in sorted(report.centroids.items()))
-        print(f"{name}: centroids {shown}{worst}{tie}")
-        for fault in report.faults:
-            print(f"{name}: FAIL {fault}")
+        if isinstance(report, BlockReport):
+            show_block(name, report)
+        else:
+            show(name, report)
         failed |= not report.passed
     print("CENTROID FAIL" if failed else "CENTROID PASS")
     return 1 if failed else 0

@@ -4,13 +4,14 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 
 from ..compiler import gds, layers
+from .centroid import CheckError, block_entries, is_block
 
 LIMIT_UM = 20.0
 STEP_UM = 0.25  # first sampling grid
@@ -40,6 +41,7 @@ class Figure:
     point_um: tuple[float, float] | None = None
     limit_um: float = LIMIT_UM
     reason: str = ""
+    instance: str = ""  # block instance whose box holds the point
 
     @property
     def failed(self):
@@ -49,7 +51,8 @@ class Figure:
         if self.distance_um is None:
             return f"{name} {self.rule}: {self.status}, {self.reason}"
         x, y = self.point_um
-        return (f"{name} {self.rule}_um = {self.distance_um:.3f} at ({x:.3f}, {y:.3f}), "
+        inside = f" in {self.instance}" if self.instance else ""
+        return (f"{name} {self.rule}_um = {self.distance_um:.3f} at ({x:.3f}, {y:.3f}){inside}, "
                 f"limit {self.limit_um:g}, {self.status}")
 
 
@@ -187,18 +190,27 @@ def _texts(layout, top, spec):
     return db.Texts(top.begin_shapes_rec(index))
 
 
-def _tied(layout, top, taps):
+def _tied(layout, top, taps, block=False):
     """The tap polygons of each rule that reach the rule's rail through Cont and the metal stack.
 
     A tap polygon counts whole once any of its contacts reaches the rail. The rule text measures
     to the tie, and the kit's maximal deck also takes an ntap as the whole tap shape that covers
     a contact. A long tap with a single contact therefore counts in full. The tiler contacts every
     tap along its whole length, and a tap with no contact on the rail is no tie at all.
+
+    In a block the rail is the block's own Metal5 label in its top cell, reached up through Via3,
+    Metal4 and Via4. The arrays' Metal3 labels are left out. LVS joins the arrays' rails through
+    the substrate, so it passes an array whose strap is cut off from the block's VSS track.
     """
     l2n = db.LayoutToNetlist(top.name, layout.dbu)
-    specs = (layers.GATPOLY, layers.CONT, layers.METAL1, layers.VIA1, layers.METAL2, layers.VIA2, layers.METAL3)
+    specs = [layers.GATPOLY, layers.CONT, layers.METAL1, layers.VIA1, layers.METAL2, layers.VIA2, layers.METAL3]
+    if block:
+        specs += [layers.VIA3, layers.METAL4, layers.VIA4, layers.METAL5]
+        index = layout.find_layer(db.LayerInfo(*layers.METAL5_TEXT))
+        labels = db.Texts() if index is None else db.Texts(top.shapes(index))
+    else:
+        labels = _texts(layout, top, layers.METAL3_TEXT)
     poly, cont, *stack = conductors = [_region(layout, top, spec) for spec in specs]
-    labels = _texts(layout, top, layers.METAL3_TEXT)
     for index, layer in enumerate(conductors):
         l2n.register(layer, f"conductor{index}")
     for rule, tap in taps.items():
@@ -239,20 +251,37 @@ def _figure(rule, label, sources, ties, loose, dbu, subject=None):
     return Figure(label, status, round(distance, 4), (round(point[0], 3), round(point[1], 3)))
 
 
-def unit_device(path):
-    """The unit device that a cell's metadata names, which sets the figures it must give."""
+def _load_meta(path):
     path = Path(path)
     if not path.is_file():
         raise RuleError(f"metadata {path} does not exist")
     try:
-        meta = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise RuleError(f"metadata {path} is not JSON ({error})") from None
+
+
+def _device_of(meta, source):
     unit = meta.get("unit") if isinstance(meta, dict) else None
     device = unit.get("device") if isinstance(unit, dict) else unit
     if not isinstance(device, str) or device not in EXPECTED:
-        raise RuleError(f"metadata {path} names unit device {device!r}, not one of {', '.join(EXPECTED)}")
+        raise RuleError(f"metadata {source} names unit device {device!r}, not one of {', '.join(EXPECTED)}")
     return device
+
+
+def block_instances(meta, path):
+    """(name, unit device, box in um) of every array instance of a block, the box moved into the block."""
+    try:
+        entries = block_entries(meta, path)
+    except CheckError as error:
+        raise RuleError(str(error)) from None
+    found = []
+    for index, entry in enumerate(entries):
+        device = _device_of(entry["meta"], f"{path} instances[{index}] ({entry['name']})")
+        left, bottom, right, top = entry["meta"]["bbox_um"]
+        dx, dy = entry["displacement_um"]
+        found.append((entry["name"], device, (left + dx, bottom + dy, right + dx, top + dy)))
+    return found
 
 
 def check(path, meta_path=None):
@@ -262,7 +291,15 @@ def check(path, meta_path=None):
     top = gds.single_top(layout, path, RuleError)
     if meta_path is None:
         meta_path = path.parent.parent / "meta" / f"{path.stem}.json"
-    device = unit_device(meta_path)
+    meta = _load_meta(meta_path)
+    block = is_block(meta)
+    if block:
+        instances = block_instances(meta, meta_path)
+        devices = {}
+        for name, device, _ in instances:
+            devices.setdefault(device, []).append(name)
+    else:
+        devices = {_device_of(meta, meta_path): []}
 
     # The gate is left in, because the channel counts as N+ Activ for these rules.
     activ = _region(layout, top, layers.ACTIV)
@@ -278,7 +315,7 @@ def check(path, meta_path=None):
         "lu_b": ((activ & psd) - nwell).not_interacting(gates),
         "lu_a": ((activ & nwell) - psd).not_interacting(gates),
     }
-    tied = _tied(layout, top, taps)
+    tied = _tied(layout, top, taps, block)
 
     # SUBSTRATE
     dbu = layout.dbu
@@ -298,10 +335,19 @@ def check(path, meta_path=None):
         loose = ((taps["lu_a"] & region) - ties).count()
         figures[label] = _figure("lu_a", label, sources, ties, loose, dbu, subject)
 
-    wanted = EXPECTED[device]
-    if wanted not in figures or figures[wanted].status == "not applicable":
-        figures[wanted] = Figure(wanted, "fail", reason=f"no {RULES[wanted][0]}, which an array of "
-                                                        f"{device} units must have")
+    for device, names in sorted(devices.items()):
+        wanted = EXPECTED[device]
+        owner = f"instances {', '.join(names)} of {device} units" if names else f"an array of {device} units"
+        if wanted not in figures or figures[wanted].status == "not applicable":
+            figures[wanted] = Figure(wanted, "fail", reason=f"no {RULES[wanted][0]}, which {owner} must have")
+
+    if block:
+        for label, figure in figures.items():
+            if figure.point_um is not None:
+                x, y = figure.point_um
+                holding = [name for name, _, (left, bottom, right, upper) in instances
+                           if left <= x <= right and bottom <= y <= upper]
+                figures[label] = replace(figure, instance=", ".join(holding))
     return Report(path, top.name, figures)
 
 
