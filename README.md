@@ -81,6 +81,11 @@ holds one twice or holds a current that is not above zero.
 | `make check-wide` | the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, M2.e to M5.f, TM2.bR), as the least margin per layer within 2 um of the line (10 um on TopMetal2) |
 | `python3 -m rocksalt.score --seed N --count M` | a score that gates nothing. M random patterns are built, every fourth one large enough for inner tap columns and rows, and counted LVS-clean and DRC-clean by `signoff run --only drc,lvs` and checker-clean by the centroid checker |
 
+A block such as tail_n is checked array instance by array instance. The centroid checker clips
+the flattened block to each instance's box, moves it back into the array's own coordinates and
+checks it against the array's own metadata, while LU and the wide-line space are measured on
+the whole flattened block with each tie traced up to the block's own Metal5 rail label.
+
 ## Package
 
 | Folder or module | Contents |
