@@ -16,10 +16,11 @@ Step 2 added interdigitated, 1:N and series-stacked patterns, PMOS arrays with
 the ntap ring, the LEF writer, eleven pattern cases matched in LVS, the
 centroid checker with its faults and the LU distances. Step 3 added the device
 sweep tables, the sizing equations, the tanh-intercept kappa and the sizing
-report doc/sizing.md. Step 4 opens with the repair of our own checks, which is
-built (Review of the built arrays, below). The cascoded tail, the 1:N mirror
-and the block assembler are the block case of the same step. Every array is
-signed off in CI by the configuration signoff/arrays.toml. Where a covering
+report doc/sizing.md. Step 4 is built. It opened with the repair of our own
+checks (Review of the built arrays, below) and added the 1:4 mirror
+mirror_1to4_n, the block assembler and the cascoded tail tail_n, the first
+block, whose two arrays the checks take one instance at a time. Every array
+and block is signed off in CI by the configuration signoff/arrays.toml. Where a covering
 test belongs to a later step, the row says that it is not built yet and names
 the step.
 
@@ -293,9 +294,10 @@ The built arrays were tried with patterns that the project had never drawn
 and with built GDS files changed as real faults would change them. Every such
 pattern built and matched in LVS, but our own checks passed several broken
 layouts, and one pattern broke the kit's Cnt.b rule. A1 to A7 are those
-findings. A8 was found while the repairs were tried on random patterns. Each
-row names the test that fails on the checker or tiler as it was and passes
-on the repaired one.
+findings. A8 was found while the repairs were tried on random patterns, and
+A9 and A10 while the tail block and the 1:4 mirror were built. Each row names
+the test that fails on the checker or tiler as it was and passes on the
+repaired one.
 
 .. list-table::
    :header-rows: 1
@@ -407,6 +409,31 @@ on the repaired one.
        test_gaps_that_leave_a_long_run_fail and
        test_common_centroid_with_no_balanced_gap_fails. The signed-off cells
        are unchanged.
+   * - A9
+     - medium
+     - In the tail block the Via3 under xtop's VSS strap was deleted, and
+       LVS still matched, because both rings tie the substrate and the
+       extraction joins the two VSS nets through it. The array's ring then
+       reaches the block's VSS only through the substrate.
+     - LU counts a tie of a block only where its contacts reach the block's
+       own VSS label on Metal5 in the top cell, through Via3, Metal4 and
+       Via4, and not the arrays' Metal3 labels.
+     - test_ties_cut_off_from_the_block_rail (23.6 um, fail). LVS alone
+       does not catch this case.
+   * - A10
+     - medium
+     - The 1:4 mirror at 2u x 10u is 79 um wide, and DBBABBD/DBBABBD has no
+       column gap that moves A and B by equal shares, so the tiler refused
+       it, although the array is only two rows tall and its ring keeps
+       every unit within about 6 um of a tie.
+     - Where no balanced gap can hold the taps, an array that is at most
+       40 um the other way is drawn without inner taps on that axis. Arrays
+       that have a balanced gap keep their taps, so no signed-off cell
+       changed.
+     - test_short_array_with_no_balanced_gap_needs_no_column,
+       test_no_column_only_when_short_the_other_way and
+       test_common_centroid_with_no_balanced_gap_fails, now on three rows.
+       mirror_1to4_n reads lu_b_um = 4.4 in make check-lu.
 
 Third review
 ------------
