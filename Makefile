@@ -2,7 +2,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CASES := $(basename $(notdir $(wildcard tests/cases/*.toml)))
-CELLS := mirror_n mirror_p pair_n mirror_1to4_n tail_n $(CASES)
+BLOCK_CASES := $(basename $(notdir $(wildcard tests/cases/blocks/*.toml)))
+CELLS := mirror_n mirror_p pair_n mirror_1to4_n tail_n $(CASES) $(BLOCK_CASES)
 
 .PHONY: all cells views sizing checks check-centroid check-lu check-wide test signoff clean
 

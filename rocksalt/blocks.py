@@ -18,6 +18,7 @@ TRACK_W = 0.30
 SUPPLY_W = 1.00
 TRACK_SPACE = 0.60  # above the wide-line space of Metal5 beside a supply track
 VIA3_FROM_END = 0.15  # Via3 centre below the top of its strap
+PIN_LENGTH = 0.60  # port pin at the left end of its track
 
 
 class BlockError(ValueError):
@@ -149,14 +150,16 @@ def route(block, placed, put):
         track_y, width = tracks[net]
         xs = [x for x, _ in stubs[net]]
         start = left_edge if net in block.ports else min(xs) - STUB_W / 2
-        put(layers.METAL5, box(start, track_y - width / 2, max(xs) + STUB_W / 2, track_y + width / 2))
+        pin_end = start + PIN_LENGTH if net in block.ports else start
+        end = max(max(xs) + STUB_W / 2, pin_end)
+        put(layers.METAL5, box(start, track_y - width / 2, end, track_y + width / 2))
         for x, strap_top in stubs[net]:
             via_y = strap_top - VIA3_FROM_END
             put(layers.VIA3, square(x, via_y, VIA))
             put(layers.METAL4, box(x - STUB_W / 2, via_y - STUB_W / 2, x + STUB_W / 2, track_y + width / 2))
             put(layers.VIA4, square(x, track_y, VIA))
         if net in block.ports:
-            pins[net] = (start, track_y - width / 2, start + min(STUB_W, width) * 2, track_y + width / 2)
+            pins[net] = (start, track_y - width / 2, pin_end, track_y + width / 2)
     return tracks, pins
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .blocks import BLOCKS
-from .cases import CASES, CaseError, all_cases
+from .cases import CASES, CaseError, all_blocks, all_cases
 from .compiler.lef import write_lef
 from .primitives import CELLS, Primitive
 from .compiler.units import make_units
@@ -24,12 +24,20 @@ def write_gds(array, path):
     array.layout.write(str(path), options)
 
 
-def every_cell(cases=CASES):
+BLOCK_CASES = CASES / "blocks"
+
+
+def every_cell(cases=CASES, blocks=BLOCK_CASES):
     cells = {name: make() for name, make in {**CELLS, **BLOCKS}.items()}
     for name, case in all_cases(cases).items():
         if name in cells:
             raise SystemExit(f"case {name} has the name of a primitive")
         cells[name] = case
+    arrays = {name: cell for name, cell in cells.items() if isinstance(cell, Primitive)}
+    for name, block in all_blocks(blocks, arrays).items():
+        if name in cells:
+            raise SystemExit(f"block case {name} has the name of another cell")
+        cells[name] = block
     return cells
 
 
@@ -59,9 +67,10 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--out", default="build")
     parser.add_argument("--cases", default=CASES, help="folder of pattern cases, one TOML file each")
+    parser.add_argument("--blocks", default=BLOCK_CASES, help="folder of block cases, one TOML file each")
     args = parser.parse_args(argv)
     try:
-        cells = every_cell(args.cases)
+        cells = every_cell(args.cases, args.blocks)
     except CaseError as error:
         print(f"{parser.prog}: error: {error}", file=sys.stderr)
         return 1

@@ -3,12 +3,15 @@
 import tomllib
 from pathlib import Path
 
+from .blocks import Block, BlockError, Placement
 from .compiler.pattern import PatternError, parse
 from .primitives import Primitive
 from .compiler.units import Unit, UnitError
 
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 KEYS = {"pattern", "ratio", "series", "device", "w", "l", "nets"}
+BLOCK_KEYS = {"ports", "supplies", "place"}
+PLACE_KEYS = {"name", "cell", "nets"}
 TERMINALS = ("d", "g", "s")
 
 
@@ -70,3 +73,57 @@ def all_cases(folder=CASES):
     if not folder.is_dir():
         raise CaseError(f"case folder {folder} is missing")
     return {path.stem: load(path) for path in sorted(folder.glob("*.toml"))}
+
+
+# BLOCK CASES
+
+def _names(path, key, value):
+    if not isinstance(value, list) or not value or not all(isinstance(net, str) and net for net in value):
+        raise CaseError(f"block case {path}: {key} must be a list of net names, not {value!r}")
+    return tuple(value)
+
+
+def load_block(path, cells):
+    """A Block from one case file that places cells by name, each with its port -> net table."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise CaseError(f"block case {path}: {error}") from None
+    unknown = sorted(set(data) - BLOCK_KEYS)
+    missing = sorted({"ports", "place"} - set(data))
+    if unknown or missing:
+        raise CaseError(f"block case {path}: unknown keys {unknown} and missing keys {missing}")
+    ports = _names(path, "ports", data["ports"])
+    supplies = _names(path, "supplies", data.get("supplies", ["VSS"]))
+
+    places = data["place"]
+    if not isinstance(places, list) or not places:
+        raise CaseError(f"block case {path}: place must be a list of [[place]] tables")
+    placements = []
+    for number, place in enumerate(places, 1):
+        where = f"block case {path}, place {number}"
+        if not isinstance(place, dict) or set(place) != PLACE_KEYS:
+            raise CaseError(f"{where}: must hold exactly {', '.join(sorted(PLACE_KEYS))}, not {place!r}")
+        name, cell, nets = place["name"], place["cell"], place["nets"]
+        if not isinstance(name, str) or not name or not isinstance(cell, str):
+            raise CaseError(f"{where}: name and cell must be strings")
+        if cell not in cells:
+            raise CaseError(f"{where}: cell {cell!r} is neither a primitive nor a pattern case")
+        if not isinstance(nets, dict) or not all(isinstance(net, str) and net for net in nets.values()):
+            raise CaseError(f"{where}: nets must map the ports of {cell} to net names, not {nets!r}")
+        placements.append(Placement(name, cells[cell], dict(nets)))
+
+    block = Block(name=path.stem, ports=ports, placements=tuple(placements), supplies=supplies)
+    try:
+        block.check()
+    except BlockError as error:
+        raise CaseError(f"block case {path}: {error}") from None
+    return block
+
+
+def all_blocks(folder, cells):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CaseError(f"block case folder {folder} is missing")
+    return {path.stem: load_block(path, cells) for path in sorted(folder.glob("*.toml"))}

@@ -107,3 +107,70 @@ def test_build_fails_on_a_missing_case_folder(tmp_path):
                            "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stderr.splitlines() == [f"python3 -m rocksalt.build: error: case folder {tmp_path / 'none'} is missing"]
+
+
+# BLOCK CASES
+
+BLOCKS = ROOT / "tests" / "cases" / "blocks"
+MALFORMED_BLOCKS = [
+    ("unknown_key.toml", "unknown keys ['route']"),
+    ("no_place.toml", "missing keys ['place']"),
+    ("unknown_cell.toml", "cell 'mirror_q' is neither a primitive nor a pattern case"),
+    ("port_left_open.toml", "must join every port of mirror_n"),
+    ("same_name_twice.toml", "instance names x1 x1 repeat"),
+    ("port_nowhere.toml", "ports EN reach no instance"),
+    ("lone_inner_net.toml", "inner net FLOAT reaches only one instance"),
+    ("ports_not_a_list.toml", "ports must be a list of net names"),
+    ("garbled.toml", "block case"),
+]
+
+
+def test_every_malformed_block_case_is_listed():
+    assert sorted(path.name for path in (BLOCKS / "malformed").glob("*.toml")) == sorted(
+        name for name, _ in MALFORMED_BLOCKS)
+
+
+@pytest.fixture(scope="module")
+def arrays():
+    from rocksalt.primitives import CELLS
+
+    return {name: make() for name, make in CELLS.items()}
+
+
+@pytest.mark.parametrize("name, words", MALFORMED_BLOCKS)
+def test_malformed_block_case_fails_when_loaded(arrays, name, words):
+    from rocksalt.cases import load_block
+
+    with pytest.raises(CaseError) as caught:
+        load_block(BLOCKS / "malformed" / name, arrays)
+    assert str(caught.value).startswith(f"block case {BLOCKS / 'malformed' / name}")
+    assert words in str(caught.value)
+
+
+def test_block_cases_place_their_cells(arrays):
+    from rocksalt.cases import all_blocks
+
+    blocks = all_blocks(BLOCKS, arrays)
+    assert sorted(blocks) == ["mirror_chain", "three_mirrors"]
+    three = blocks["three_mirrors"]
+    assert [placement.name for placement in three.placements] == ["x1", "x2", "x3"]
+    assert three.netlist().count(".subckt mirror_n ") == 1
+    assert blocks["mirror_chain"].supplies == ("VDD", "VSS")
+
+
+def test_build_names_the_malformed_block_case_in_one_line(tmp_path):
+    blocks = tmp_path / "blocks"
+    blocks.mkdir()
+    shutil.copy(BLOCKS / "malformed" / "unknown_cell.toml", blocks)
+    command = [sys.executable, "-m", "rocksalt.build", "--blocks", str(blocks), "--out", str(tmp_path / "out")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and str(blocks / "unknown_cell.toml") in lines[0], done.stderr
+
+
+def test_build_fails_on_a_missing_block_folder(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "rocksalt.build", "--blocks", str(tmp_path / "none"),
+                           "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert f"block case folder {tmp_path / 'none'} is missing" in done.stderr

@@ -1,0 +1,2 @@
+ports = ["IN", "OUT", "VSS"
+[[place]]

@@ -1,0 +1,1 @@
+ports = ["IN", "OUT", "VSS"]

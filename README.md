@@ -77,6 +77,12 @@ tracks, in the top cell. Its subcircuit holds the primitives' own subcircuits an
 instance line for each placement, and nothing else. The metadata of a block lists each
 instance with its displacement and the array's own metadata.
 
+Every file in tests/cases/blocks/*.toml is a block case (ports, supplies and [[place]]
+tables of instance name, cell and port-to-net map), drawn and signed off with the rest.
+three_mirrors holds three mirror_n arrays whose ports carry the same names, and
+mirror_chain a mirror_p in its NWell beside a mirror_n in its ring. The files in
+tests/cases/blocks/malformed must fail with one line that names the file.
+
 The cascoded tail tail_n is the first block. Each branch is a self-cascode of a bottom
 device of 2u x 20u (two parallel stacks of two 1u x 10u units, tail_n_bottom) under a top
 device of 20u x 1u (two 10u x 1u units, tail_n_top), and the reference is the same composite
