@@ -19,17 +19,23 @@ class CaseError(ValueError):
     pass
 
 
-def load(path):
-    """A Primitive from one case file; by default device X has drain DX, gate GX and source S."""
-    path = Path(path)
+def read_case(path, what, keys, required):
+    """The table of one case file, with no key outside keys and none of required missing."""
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CaseError(f"case {path}: {error}") from None
-    unknown = sorted(set(data) - KEYS)
-    missing = sorted({"pattern", "device", "w", "l"} - set(data))
+        raise CaseError(f"{what} {path}: {error}") from None
+    unknown = sorted(set(data) - keys)
+    missing = sorted(set(required) - set(data))
     if unknown or missing:
-        raise CaseError(f"case {path}: unknown keys {unknown} and missing keys {missing}")
+        raise CaseError(f"{what} {path}: unknown keys {unknown} and missing keys {missing}")
+    return data
+
+
+def load(path):
+    """A Primitive from one case file; by default device X has drain DX, gate GX and source S."""
+    path = Path(path)
+    data = read_case(path, "case", KEYS, ("pattern", "device", "w", "l"))
 
     for key in ("pattern", "ratio", "device", "w", "l"):
         if key in data and not isinstance(data[key], str):
@@ -86,14 +92,7 @@ def _names(path, key, value):
 def load_block(path, cells):
     """A Block from one case file that places cells by name, each with its port -> net table."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CaseError(f"block case {path}: {error}") from None
-    unknown = sorted(set(data) - BLOCK_KEYS)
-    missing = sorted({"ports", "place"} - set(data))
-    if unknown or missing:
-        raise CaseError(f"block case {path}: unknown keys {unknown} and missing keys {missing}")
+    data = read_case(path, "block case", BLOCK_KEYS, ("ports", "place"))
     ports = _names(path, "ports", data["ports"])
     supplies = _names(path, "supplies", data.get("supplies", ["VSS"]))
 
