@@ -228,8 +228,8 @@ def tail_section(tables, composite, tail_runs):
         "because the short top device carries far less current per square than the long bottom one. The "
         f"error is the difference between OUT ({TAIL_OUT_V:g} V) and the reference's gate voltage over Rout I.",
         "",
-        "| Ibias | Rout by hand, tt, 27 C | Rout, tail bench, tt, 27 C | Hand / bench | Rout by hand, least "
-        "| Error by hand, tt, 27 C | Error, tail bench, tt, 27 C | Error by hand, greatest |",
+        "| Ibias | Rout from the tables, tt, 27 C | Rout, tail bench, tt, 27 C | Tables / bench | Rout from the tables, least "
+        "| Error from the tables, tt, 27 C | Error, tail bench, tt, 27 C | Error from the tables, greatest |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for current in (100, 10):

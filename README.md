@@ -86,7 +86,7 @@ tests/cases/blocks/malformed must fail with one line that names the file.
 The cascoded tail tail_n is the first block. Each branch is a self-cascode of a bottom
 device of 2u x 20u (two parallel stacks of two 1u x 10u units, tail_n_bottom) under a top
 device of 20u x 1u (two 10u x 1u units, tail_n_top), and the reference is the same composite
-on IBIAS. doc/sizing.md gives its output resistance by hand against its bench.
+on IBIAS. doc/sizing.md gives its output resistance from the tables against its bench.
 
 ## Sizing
 

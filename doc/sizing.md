@@ -55,7 +55,7 @@ Each branch of tail_n is a bottom device of W/L = 0.1 under a top device of W/L 
 
 At that drain voltage the bottom's ro is UT/I times the ratio of the top's current to the bottom's at the top's Vgs, read from the tables. The drawn ratio of 200 would overstate Rout about three times, because the short top device carries far less current per square than the long bottom one. The error is the difference between OUT (0.35 V) and the reference's gate voltage over Rout I.
 
-| Ibias | Rout by hand, tt, 27 C | Rout, tail bench, tt, 27 C | Hand / bench | Rout by hand, least | Error by hand, tt, 27 C | Error, tail bench, tt, 27 C | Error by hand, greatest |
+| Ibias | Rout from the tables, tt, 27 C | Rout, tail bench, tt, 27 C | Tables / bench | Rout from the tables, least | Error from the tables, tt, 27 C | Error, tail bench, tt, 27 C | Error from the tables, greatest |
 |---|---|---|---|---|---|---|---|
 | 100 nA | 3.46 GOhm | 3.37 GOhm | 1.03 | 2.90 GOhm (ss, -40 C) | 0.106% | 0.101% | 0.160% (ss, -40 C) |
 | 10 nA | 34.09 GOhm | 30.05 GOhm | 1.13 | 28.89 GOhm (ss, -40 C) | 0.062% | 0.070% | 0.112% (ss, -40 C) |
