@@ -1,7 +1,6 @@
 """Latch-up tie distances LU.a and LU.b, and the space beside wide metal lines."""
 
 import argparse
-import json
 import math
 import sys
 from dataclasses import dataclass, replace
@@ -11,7 +10,7 @@ import klayout.db as db
 import numpy as np
 
 from ..compiler import gds, layers
-from .centroid import CheckError, block_entries, is_block
+from .centroid import CheckError, block_entries, is_block, load_meta
 
 LIMIT_UM = 20.0
 STEP_UM = 0.25  # first sampling grid
@@ -252,13 +251,10 @@ def _figure(rule, label, sources, ties, loose, dbu, subject=None):
 
 
 def _load_meta(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"metadata {path} does not exist")
     try:
-        return json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise RuleError(f"metadata {path} is not JSON ({error})") from None
+        return load_meta(path)
+    except CheckError as error:
+        raise RuleError(str(error)) from None
 
 
 def _device_of(meta, source):

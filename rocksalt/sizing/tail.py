@@ -41,8 +41,8 @@ def of_primitives(bottom, top):
     if len(set(positions.values())) != 1 or len(set(tops.values())) != 1:
         raise SizingError(f"tail arrays {bottom.name} and {top.name} must give every device the same units")
     return Composite(bottom_w=microns(bottom.unit.w), bottom_l=microns(bottom.unit.l), bottom_series=bottom.series,
-                     bottom_stacks=positions["A"], top_w=microns(top.unit.w), top_l=microns(top.unit.l),
-                     top_units=tops["A"])
+                     bottom_stacks=next(iter(positions.values())), top_w=microns(top.unit.w), top_l=microns(top.unit.l),
+                     top_units=next(iter(tops.values())))
 
 
 def microns(text):
