@@ -46,6 +46,12 @@ class Block:
         cells = {placement.primitive.name for placement in self.placements}
         if self.name in cells:
             raise BlockError(f"block {self.name}: a primitive has the block's own name")
+        first = {}
+        for placement in self.placements:
+            seen = first.setdefault(placement.primitive.name, placement.primitive)
+            if seen != placement.primitive:
+                raise BlockError(f"block {self.name}: instance {placement.name} places another primitive "
+                                 f"under the name {seen.name}")
         used = set()
         for placement in self.placements:
             primitive = placement.primitive

@@ -561,3 +561,14 @@ def test_block_errors_name_the_block_and_the_input(spoil, words):
     for step in (block.check, block.netlist):
         with pytest.raises(BlockError, match=re.escape(words)):
             step()
+
+
+def test_two_primitives_under_one_name_fail():
+    from rocksalt.blocks import Block, BlockError, Placement
+    from rocksalt.primitives import mirror_n
+
+    nets = {"IN": "IN", "OUT": "OUT", "VSS": "VSS"}
+    block = Block("twins", ("IN", "OUT", "VSS"),
+                  (Placement("x1", mirror_n(), nets), Placement("x2", mirror_n(w="2u"), nets)))
+    with pytest.raises(BlockError, match="block twins: instance x2 places another primitive under the name mirror_n"):
+        block.netlist()
