@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .compiler import layers
 from .compiler.tiler import VIA, um
-from .primitives import Primitive, tail_bottom, tail_top
+from .primitives import Primitive, mirror_n, mirror_p, pair_n, tail_bottom, tail_top
 
 # PLACEMENT
 ARRAY_GAP = 3.0  # between the bounding boxes of neighbouring arrays
@@ -28,8 +28,8 @@ class BlockError(ValueError):
 @dataclass(frozen=True)
 class Placement:
     name: str  # instance name in the layout and the netlist
-    primitive: Primitive
-    nets: dict  # primitive port -> block net
+    primitive: "Primitive | Block"  # an array, or a block placed whole
+    nets: dict  # port of the placed cell -> block net
 
 
 @dataclass(frozen=True)
@@ -46,12 +46,7 @@ class Block:
         cells = {placement.primitive.name for placement in self.placements}
         if self.name in cells:
             raise BlockError(f"block {self.name}: a primitive has the block's own name")
-        first = {}
-        for placement in self.placements:
-            seen = first.setdefault(placement.primitive.name, placement.primitive)
-            if seen != placement.primitive:
-                raise BlockError(f"block {self.name}: instance {placement.name} places another primitive "
-                                 f"under the name {seen.name}")
+        self.cells()
         used = set()
         for placement in self.placements:
             primitive = placement.primitive
@@ -66,32 +61,59 @@ class Block:
             if sum(net in placement.nets.values() for placement in self.placements) < 2:
                 raise BlockError(f"block {self.name}: inner net {net} reaches only one instance")
 
+    def cells(self):
+        """Every cell placed below this block once, each block after the cells it places."""
+        found = {}
+
+        def visit(cell, where):
+            if isinstance(cell, Block):
+                if cell.name == self.name:
+                    raise BlockError(f"block {self.name}: instance {where} places the block inside itself")
+                for placement in cell.placements:
+                    visit(placement.primitive, f"{where}/{placement.name}")
+            seen = found.setdefault(cell.name, cell)
+            if seen != cell:
+                raise BlockError(f"block {self.name}: instance {where} places another cell "
+                                 f"under the name {seen.name}")
+
+        for placement in self.placements:
+            visit(placement.primitive, placement.name)
+        return list(found.values())
+
     @property
     def primitives(self):
-        """Each primitive once, in placement order."""
-        found = {}
-        for placement in self.placements:
-            found.setdefault(placement.primitive.name, placement.primitive)
-        return list(found.values())
+        """Each array once, in placement order, those inside placed blocks included."""
+        return [cell for cell in self.cells() if isinstance(cell, Primitive)]
 
     @property
     def units(self):
         return [primitive.unit for primitive in self.primitives]
 
-    def netlist(self):
-        """The primitives' own subcircuits and one instance line for each placement."""
-        self.check()
-        parts = [primitive.netlist() for primitive in self.primitives]
+    @property
+    def drawn(self):
+        """Whether the assembler can draw it: a block that places another block has a netlist only."""
+        return not any(isinstance(placement.primitive, Block) for placement in self.placements)
+
+    def subckt(self):
+        """This block's own subcircuit: one instance line for each placement, no device of its own."""
         lines = [f"* {self.name}: block of {', '.join(p.name for p in self.placements)}",
                  f".subckt {self.name} {' '.join(self.ports)}"]
         for placement in self.placements:
             nets = [placement.nets[port] for port in placement.primitive.ports]
             lines.append(f"{placement.name} {' '.join(nets)} {placement.primitive.name}")
         lines.append(f".ends {self.name}")
-        return "".join(parts) + "\n".join(lines) + "\n"
+        return "\n".join(lines) + "\n"
+
+    def netlist(self):
+        """The subcircuits of every cell below, each written once by its own netlister, then this block's."""
+        self.check()
+        parts = [cell.netlist() if isinstance(cell, Primitive) else cell.subckt() for cell in self.cells()]
+        return "".join(parts) + self.subckt()
 
     def draw(self, unit_paths):
         self.check()
+        if not self.drawn:
+            raise BlockError(f"block {self.name}: places a block, which the assembler does not draw yet")
         return assemble(self, unit_paths)
 
 
@@ -215,4 +237,26 @@ def tail_n(bottom=None, top=None):
         ))
 
 
-BLOCKS = {"tail_n": tail_n}
+def ota(pair=None, load=None, sink=None, tail=None):
+    """Mead's wide-range amplifier with its bias mirror, Iout = I1 - I2 into OUT.
+
+    Q1 (pair A) on INP and Q2 (pair B) on INN share the tail's output CS. Q3/Q4 (xm34) mirror I1 from D1 into
+    OUT; Q5/Q6 (xm56) mirror I2 from D2 into D6, where Q7/Q8 (xm78) turn it round and sink it from OUT.
+    IBIAS is sunk into the block by the cascoded tail.
+    """
+    pair = pair or pair_n()
+    load = load or mirror_p()
+    sink = sink or mirror_n()
+    tail = tail or tail_n()
+    return Block(
+        name="ota", ports=("INP", "INN", "OUT", "IBIAS", "VDD", "VSS"), supplies=("VDD", "VSS"),
+        placements=(
+            Placement("xm34", load, {"IN": "D1", "OUT": "OUT", "VDD": "VDD"}),
+            Placement("xm56", load, {"IN": "D2", "OUT": "D6", "VDD": "VDD"}),
+            Placement("xpair", pair, {"D1": "D1", "D2": "D2", "G1": "INP", "G2": "INN", "S": "CS", "VSS": "VSS"}),
+            Placement("xtail", tail, {"IBIAS": "IBIAS", "OUT": "CS", "VSS": "VSS"}),
+            Placement("xm78", sink, {"IN": "D6", "OUT": "OUT", "VSS": "VSS"}),
+        ))
+
+
+BLOCKS = {"tail_n": tail_n, "ota": ota}

@@ -570,5 +570,5 @@ def test_two_primitives_under_one_name_fail():
     nets = {"IN": "IN", "OUT": "OUT", "VSS": "VSS"}
     block = Block("twins", ("IN", "OUT", "VSS"),
                   (Placement("x1", mirror_n(), nets), Placement("x2", mirror_n(w="2u"), nets)))
-    with pytest.raises(BlockError, match="block twins: instance x2 places another primitive under the name mirror_n"):
+    with pytest.raises(BlockError, match="block twins: instance x2 places another cell under the name mirror_n"):
         block.netlist()

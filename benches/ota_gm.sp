@@ -1,0 +1,27 @@
+Wide-range amplifier, transconductance over bias current at 10 nA and 100 nA, output held at VDD/2
+.option rshunt=1e15
+.param ib=100n
+
+Vdd vdd 0 {vdd}
+Iib 0 ibias {ib}
+Vinn inn 0 {vdd / 2}
+Vinp inp 0 {vdd / 2} ac 1
+Vout out 0 {vdd / 2}
+xdut inp inn out ibias vdd 0 ota
+
+.control
+set strict_errorhandling
+* Gm/Ib in 1/V: the AC current into the held output per volt on INP, over Ib
+ac lin 1 1 1
+let gm_ib_100n = mag(i(vout)) / 100n
+set plot_100n = $curplot
+alter iib dc = 10n
+ac lin 1 1 1
+let gm_ib_10n = mag(i(vout)) / 10n
+let gm_ratio = gm_ib_10n / {$plot_100n}.gm_ib_100n
+let gm_ib_100n = {$plot_100n}.gm_ib_100n
+echo "gm_ib_10n = $&gm_ib_10n"
+echo "gm_ib_100n = $&gm_ib_100n"
+echo "gm_ratio = $&gm_ratio"
+.endc
+.end
