@@ -97,13 +97,14 @@ class Result:
 
 # READING
 
-def read_sweep(path):
+def read_rows(path, columns):
+    """Numbers of a wrdata file under the header columns, one row a line."""
     path = Path(path)
     if not path.is_file():
-        raise TanhError(f"sweep file {path} is missing")
+        raise TanhError(f"file {path} is missing")
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise TanhError(f"{path}: first line is not the header {' '.join(COLUMNS)}")
+    if not lines or tuple(lines[0].split()) != tuple(columns):
+        raise TanhError(f"{path}: first line is not the header {' '.join(columns)}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -112,26 +113,37 @@ def read_sweep(path):
             values = [float(field) for field in fields]
         except ValueError:
             values = []
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise TanhError(f"{path}, line {number}: expected {len(COLUMNS)} numbers, found {line.strip()!r}")
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
+            raise TanhError(f"{path}, line {number}: expected {len(columns)} numbers, found {line.strip()!r}")
         rows.append(values)
+    return np.array(rows).reshape(len(rows), len(columns))
 
-    start, stop, step = VDIFF_V
+
+def read_table(path, columns, grid):
+    """Rows of a wrdata file whose first column runs over grid (start, stop, step)."""
+    rows = read_rows(path, columns)
+    start, stop, step = grid
     count = round((stop - start) / step) + 1
     if len(rows) != count:
         raise TanhError(f"{path}: {len(rows)} points, the sweep from {start} V to {stop} V has {count}")
-    table = np.array(rows)
     expected = start + step * np.arange(count)
-    if np.max(np.abs(table[:, 0] - expected)) > step * 1e-3:
+    if np.max(np.abs(rows[:, 0] - expected)) > step * 1e-3:
         raise TanhError(f"{path}: Vdiff does not run from {start} V to {stop} V in steps of {step} V")
-    return Sweep(*table.T)
+    return rows
+
+
+def read_sweep(path):
+    return Sweep(*read_table(path, COLUMNS, VDIFF_V).T)
 
 
 def check_rising(sweep):
+    rising(sweep.vdiff, sweep.idiff, "I1 - I2")
+
+
+def rising(vdiff, current, name):
     """The sweep must rise through zero, strictly near the centre and within noise on the tails."""
-    current, vdiff = sweep.idiff, sweep.vdiff
     if not (current[0] < 0 < current[-1]):
-        raise TanhError(f"I1 - I2 does not cross zero from below: {current[0]:.4g} A at {vdiff[0]:g} V, "
+        raise TanhError(f"{name} does not cross zero from below: {current[0]:.4g} A at {vdiff[0]:g} V, "
                         f"{current[-1]:.4g} A at {vdiff[-1]:g} V")
     half = (current[-1] - current[0]) / 2
     middle = (current[-1] + current[0]) / 2
@@ -142,7 +154,7 @@ def check_rising(sweep):
     falls = np.flatnonzero((central & (steps <= 0)) | (steps < -1e-3 * half))
     if falls.size:
         where = falls[0]
-        raise TanhError(f"I1 - I2 is not monotonic: it falls from {current[where]:.4g} A at "
+        raise TanhError(f"{name} is not monotonic: it falls from {current[where]:.4g} A at "
                         f"{vdiff[where] * 1e3:.0f} mV to {current[where + 1]:.4g} A")
 
 
@@ -154,6 +166,40 @@ def crossing(vdiff, current):
         raise TanhError("I1 - I2 does not cross zero from below")
     left, right = above - 1, above
     return vdiff[left] - current[left] * (vdiff[right] - vdiff[left]) / (current[right] - current[left])
+
+
+def gauss_newton(model, params, target, iterations=100, floor=1e-6):
+    """Damped Gauss-Newton least squares of target against model(params), which gives (values, jacobian).
+
+    A step counts as converged below 1e-12 of each parameter's size, and floor is the least size.
+    """
+    params = np.asarray(params, dtype=float)
+    damping = 1e-3
+    values, jacobian = model(params)
+    error = target - values
+    cost = error @ error
+    for _ in range(iterations):
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        while True:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
+            trial = params + step
+            trial_values, trial_jacobian = model(trial)
+            trial_error = target - trial_values
+            trial_cost = trial_error @ trial_error
+            if trial_cost <= cost:
+                break
+            damping *= 10
+            if damping > 1e12:
+                raise TanhError("tanh fit stalled")
+        converged = np.all(np.abs(step) <= 1e-12 * (np.abs(params) + floor))
+        params, error, cost, jacobian = trial, trial_error, trial_cost, trial_jacobian
+        damping = max(damping / 10, 1e-9)
+        if converged or cost == 0:
+            break
+    else:
+        raise TanhError(f"tanh fit did not converge in {iterations} iterations")
+    return params, cost
 
 
 def fit_tanh(vdiff, current, temp_c, iterations=100):
@@ -177,37 +223,14 @@ def fit_tanh(vdiff, current, temp_c, iterations=100):
     slope = (target[index + 1] - target[index - 1]) / (vdiff[index + 1] - vdiff[index - 1])
     params = np.array([1.0, slope, centre])  # amplitude, tanh gain, offset
 
-    def residual(values):
+    def model(values):
         amplitude, gain, offset = values
-        return target - amplitude * np.tanh(gain * (vdiff - offset))
-
-    damping = 1e-3
-    error = residual(params)
-    cost = error @ error
-    for _ in range(iterations):
-        amplitude, gain, offset = params
         shape = np.tanh(gain * (vdiff - offset))
         flank = amplitude * (1 - shape ** 2)
         jacobian = np.column_stack([shape, flank * (vdiff - offset), -flank * gain])
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ error
-        while True:
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
-            trial = params + step
-            trial_error = residual(trial)
-            trial_cost = trial_error @ trial_error
-            if trial_cost <= cost:
-                break
-            damping *= 10
-            if damping > 1e12:
-                raise TanhError("tanh fit stalled")
-        converged = np.all(np.abs(step) <= 1e-12 * (np.abs(params) + 1e-6))
-        params, error, cost = trial, trial_error, trial_cost
-        damping = max(damping / 10, 1e-9)
-        if converged or cost == 0:
-            break
-    else:
-        raise TanhError(f"tanh fit did not converge in {iterations} iterations")
+        return amplitude * shape, jacobian
+
+    params, cost = gauss_newton(model, params, target, iterations)
 
     amplitude, gain, offset = params
     if not (amplitude > 0 and gain > 0):
