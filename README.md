@@ -22,10 +22,23 @@ The project needs these on PATH, with the kit in `$PDK_ROOT/ihp-sg13g2`:
 | magic, netgen | extraction and LVS, run by signoff |
 
 `make` sets up a virtual environment in build/venv with the package and its test extra
-(klayout, numpy, pytest). Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` exits 0, but `make test` counts it as a failure. The one configuration,
-signoff/arrays.toml, is signed off. The amplifier and the oscillator have no configuration
-yet, and signoff/pending lists every item of the plan that is not met.
+(klayout, numpy, pytest).
+
+## Sign-off
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+
+| Configuration | Cells | State |
+|---|---|---|
+| signoff/arrays.toml | the primitives, tail_n and every case under tests/cases | signed off |
+| signoff/ota.toml | ota | open until the amplifier's layout and views exist |
+
+`make test` fails on any last line other than `SIGNOFF PASS`, with one exception. A
+configuration listed in the Makefile's OPEN_CONFIGS (now signoff/ota.toml alone) may also
+end in `SIGNOFF OPEN`, which exits 0. `make test` then prints `not signed off:` with the
+configuration and its rows of signoff/pending, and passes. FAIL, ERROR, PARTIAL, an empty
+log or any other last line fails for every configuration. The oscillator has no
+configuration yet, and signoff/pending lists every item of the plan that is not met.
 
 ## Cells
 
