@@ -101,6 +101,26 @@ device of 2u x 20u (two parallel stacks of two 1u x 10u units, tail_n_bottom) un
 device of 20u x 1u (two 10u x 1u units, tail_n_top), and the reference is the same composite
 on IBIAS. doc/sizing.md gives its output resistance from the tables against its bench.
 
+## Wide-range amplifier
+
+ota is Mead's wide-range amplifier with its bias mirror, placed from the primitives and the
+tail block. Its subcircuit is written by the block's netlister, and it has no layout yet
+(build order step 6), so `make` writes build/spice/ota.spice alone and signoff/ota.toml
+holds every row on that schematic.
+
+| Instance | Cell | Nets (cell port = net) | Devices |
+|---|---|---|---|
+| xpair | pair_n | D1 = D1, D2 = D2, G1 = INP, G2 = INN, S = CS | Q1, Q2 |
+| xm34 | mirror_p | IN = D1, OUT = OUT | Q3 diode, Q4 output source |
+| xm56 | mirror_p | IN = D2, OUT = D6 | Q5 diode, Q6 |
+| xm78 | mirror_n | IN = D6, OUT = OUT | Q7 diode, Q8 output sink |
+| xtail | tail_n | IBIAS = IBIAS, OUT = CS | Qb, Ib sunk from IBIAS |
+
+The ports are INP, INN, OUT, IBIAS, VDD and VSS, and Iout = I1 - I2 flows out of OUT when INP
+is above INN. The benches are benches/ota_*.sp, and the dc bench's tanh fit is the post script
+`python -m rocksalt.sizing.dc_fit`. doc/ota.md gives every row's worst figure beside the
+sizing prediction.
+
 ## Sizing
 
 `make sizing` (python3 -m rocksalt.sizing.sweeps, then python3 -m rocksalt.sizing.report) sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner and at -40,
@@ -129,9 +149,10 @@ the whole flattened block with each tie traced up to the block's own Metal5 rail
 | Folder or module | Contents |
 |---|---|
 | rocksalt/compiler | pattern parser, unit PCells, tiler, guard rings, netlister, LEF writer, GDS and layer helpers |
-| rocksalt/sizing | device sweeps and their tables, sizing equations, tanh-intercept kappa, the sizing report |
+| rocksalt/sizing | device sweeps and their tables, sizing equations, tanh-intercept kappa, the dc bench's tanh fit, the sizing report |
 | rocksalt/checks | the centroid checker, LU and the wide-line space |
 | rocksalt/primitives.py | the primitive arrays |
+| rocksalt/blocks.py | the block assembler, tail_n and ota |
 | rocksalt/cases.py, rocksalt/build.py, rocksalt/score.py | pattern cases, the build and the score |
 
 ## Layout
