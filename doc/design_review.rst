@@ -20,7 +20,11 @@ report doc/sizing.md. Step 4 is built. It opened with the repair of our own
 checks (Review of the built arrays, below) and added the 1:4 mirror
 mirror_1to4_n, the block assembler and the cascoded tail tail_n, the first
 block, whose two arrays the checks take one instance at a time. Every array
-and block is signed off in CI by the configuration signoff/arrays.toml. Where a covering
+and block is signed off in CI by the configuration signoff/arrays.toml. Step 5
+is built. The amplifier ota is placed from the primitives and tail_n, its
+netlist is written by the block's netlister, and every bench of the
+specification runs on that schematic in signoff/ota.toml (doc/ota.md). Its
+layout is step 6, so that configuration ends in SIGNOFF OPEN. Where a covering
 test belongs to a later step, the row says that it is not built yet and names
 the step.
 
@@ -49,8 +53,9 @@ Findings
        doc/sizing.md prints equation 5.10 beside it. The sizing test compares
        the prediction with signoff sim on a one-stage check amplifier (pair_n
        with a mirror_p load) at tt and 27 C within 30%: predicted 52.6 dB
-       against 51.0 dB simulated. The comparison with the amplifier's own AC
-       bench is not built yet, build order step 5.
+       against 51.0 dB simulated. Since step 5, tests/test_ota.py also
+       compares it with the amplifier's own AC bench on its schematic at tt,
+       27 C, 3.3 V: 69.2 dB predicted against 69.7 dB.
    * - R2
      - high
      - A W/L of 10 on every mirror at L = 10 um puts 9,000 um2 of gate into
@@ -75,8 +80,9 @@ Findings
      - Predicted in doc/sizing.md (step 3): the half-length copy keeps
        61.3 dB at its worst condition, a listed miss of the 40 dB row, and
        its 1:2 mirror needs 24.6 mV of input, which offset_systematic
-       catches. The fault entry and the offset_systematic row are not built
-       yet, build order step 6.
+       catches. The locked row offset_systematic runs on the schematic since
+       step 5 (+0.74 mV at worst). The fault entry needs the layout and is
+       not built yet, build order step 6.
    * - R4
      - high
      - Under the DC servo of the gain bench the gain does not depend on the
@@ -98,8 +104,10 @@ Findings
        branches keeps the ratio at 1:1, and the supply stays at 2 Ib.
      - The patch changes the tail pattern and its stated ratio to 1:2
        together. Qb then carries 2 Ib and the supply reads 4 Ib.
-     - Doubled-tail fault entry of the amplifier. Not built yet, build order
-       step 6.
+     - Fault entry doubled_tail of signoff/ota.toml, planted on the
+       schematic since step 5. The patched copy reads a supply ratio of
+       4.0168 at its worst and fails spec:supply_current at all 45
+       conditions. It runs on the extracted netlist once the layout exists.
    * - R6
      - high
      - A sign-off that takes 30 min of parallel simulation on 8 cores takes
@@ -114,8 +122,10 @@ Findings
        (signoff run signoff/arrays.toml, 14 cells) took 14.8 s of wall time
        and 1.3 core-minutes of CPU on 8 cores, of which the spec check with
        its extraction (--only spec) took 0.67 core-minutes, against the
-       arrays budget of 10. The ota and pierce runs are not built yet, build order
-       steps 6 and 10.
+       arrays budget of 10. In step 5 the ota run on the schematic took
+       157 s of wall time and 19.4 core-minutes against its budget of 30,
+       most of it the 1,800 Monte Carlo operating points. Its extracted run
+       is build order step 6, and the pierce run step 10.
    * - R7
      - high
      - An NMOS Pierce core places XI near 0.7 V, and an NMOS rectifier sits

@@ -1,0 +1,97 @@
+# Wide-range amplifier
+
+ota is the wide-range transconductance amplifier of Mead, Analog VLSI and Neural Systems, chapter 5, Wide-Range Amplifiers, with its bias mirror. It is placed from the primitives and the tail block by rocksalt.blocks.ota, and its subcircuit is written by the block's netlister from those placements. It has no layout yet (build order step 6), so every row below is held on the schematic, build/spice/ota.spice.
+
+| Instance | Cell | Devices | Nets |
+|---|---|---|---|
+| xpair | pair_n, 5u x 2u units | Q1 on INP, Q2 on INN | drains D1 and D2, common source CS |
+| xm34 | mirror_p, 5u x 10u units | Q3 diode, Q4 output source | D1, OUT |
+| xm56 | mirror_p, 5u x 10u units | Q5 diode, Q6 | D2, D6 |
+| xm78 | mirror_n, 4u x 10u units | Q7 diode, Q8 output sink | D6, OUT |
+| xtail | tail_n | Qb, the cascoded tail | IBIAS, CS |
+
+| Port | Direction | Description |
+|---|---|---|
+| INP | input | non-inverting input |
+| INN | input | inverting input |
+| OUT | output | current output, Iout = I1 - I2 |
+| IBIAS | input | bias current Ib, sunk into the block |
+| VDD | supply | 2.2 V to 3.6 V |
+| VSS | supply | ground and substrate |
+
+## Benches
+
+Each bench is a deck in benches/ that holds the block as xdut, feeds Ib into IBIAS from a current source returning to VSS, and sets `.option rshunt=1e15`. Ib is 100 nA unless the bench says otherwise.
+
+| Bench | Deck | Set-up | Figures |
+|---|---|---|---|
+| offset | ota_offset.sp | output held at VDD/2, INN at VDD/2, INP servoed by a behavioural source until the output current is zero | offset_mv |
+| dc | ota_dc.sp | Vdiff swept over +-300 mV in 2 mV steps about VDD/2, output held at VDD/2, then AC Gm at Vdiff = 0; the post script rocksalt.sizing.dc_fit fits I = c + a tanh(k (V - v0)) | gm_us, gm_tanh_us, gm_agreement_pct, kappa_tanh, isat_pos_ratio, isat_neg_ratio |
+| swing | ota_swing.sp | Vdiff at +300 mV and -300 mV, output swept from 0.25 V to VDD - 0.25 V in 0.5% steps of the range | iout_min_ratio, with the sourcing and sinking parts |
+| ac | ota_ac.sp | unity-gain DC servo through 1e12 H, 1 F from INN to ground, 1 pF load; AC on INP, then on VDD | gain_db at 1 Hz, psrr_db at 1 kHz |
+| gm | ota_gm.sp | output held at VDD/2, AC Gm at Ib = 100 nA and 10 nA | gm_ib_100n, gm_ib_10n (Gm/Ib in 1/V), gm_ratio, cs_100n_v, cs_10n_v |
+| supply | ota_supply.sp | output held at VDD/2, operating points at Vdiff = 0, +300 mV and -300 mV | supply_ratio, the greatest of the three |
+| noise | ota_noise.sp | the ac bench's servo, .noise from 10 Hz to 1 kHz referred to INP | noise_10_nv, noise_1k_nv |
+
+The tanh fit refuses a sweep whose ends are not flat (the slope of the last step at either end above 2% of the slope at the centre) or whose largest residual passes 1% of the fitted half span, because both mean that one side is clipped. The clean amplifier reaches 0.52% and 0.19% at worst.
+
+## Rows on the schematic
+
+All figures below come from `signoff run signoff/ota.toml -v`, which ended in SIGNOFF OPEN with the layout and view items pending. Its table is build/signoff/ota/spec/table.md. Every row runs at the five corners and at each combination of -40, 27 and 125 C with 2.2, 3.3 and 3.6 V, 45 conditions. The predictions are those of doc/sizing.md, from the device tables and rocksalt.sizing.equations with the tail's error included, taken at the condition where the bench found its worst.
+
+| Row | Limit | Worst on the schematic | Condition | Predicted there | Predicted worst (condition) |
+|---|---|---|---|---|---|
+| gain_db | at least 40 dB (stretch 54 dB) | 67.36 dB | ss, -40 C, 2.2 V | 66.81 dB | 66.2 dB (ff, 125 C, 2.2 V) |
+| gm_ratio | 0.8696 to 1.15 | 1.0099 to 1.0261 | ff, 125 C, 3.6 V and ss, -40 C, 2.2 V | 0.9882 and 1.0238 | 0.9882 to 1.0238 (the same) |
+| offset_sigma | at most 6 mV | 1.509 mV (40 samples) | sf, 125 C, 2.2 V | 1.80 mV | 1.80 mV (ff, 125 C, 2.2 V) |
+| offset_systematic | within 3 mV | +0.741 mV | ff, 125 C, 3.6 V | +0.618 mV | 0.62 mV (ff, 125 C, 3.6 V) |
+| swing | at least 0.9 | 0.9884 | ss, -40 C, 2.2 V | 0.9917 | 0.9917 (ss, -40 C, 2.2 V) |
+| supply_current | at most 2.3 | 2.0112 | ff, 125 C, 3.6 V | 2.0052 | 2.0052 (ff, 125 C, 3.6 V) |
+| gm_agreement | at most 5% | 0.665% | ss, -40 C, 2.2 V | | |
+| area | at most 20000 um2 | not measured, no layout | | 6841 um2 of arrays | |
+| model_tracking | at most 5% | not measured, build order step 7 | | | |
+| psrr_db (stretch) | at least 60 dB | 68.57 dB | ff, 125 C, 3.6 V | | |
+
+At tt, 27 C, 3.3 V the same run gives:
+
+| Figure | Bench | Predicted | Bench / predicted |
+|---|---|---|---|
+| gain | 69.67 dB | 69.20 dB | +0.47 dB (1.06 in ratio) |
+| Gm | 1.547 uS (dc bench, AC) | 1.408 uS | 1.10 |
+| gm_ratio | 1.0167 | 1.0091 | 1.008 |
+| offset sigma | 1.491 mV | 1.779 mV | 0.84 |
+| offset_systematic | +0.438 mV | +0.461 mV | 0.95 |
+| swing | 0.9972 | 0.9975 | 1.000 |
+| supply_current | 2.0041 | 2.0032 | 1.000 |
+
+Every figure lies within the 30% that the sizing comparison allows, so no bench disagreed with its prediction. tests/test_ota.py holds the gain, the Gm and the offset sigma of the benches at tt, 27 C, 3.3 V to that agreement. The bench's Gm is 10% above the prediction because the pair's source sits about 0.9 V above its bulk and the body effect raises kappa, as doc/sizing.md works out. The offset sigma is 16% under the prediction. The prediction adds the mirrors' threshold terms in full, and 40 samples give the sigma only to about 11%.
+
+The gain is worst at ss, -40 C, 2.2 V on the bench and at ff, 125 C, 2.2 V in the prediction, but the two conditions lie within 0.7 dB of each other in both. psrr_db reads 68.6 dB at its worst and over 100 dB at some conditions at 3.3 V, where the contributions of VDD through the two PMOS mirrors cancel at the output.
+
+## Transconductance and kappa
+
+The dc bench at tt, 27 C, 3.3 V gives an AC Gm of 1.5475 uS and a tanh slope at the origin of 1.5543 uS, 0.44% apart. The tanh intercepts give kappa_tanh = 0.7958, where the device table reads 0.7282 for the pair with its source grounded. The difference is the body effect, and the tanh-intercept bench of doc/sizing.md gives 0.7959 for pair_n alone with its inputs at 1.65 V. kappa Ib/(2 UT) with the table's kappa is 1.408 uS, so the fit lies 10% above the hand calculation. tests/test_dc_fit.py holds it within 30% of that figure and checks its sign.
+
+Over the 45 conditions kappa_tanh runs from 0.7589 (ss, 125 C, 2.2 V) to 0.8079 (ff, -40 C, 3.6 V), and the AC Gm from 1.108 uS to 2.028 uS at the same two conditions. The fitted asymptotes are 1.0005 Ib to 1.0038 Ib when sourcing and 1.0081 Ib to 1.0254 Ib when sinking. Sinking passes through two mirrors, and Q8 sits at VDD/2 while Q7 is a diode, so the sink runs 1% to 2.5% high.
+
+## Tail headroom
+
+The pair's common source CS sits at 0.396 V at least (ss, -40 C, 2.2 V, 100 nA) and 0.443 V at 10 nA there (`signoff sim signoff/ota.toml gm --schematic`). The tail bench puts its knee at 0.229 V at most (ss, 125 C), and its error rows are signed off with the output at 0.35 V, so the tail keeps at least 46 mV above the point where its error is signed off and 167 mV above the worst knee. The stretch row tail_headroom prints this figure in every run.
+
+## Noise
+
+The noise referred to the input at tt, 27 C, 3.3 V is 1692 nV/rtHz at 10 Hz and 279 nV/rtHz at 1 kHz. Over the 45 conditions it runs from 1400 to 2078 nV/rtHz at 10 Hz and from 218 to 376 nV/rtHz at 1 kHz, least at ff, -40 C, 3.6 V. The specification sets no limit, so the two stretch rows only print the figures.
+
+For a check of the white part, each of the eight devices in the signal path carries 50 nA in weak inversion with a current noise of 2qI, and every one reaches the output with a gain of 1. The output current noise is then 16 q (50 nA), and over the bench's Gm of 1.547 uS that gives 231 nV/rtHz at the input. The flicker noise at 10 Hz, scaled as 1/f, adds about 169 nV/rtHz at 1 kHz, and the two together give 286 nV/rtHz against the bench's 279.
+
+## Faults
+
+| Fault | Patch | Must fail | Result |
+|---|---|---|---|
+| doubled_tail | tests/faults/doubled_tail.patch: tail_n_bottom DBABD/DBABD and tail_n_top DBABBABD, both stated 1:2 | spec:supply_current | caught on the schematic, 4.0168 at worst (ff, 125 C, 3.6 V), all 45 conditions outside the limit |
+
+The half-length output and open mirror gate faults need the layout and come with it in build order step 6.
+
+## Cost
+
+The run took 157 s of wall time and 19.4 core-minutes (user and system time of `signoff run signoff/ota.toml -v` on 8 cores) against the ota budget of 30. Monte Carlo is the offset bench at 40 samples for each of the 45 conditions, 1800 operating points and 45 more without mismatch. On its own (`signoff sim signoff/ota.toml offset --schematic`) it took 116 s of wall time and 14.5 core-minutes, about 0.47 s of CPU a run, most of it ngspice reading the kit's model libraries. That leaves 15.5 core-minutes of the budget for the other benches (about 5 core-minutes now) and for the longer runs of the extracted netlist in step 6.
