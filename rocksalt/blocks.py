@@ -66,9 +66,9 @@ class Block:
         found = {}
 
         def visit(cell, where):
+            if cell.name == self.name:
+                raise BlockError(f"block {self.name}: instance {where} places a cell of the block's own name")
             if isinstance(cell, Block):
-                if cell.name == self.name:
-                    raise BlockError(f"block {self.name}: instance {where} places the block inside itself")
                 for placement in cell.placements:
                     visit(placement.primitive, f"{where}/{placement.name}")
             seen = found.setdefault(cell.name, cell)

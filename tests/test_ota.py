@@ -59,6 +59,10 @@ def test_block_inside_itself_fails():
     outer = Block("loop", ("IN", "OUT", "VSS"), (Placement("xinner", inner, {"IN": "IN", "OUT": "OUT", "VSS": "VSS"}),))
     with pytest.raises(BlockError, match="block loop: a primitive has the block's own name"):
         outer.netlist()
+    deeper = Block("deep", ("IN", "OUT", "VSS"), (Placement("xouter", outer, {"IN": "IN", "OUT": "OUT", "VSS": "VSS"}),))
+    named = Block("mirror_n", ("IN", "OUT", "VSS"), (Placement("xdeep", deeper, {"IN": "IN", "OUT": "OUT", "VSS": "VSS"}),))
+    with pytest.raises(BlockError, match="block mirror_n: instance xdeep/xouter/xinner/x1 places a cell of the block's own name"):
+        named.netlist()
 
 
 def test_another_cell_under_a_name_used_inside_a_placed_block_fails():
