@@ -43,9 +43,6 @@ class Block:
         names = [placement.name for placement in self.placements]
         if len(set(names)) != len(names):
             raise BlockError(f"block {self.name}: instance names {' '.join(names)} repeat")
-        cells = {placement.primitive.name for placement in self.placements}
-        if self.name in cells:
-            raise BlockError(f"block {self.name}: a primitive has the block's own name")
         self.cells()
         used = set()
         for placement in self.placements:

@@ -57,7 +57,7 @@ def test_primitives_below_a_placed_block_are_found():
 def test_block_inside_itself_fails():
     inner = Block("loop", ("IN", "OUT", "VSS"), (Placement("x1", mirror_n(), {"IN": "IN", "OUT": "OUT", "VSS": "VSS"}),))
     outer = Block("loop", ("IN", "OUT", "VSS"), (Placement("xinner", inner, {"IN": "IN", "OUT": "OUT", "VSS": "VSS"}),))
-    with pytest.raises(BlockError, match="block loop: a primitive has the block's own name"):
+    with pytest.raises(BlockError, match="block loop: instance xinner places a cell of the block's own name"):
         outer.netlist()
     deeper = Block("deep", ("IN", "OUT", "VSS"), (Placement("xouter", outer, {"IN": "IN", "OUT": "OUT", "VSS": "VSS"}),))
     named = Block("mirror_n", ("IN", "OUT", "VSS"), (Placement("xdeep", deeper, {"IN": "IN", "OUT": "OUT", "VSS": "VSS"}),))
