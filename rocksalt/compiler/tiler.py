@@ -424,7 +424,7 @@ def draw_straps(drawing, nets, tracks, enclosure, port_order):
             for i in range(count + 1):
                 put(layers.VIA1, square(piece.left + TAP_VIA_END + i * TAP_VIA_PITCH, strip.center().y, VIA))
 
-    ports = {}
+    ports, straps = {}, {}
     for net in nets.every:
         ys = [y for n, y in tracks if n == net]
         low, high = min(ys) - TRACK_W / 2, max(ys) + TRACK_W / 2
@@ -434,16 +434,17 @@ def draw_straps(drawing, nets, tracks, enclosure, port_order):
         for x in strap_x[net]:
             put(layers.METAL3, box(x - TRACK_W / 2, low, x + TRACK_W / 2, high))
         if net in port_order:
+            straps[net] = [box(x - TRACK_W / 2, low, x + TRACK_W / 2, high).to_dtype(DBU) for x in strap_x[net]]
             x = strap_x[net][0]
             pin = box(x - TRACK_W / 2, low, x + TRACK_W / 2, high)
             put(layers.METAL3_PIN, pin)
             top.shapes(layout.layer(*layers.METAL3_TEXT)).insert(
                 db.Text(net, db.Trans(db.Vector(um(x), um((low + high) / 2)))))
             ports[net] = pin.to_dtype(DBU)
-    return ports
+    return ports, straps
 
 
-def metadata(drawing, nets, grid, placed, enclosure, ports):
+def metadata(drawing, nets, grid, placed, enclosure, ports, straps):
     """Move the cell's lower left corner to the origin and describe what was drawn, in the moved um."""
     pattern, unit, top = drawing.pattern, drawing.unit, drawing.top
     corner = top.dbbox().p1
@@ -459,6 +460,7 @@ def metadata(drawing, nets, grid, placed, enclosure, ports):
     for position in placed:
         position["gate_centres_um"] = [at(x, y) for x, y in position["gate_centres_um"]]
     ports = {net: b.moved(db.DVector(-shift_x, -shift_y)) for net, b in ports.items()}
+    straps = {net: [span(b) for b in pair] for net, pair in straps.items()}
     bbox = top.dbbox()
     meta = {
         "cell": drawing.name,
@@ -479,6 +481,7 @@ def metadata(drawing, nets, grid, placed, enclosure, ports):
         "inner_tap_columns_um": [round(x - shift_x, 4) for x in enclosure.tap_columns],
         "inner_tap_rows_um": [round(y - shift_y, 4) for y in enclosure.tap_rows],
         "ports": {net: [round(v, 4) for v in (b.left, b.bottom, b.right, b.top)] for net, b in ports.items()},
+        "straps": straps,  # port -> its left and its right Metal3 strap, joined by the Metal2 tracks
         "bbox_um": [round(v, 4) for v in (bbox.left, bbox.bottom, bbox.right, bbox.top)],
         "area_um2": round(bbox.width() * bbox.height(), 3),
     }
@@ -497,6 +500,6 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
     placed = place_units(drawing, nets, grid)
     tracks = row_tracks(drawing, nets, grid)
     enclosure = draw_ring_and_taps(drawing, grid, tracks)
-    ports = draw_straps(drawing, nets, tracks, enclosure, port_order)
-    ports, meta = metadata(drawing, nets, grid, placed, enclosure, ports)
+    ports, straps = draw_straps(drawing, nets, tracks, enclosure, port_order)
+    ports, meta = metadata(drawing, nets, grid, placed, enclosure, ports, straps)
     return Array(name=name, layout=drawing.layout, cell=drawing.top, ports=ports, units=placed, meta=meta)
