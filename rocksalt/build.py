@@ -51,10 +51,6 @@ def build(cells, out):
 
     for cell in cells:
         began = time.time()
-        if not getattr(cell, "drawn", True):
-            (out / "spice" / f"{cell.name}.spice").write_text(cell.netlist())
-            print(f"{cell.name}: netlist only, a block inside a block is not drawn yet")
-            continue
         array = cell.draw(paths[cell.unit.key]) if isinstance(cell, Primitive) else cell.draw(paths)
         write_gds(array, out / "gds" / f"{cell.name}.gds")
         (out / "spice" / f"{cell.name}.spice").write_text(cell.netlist())

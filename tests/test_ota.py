@@ -82,11 +82,6 @@ def test_another_cell_under_a_name_used_inside_a_placed_block_fails():
         block.netlist()
 
 
-def test_a_block_that_places_a_block_is_not_drawn():
-    with pytest.raises(BlockError, match="block ota: places a block, which the assembler does not draw yet"):
-        ota().draw({})
-
-
 # PREDICTION AGAINST THE BENCHES AT TT, 27 C
 
 @pytest.fixture(scope="module")
