@@ -31,7 +31,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 | Configuration | Cells | State |
 |---|---|---|
 | signoff/arrays.toml | the primitives, tail_n and every case under tests/cases | signed off |
-| signoff/ota.toml | ota | open until the amplifier's layout and views exist |
+| signoff/ota.toml | ota | open until the amplifier's views exist (build order step 7) |
 
 `make test` fails on any last line other than `SIGNOFF PASS`, with one exception. A
 configuration listed in the Makefile's OPEN_CONFIGS (now signoff/ota.toml alone) may also
@@ -82,13 +82,18 @@ builds.
 
 ## Blocks
 
-A block (rocksalt/blocks.py) places primitive arrays left to right, 3 um apart, each with its
-own ring. Every net gets one Metal5 track above the arrays (VSS 1 um wide, the others
-0.3 um, 0.6 um apart), and a Metal4 stub with Via3 and Via4 joins each array's labelled
-Metal3 strap to it. The block's ports are labelled on Metal5 at the left end of their
-tracks, in the top cell. Its subcircuit holds the primitives' own subcircuits and one
-instance line for each placement, and nothing else. The metadata of a block lists each
-instance with its displacement and the array's own metadata.
+A block (rocksalt/blocks.py) places primitive arrays in one row or two, left to right and
+3 um apart, each with its own ring. An array inside a placed block is placed on its own, under
+its path (xtail/xbottom). One channel of Metal5 tracks runs above the first row and below the
+second, one track per net (supplies 1 um wide, the others 0.3 um, 0.6 um apart). A Metal4 stub
+with Via3 and Via4 joins each array's Metal3 strap to its track, from whichever of the strap's
+two sides keeps the track shortest. The block's ports are labelled on Metal5 at the left or
+right end of their tracks, in the top cell. The assembler refuses stubs of different nets closer
+than the Metal4 space, and a net named sensitive that runs beside a loud one (a supply or an
+input) for more than 10 um. Its subcircuit holds the primitives' own subcircuits and one instance
+line for each placement, and nothing else. The metadata of a block lists each instance with its
+displacement and the array's own metadata, the stubs, the runs beside loud nets and the share
+of the block's area that the arrays take.
 
 Every file in tests/cases/blocks/*.toml is a block case (ports, supplies and [[place]]
 tables of instance name, cell and port-to-net map), drawn and signed off with the rest.
@@ -104,9 +109,9 @@ on IBIAS. doc/sizing.md gives its output resistance from the tables against its 
 ## Wide-range amplifier
 
 ota is Mead's wide-range amplifier with its bias mirror, placed from the primitives and the
-tail block. Its subcircuit is written by the block's netlister, and it has no layout yet
-(build order step 6), so `make` writes build/spice/ota.spice alone and signoff/ota.toml
-holds every row on that schematic.
+tail block. Its layout (build/gds/ota.gds) and its subcircuit are both written from the same
+placements, and signoff/ota.toml signs it off on the netlist extracted with RC parasitics.
+doc/ota.md says what was placed where and why.
 
 | Instance | Cell | Nets (cell port = net) | Devices |
 |---|---|---|---|
@@ -118,8 +123,8 @@ holds every row on that schematic.
 
 The ports are INP, INN, OUT, IBIAS, VDD and VSS, and Iout = I1 - I2 flows out of OUT when INP
 is above INN. The benches are benches/ota_*.sp, and the dc bench's tanh fit is the post script
-`python -m rocksalt.sizing.dc_fit`. doc/ota.md gives every row's worst figure beside the
-sizing prediction.
+`python -m rocksalt.sizing.dc_fit`. doc/ota.md gives every row's worst figure after extraction
+beside the schematic's and the sizing prediction.
 
 ## Sizing
 

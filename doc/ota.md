@@ -1,6 +1,6 @@
 # Wide-range amplifier
 
-ota is the wide-range transconductance amplifier of Mead, Analog VLSI and Neural Systems, chapter 5, Wide-Range Amplifiers, with its bias mirror. It is placed from the primitives and the tail block by rocksalt.blocks.ota, and its subcircuit is written by the block's netlister from those placements. It has no layout yet (build order step 6), so every row below is held on the schematic, build/spice/ota.spice.
+ota is the wide-range transconductance amplifier of Mead, Analog VLSI and Neural Systems, chapter 5, Wide-Range Amplifiers, with its bias mirror. It is placed from the primitives and the tail block by rocksalt.blocks.ota, and its layout (build/gds/ota.gds) and subcircuit (build/spice/ota.spice) are both written from those placements. Every row below is signed off on the netlist that signoff extracts from the layout with RC parasitics.
 
 | Instance | Cell | Devices | Nets |
 |---|---|---|---|
@@ -19,6 +19,21 @@ ota is the wide-range transconductance amplifier of Mead, Analog VLSI and Neural
 | VDD | supply | 2.2 V to 3.6 V |
 | VSS | supply | ground and substrate |
 
+## Layout
+
+The block is 237.64 um x 57.00 um, 13545 um2 with every array's guard ring, against the area row's 20000 um2. The six arrays take 6841 um2 of it, a ratio of array area to block area of 0.505 (build/meta/ota.json, `make`). The space that the arrays do not take is the channel and the corner above the tail, where the top row is shorter than the bottom one.
+
+| Row | Instances, left to right | Why |
+|---|---|---|
+| bottom, NMOS in ptap rings | xtail/xbottom, xtail/xtop, xpair, xm78 | the tail's two arrays meet on XREF and XOUT, and the pair sits beside the tail's output so that the CS track is 4.8 um long |
+| top, PMOS in their NWells | xm56, xm34, right-aligned | the PMOS mirrors side by side, Q5/Q6 over the pair and Q3/Q4 over Q7/Q8 |
+
+One channel of twelve Metal5 tracks runs between the rows, from VSS at the bottom through INP, INN, IBIAS, XOUT, XREF, CS, D1, D2, D6 and OUT to VDD at the top. Each array has a Metal3 strap for every port on both of its sides, and the assembler takes the side that keeps the net's track shortest. The pair's drain straps on its right side then face the near straps of both PMOS mirrors, so the tracks of D1, D2 and D6 are 4.7 um, 1.0 um and 6.1 um long. Q4 and Q8 both end at the block's right edge, so OUT is joined there through their right-hand straps and its pin is at that edge. INP, INN, IBIAS, VDD and VSS are pinned at the left edge.
+
+The sensitive nets are D1, D2 and OUT, and the loud ones are VDD, VSS, INP and INN. The assembler measures how far each sensitive wire runs beside a loud one (facing edges 0.6 um apart or less, on Metal4 and Metal5), and refuses a layout where any such run passes 10 um. The only run in the block is D1 beside VDD for 4.9 um, where the Metal4 stubs of Q3/Q4's IN and VDD straps climb side by side. The inputs run 131 um along the channel beside VSS, IBIAS and each other, and no sensitive net lies beside them. Inside each array the Metal3 straps and Metal2 tracks keep the order that the compiler gives them, with the rail first and the other nets by name, and the assembler does not measure them. In pair_n that puts the D1 strap beside the VSS strap and the D2 strap beside the INP strap for the height of the array.
+
+The checks of every array and block run on the block as well (`make checks`). The centroid checker passes every instance with its centroids 0.0000 um apart, LU.b reads 8.000 um at worst (in xpair) and LU.a 7.400 um (in xm56 and xm34), and the least wide-line margin is 0.360 um on Metal5, beside the VSS track. tests/test_ota_layout.py cuts a ring corner of xm78, swaps two units of xpair and removes the Via3 of xm78's VSS strap in the built GDS, and each must fail its check.
+
 ## Benches
 
 Each bench is a deck in benches/ that holds the block as xdut, feeds Ib into IBIAS from a current source returning to VSS, and sets `.option rshunt=1e15`. Ib is 100 nA unless the bench says otherwise.
@@ -35,38 +50,41 @@ Each bench is a deck in benches/ that holds the block as xdut, feeds Ib into IBI
 
 The tanh fit refuses a sweep whose ends are not flat (the slope of the last step at either end above 2% of the slope at the centre) or whose largest residual passes 1% of the fitted half span, because both mean that one side is clipped. The clean amplifier reaches 0.52% and 0.19% at worst.
 
-## Rows on the schematic
+## Rows after extraction
 
-All figures below come from `signoff run signoff/ota.toml -v`, which ended in SIGNOFF OPEN with the layout and view items pending. Its table is build/signoff/ota/spec/table.md. Every row runs at the five corners and at each combination of -40, 27 and 125 C with 2.2, 3.3 and 3.6 V, 45 conditions. The predictions are those of doc/sizing.md, from the device tables and rocksalt.sizing.equations with the tail's error included, taken at the condition where the bench found its worst.
+The figures below come from `signoff run signoff/ota.toml -v` on the layout with RC parasitics (835 fF and 1645 resistors of wiring), which passed drc, lvs (70 devices and 6 ports), pex and every row of the specification, and ended in SIGNOFF OPEN only for the pending items of build order step 7. Its table is build/signoff/ota/spec/table.md. Every row runs at the five corners and at each combination of -40, 27 and 125 C with 2.2, 3.3 and 3.6 V, 45 conditions. The schematic figures are those of build order step 5, from the same command on build/spice/ota.spice before the layout existed.
 
-| Row | Limit | Worst on the schematic | Condition | Predicted there | Predicted worst (condition) |
+| Row | Limit | Worst after extraction | Condition | Worst on the schematic | Condition |
 |---|---|---|---|---|---|
-| gain_db | at least 40 dB (stretch 54 dB) | 67.36 dB | ss, -40 C, 2.2 V | 66.81 dB | 66.2 dB (ff, 125 C, 2.2 V) |
-| gm_ratio | 0.8696 to 1.15 | 1.0099 to 1.0261 | ff, 125 C, 3.6 V and ss, -40 C, 2.2 V | 0.9882 and 1.0238 | 0.9882 to 1.0238 (the same) |
-| offset_sigma | at most 6 mV | 1.509 mV (40 samples) | sf, 125 C, 2.2 V | 1.80 mV | 1.80 mV (ff, 125 C, 2.2 V) |
-| offset_systematic | within 3 mV | +0.741 mV | ff, 125 C, 3.6 V | +0.618 mV | 0.62 mV (ff, 125 C, 3.6 V) |
-| swing | at least 0.9 | 0.9884 | ss, -40 C, 2.2 V | 0.9917 | 0.9917 (ss, -40 C, 2.2 V) |
-| supply_current | at most 2.3 | 2.0112 | ff, 125 C, 3.6 V | 2.0052 | 2.0052 (ff, 125 C, 3.6 V) |
-| gm_agreement | at most 5% | 0.665% | ss, -40 C, 2.2 V | | |
-| area | at most 20000 um2 | not measured, no layout | | 6841 um2 of arrays | |
+| gain_db | at least 40 dB (stretch 54 dB) | 67.36 dB | ss, -40 C, 2.2 V | 67.36 dB | ss, -40 C, 2.2 V |
+| gm_ratio | 0.8696 to 1.15 | 1.0117 to 1.0261 | ff, 125 C, 3.6 V and ss, -40 C, 2.2 V | 1.0099 to 1.0261 | ff, 125 C, 3.6 V and ss, -40 C, 2.2 V |
+| offset_sigma | at most 6 mV | 1.882 mV (40 samples) | ss, -40 C, 3.6 V | 1.509 mV (40 samples) | sf, 125 C, 2.2 V |
+| offset_systematic | within 3 mV | +0.653 mV | ff, 125 C, 3.6 V | +0.741 mV | ff, 125 C, 3.6 V |
+| swing | at least 0.9 | 0.9884 | ss, -40 C, 2.2 V | 0.9884 | ss, -40 C, 2.2 V |
+| supply_current | at most 2.3 | 2.0099 | ff, 125 C, 3.6 V | 2.0112 | ff, 125 C, 3.6 V |
+| area | at most 20000 um2 | 13545 um2 | the block's bounding box | not measured | |
+| gm_agreement | at most 5% | 0.665% | ss, -40 C, 2.2 V | 0.665% | ss, -40 C, 2.2 V |
 | model_tracking | at most 5% | not measured, build order step 7 | | | |
-| psrr_db (stretch) | at least 60 dB | 68.57 dB | ff, 125 C, 3.6 V | | |
+| psrr_db (stretch) | at least 60 dB | 72.53 dB | ff, 125 C, 3.6 V | 68.57 dB | ff, 125 C, 3.6 V |
+| tail_headroom (stretch) | at least 0.35 V | 0.396 V | ss, -40 C, 2.2 V | 0.396 V | ss, -40 C, 2.2 V |
 
-At tt, 27 C, 3.3 V the same run gives:
+The wiring changes almost nothing, as expected of a block whose benches run at DC and 1 Hz. At tt, 27 C, 3.3 V the extracted netlist gives 69.67 dB of gain, a Gm of 1.5475 uS, a systematic offset of +0.438 mV, a swing of 0.9972 and a supply ratio of 2.0041, the schematic's figures to the fourth digit. The rows that moved did so at 125 C only: the systematic offset from +0.741 mV to +0.653 mV and the worst PSRR from 68.6 dB to 72.5 dB, both at ff, 125 C, 3.6 V. The extracted netlist carries the drain and source areas of every device (ad, as), which the compiler's netlist leaves out, and junction leakage matters against 50 nA only when hot. We take that to be the cause, but no bench was run that separates it from the wiring.
+
+The offset sigma moved from 1.509 mV to 1.882 mV for another reason. The Monte Carlo draws each device's mismatch in the order in which the devices stand in the netlist, and the extracted netlist lists them in another order, so the 40 samples are a different draw. Over 300 samples at tt, 27 C, 3.3 V (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 300`, with and without `--schematic`) the schematic gives 1.739 mV and the extracted netlist 1.755 mV, against the sizing prediction of 1.779 mV. A sigma from 40 samples scatters by about 11%, which covers both 40-sample figures.
+
+The predictions of doc/sizing.md at tt, 27 C, 3.3 V against the same run:
 
 | Figure | Bench | Predicted | Bench / predicted |
 |---|---|---|---|
 | gain | 69.67 dB | 69.20 dB | +0.47 dB (1.06 in ratio) |
 | Gm | 1.547 uS (dc bench, AC) | 1.408 uS | 1.10 |
-| gm_ratio | 1.0167 | 1.0091 | 1.008 |
-| offset sigma | 1.491 mV | 1.779 mV | 0.84 |
+| gm_ratio | 1.0168 | 1.0091 | 1.008 |
+| offset sigma | 1.755 mV (300 samples) | 1.779 mV | 0.99 |
 | offset_systematic | +0.438 mV | +0.461 mV | 0.95 |
 | swing | 0.9972 | 0.9975 | 1.000 |
 | supply_current | 2.0041 | 2.0032 | 1.000 |
 
-Every figure lies within the 30% that the sizing comparison allows, so no bench disagreed with its prediction. tests/test_ota.py holds the gain, the Gm and the offset sigma of the benches at tt, 27 C, 3.3 V to that agreement. The bench's Gm is 10% above the prediction because the pair's source sits about 0.9 V above its bulk and the body effect raises kappa, as doc/sizing.md works out. The offset sigma is 16% under the prediction. The prediction adds the mirrors' threshold terms in full, and 40 samples give the sigma only to about 11%.
-
-The gain is worst at ss, -40 C, 2.2 V on the bench and at ff, 125 C, 2.2 V in the prediction, but the two conditions lie within 0.7 dB of each other in both. psrr_db reads 68.6 dB at its worst and over 100 dB at some conditions at 3.3 V, where the contributions of VDD through the two PMOS mirrors cancel at the output.
+Every figure lies within the 30% that the sizing comparison allows. tests/test_ota.py holds the gain, the Gm and the offset sigma of the benches on the schematic at tt, 27 C, 3.3 V to that agreement. The bench's Gm is 10% above the prediction because the pair's source sits about 0.9 V above its bulk and the body effect raises kappa, as doc/sizing.md works out. The gain is worst at ss, -40 C, 2.2 V on the bench and at ff, 125 C, 2.2 V in the prediction (66.2 dB), but the two conditions lie within 0.7 dB of each other in both. psrr_db reads over 100 dB at some conditions at 3.3 V, where the contributions of VDD through the two PMOS mirrors cancel at the output.
 
 ## Transconductance and kappa
 
