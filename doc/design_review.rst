@@ -23,10 +23,12 @@ block, whose two arrays the checks take one instance at a time. Every array
 and block is signed off in CI by the configuration signoff/arrays.toml. Step 5
 is built. The amplifier ota is placed from the primitives and tail_n, its
 netlist is written by the block's netlister, and every bench of the
-specification runs on that schematic in signoff/ota.toml (doc/ota.md). Its
-layout is step 6, so that configuration ends in SIGNOFF OPEN. Where a covering
-test belongs to a later step, the row says that it is not built yet and names
-the step.
+specification runs in signoff/ota.toml (doc/ota.md). Step 6 is built. The
+block assembler lays the amplifier out in two rows with one routing channel,
+and every row is signed off on the extracted netlist. The configuration ends
+in SIGNOFF OPEN for the views of step 7 and the listed miss of the
+half-length fault. Where a covering test belongs to a later step, the row
+says that it is not built yet and names the step.
 
 Findings
 --------
@@ -66,7 +68,9 @@ Findings
      - Footprint table of doc/sizing.md (step 3), with every array drawn by
        the tiler: 6,393 um2 of arrays for the amplifier, the tail arrays
        still preliminary. The mirrors have W/L of 1.6 and 2 at L = 10 um.
-       The area row of the amplifier is not built yet, build order step 6.
+       Since step 6 the area row runs on the amplifier's layout: 13,545 um2
+       with every guard ring, of which the six arrays take 6,841 um2, in
+       signoff run signoff/ota.toml.
    * - R3
      - high
      - Halving the length of Q8 costs about 5 dB. With the outputs sized for
@@ -80,9 +84,11 @@ Findings
      - Predicted in doc/sizing.md (step 3): the half-length copy keeps
        61.3 dB at its worst condition, a listed miss of the 40 dB row, and
        its 1:2 mirror needs 24.6 mV of input, which offset_systematic
-       catches. The locked row offset_systematic runs on the schematic since
-       step 5 (+0.74 mV at worst). The fault entry needs the layout and is
-       not built yet, build order step 6.
+       catches. Since step 6 the fault entries half_length_output
+       (spec:gain_db) and half_length_output_offset (spec:offset_systematic)
+       of signoff/ota.toml plant the patch in the layout and the netlist. On
+       the extracted netlist the first reads 61.94 dB at worst and stands in
+       signoff/pending as a listed miss; the second is caught at 24.717 mV.
    * - R4
      - high
      - Under the DC servo of the gain bench the gain does not depend on the
@@ -94,9 +100,11 @@ Findings
        ngspice solves the deck. A test shows that the open is present in
        the extracted netlist.
      - Built in step 1 for the option. Every bench deck sets
-       ``.option rshunt=1e15``. The open-mirror-gate fault entries (lvs and
-       spec:gain_db) and the extracted-netlist test are not built yet,
-       build order step 6.
+       ``.option rshunt=1e15``. Since step 6 the fault entries
+       open_mirror_gate (lvs) and open_mirror_gate_gain (spec:gain_db) of
+       signoff/ota.toml are both caught, the second at -84.3 dB, and
+       tests/test_open_gate.py shows Q8's four gates on nets of their own in
+       the extracted netlist of the patched copy.
    * - R5
      - medium
      - A patch that doubles only the output branch of the tail is rejected by
@@ -105,9 +113,9 @@ Findings
      - The patch changes the tail pattern and its stated ratio to 1:2
        together. Qb then carries 2 Ib and the supply reads 4 Ib.
      - Fault entry doubled_tail of signoff/ota.toml, planted on the
-       schematic since step 5. The patched copy reads a supply ratio of
-       4.0168 at its worst and fails spec:supply_current at all 45
-       conditions. It runs on the extracted netlist once the layout exists.
+       schematic in step 5 and on the layout since step 6. The extracted
+       netlist of the patched copy reads a supply ratio of 4.0159 at its
+       worst and fails spec:supply_current at all 45 conditions.
    * - R6
      - high
      - A sign-off that takes 30 min of parallel simulation on 8 cores takes
@@ -124,8 +132,12 @@ Findings
        its extraction (--only spec) took 0.67 core-minutes, against the
        arrays budget of 10. In step 5 the ota run on the schematic took
        157 s of wall time and 19.4 core-minutes against its budget of 30,
-       most of it the 1,800 Monte Carlo operating points. Its extracted run
-       is build order step 6, and the pierce run step 10.
+       most of it the 1,800 Monte Carlo operating points. On the extracted
+       netlist of step 6 the ota run takes 60.7 core-minutes and 561 s of
+       wall time, twice its budget, because an operating point of the
+       extracted netlist with its 1,645 resistors takes 1.34 s of CPU
+       against 0.62 s on the schematic. That budget is not met. The pierce
+       run is step 10.
    * - R7
      - high
      - An NMOS Pierce core places XI near 0.7 V, and an NMOS rectifier sits

@@ -17,6 +17,7 @@ NETLISTS = ROOT / "tests" / "cases" / "open_gate"
 # (configuration, cell) whose extraction holds mirror_n's output device
 CASES = [
     ("signoff/arrays.toml", "mirror_n"),
+    ("signoff/ota.toml", "ota"),
 ]
 
 OUTPUT_UNITS = len(mirror_n().parsed().positions("B"))

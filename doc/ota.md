@@ -104,12 +104,20 @@ For a check of the white part, each of the eight devices in the signal path carr
 
 ## Faults
 
-| Fault | Patch | Must fail | Result |
-|---|---|---|---|
-| doubled_tail | tests/faults/doubled_tail.patch: tail_n_bottom DBABD/DBABD and tail_n_top DBABBABD, both stated 1:2 | spec:supply_current | caught on the schematic, 4.0168 at worst (ff, 125 C, 3.6 V), all 45 conditions outside the limit |
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, which it then builds with `build/venv/bin/python -m rocksalt.build`, extracts and simulates at every corner and condition of the row that the entry names. The results are those of the run of the table above.
 
-The half-length output and open mirror gate faults need the layout and come with it in build order step 6.
+| Entry | Patch | Must fail | Result |
+|---|---|---|---|
+| doubled_tail | doubled_tail.patch: tail_n_bottom DBABD/DBABD and tail_n_top DBABBABD, both stated 1:2 | spec:supply_current | caught, 4.01594 at ff, 125 C, 3.6 V, all 45 conditions outside the limit |
+| half_length_output | half_length_output.patch: every B unit of mirror_n (Q8) drawn and netlisted at 4u x 5u | spec:gain_db | not caught, a listed miss: 61.94 dB at worst (ss, -40 C, 2.2 V), 61.94 to 63.74 dB over the 45 conditions |
+| half_length_output_offset | the same patch | spec:offset_systematic | caught, 24.717 mV at ss, 125 C, 2.2 V, all 45 conditions outside (13.22 mV to 24.72 mV) |
+| open_mirror_gate | open_mirror_gate.patch: no gate contact on any B unit of mirror_n | lvs | caught, the layout has 20 nets against the schematic's 16 and D6 reaches no Q8 gate |
+| open_mirror_gate_gain | the same patch | spec:gain_db | caught, -84.28 dB at sf, 125 C, 3.3 V, all 45 conditions outside (-84.3 dB to +4.9 dB) |
+
+The outputs are sized for the 54 dB stretch row, so Q8 at half its length keeps 61.94 dB against the 40 dB row, 5.42 dB under the clean block's 67.36 dB at the same condition. doc/sizing.md predicted 61.3 dB at worst. The design is not weakened to catch it, and the miss stands in signoff/pending with that figure. The same patch leaves Q7:Q8 near 1:2, and the copy needs 24.7 mV of input at its worst, against the 24.6 mV that doc/sizing.md predicts for an exact 1:2.
+
+With the gate contacts left out, each Q8 unit's gate is a poly island of its own. tests/test_open_gate.py builds a patched copy, takes the netlist that signoff's pex check extracts from it, and shows that none of the four Q8 gates reaches a port, a drain, a source or another device's gate through the wiring, while in a clean copy all four share one net with Q7's gates. The benches set `.option rshunt=1e15`, so ngspice solves the floating gates and the gain row fails on its figures rather than on a crashed run.
 
 ## Cost
 
-The run took 157 s of wall time and 19.4 core-minutes (user and system time of `signoff run signoff/ota.toml -v` on 8 cores) against the ota budget of 30. Monte Carlo is the offset bench at 40 samples for each of the 45 conditions, 1800 operating points and 45 more without mismatch. On its own (`signoff sim signoff/ota.toml offset --schematic`) it took 116 s of wall time and 14.5 core-minutes, about 0.47 s of CPU a run, most of it ngspice reading the kit's model libraries. That leaves 15.5 core-minutes of the budget for the other benches (about 5 core-minutes now) and for the longer runs of the extracted netlist in step 6.
+`signoff run signoff/ota.toml -v` took 561 s of wall time and 60.7 core-minutes (user and system time on 8 cores), against the ota budget of 30 core-minutes in the design review table (R6). The extracted netlist holds 1645 resistors, and an operating point of it takes about 1.34 s of CPU against 0.62 s on the schematic (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 300`, 402.5 s and 186.6 s of user time for 301 runs). The Monte Carlo of offset_sigma is 1800 of those runs, about 41 core-minutes. The five fault entries take 116 s of wall time of the run.
