@@ -30,7 +30,7 @@ The block is 237.64 um x 57.00 um, 13545 um2 with every array's guard ring, agai
 
 One channel of twelve Metal5 tracks runs between the rows, from VSS at the bottom through INP, INN, IBIAS, XOUT, XREF, CS, D1, D2, D6 and OUT to VDD at the top. Each array has a Metal3 strap for every port on both of its sides, and the assembler takes the side that keeps the net's track shortest. The pair's drain straps on its right side then face the near straps of both PMOS mirrors, so the tracks of D1, D2 and D6 are 4.7 um, 1.0 um and 6.1 um long. Q4 and Q8 both end at the block's right edge, so OUT is joined there through their right-hand straps and its pin is at that edge. INP, INN, IBIAS, VDD and VSS are pinned at the left edge.
 
-The sensitive nets are D1, D2 and OUT, and the loud ones are VDD, VSS, INP and INN. The assembler measures how far each sensitive wire runs beside a loud one (facing edges 0.6 um apart or less, on Metal4 and Metal5), and refuses a layout where any such run passes 10 um. The only run in the block is D1 beside VDD for 4.9 um, where the Metal4 stubs of Q3/Q4's IN and VDD straps climb side by side. The inputs run 131 um along the channel beside VSS, IBIAS and each other, and no sensitive net lies beside them. Inside each array the Metal3 straps and Metal2 tracks keep the order that the compiler gives them, with the rail first and the other nets by name, and the assembler does not measure them. In pair_n that puts the D1 strap beside the VSS strap and the D2 strap beside the INP strap for the height of the array.
+The sensitive nets are D1, D2 and OUT, and the loud ones are VDD, VSS, INP and INN. The assembler measures how far each sensitive wire runs beside a loud one (facing edges 0.6 um apart or less, on Metal4 and Metal5), and refuses a layout where any such run passes 10 um. The only run in the block is D1 beside VDD for 4.9 um, where the Metal4 stubs of Q3/Q4's IN and VDD straps climb side by side. The inputs run 131 um along the channel beside VSS, IBIAS and each other, and no sensitive net lies beside them. Inside each array the Metal3 straps and Metal2 tracks keep the order that the compiler gives them, with the rail first and the other nets by name, and the assembler does not measure them. From the arrays' metadata, that puts D1's Metal2 track beside the VSS rail's track across both rows of pair_n (29.6 um each), D1's strap beside the VSS strap for 9.7 um and D2's strap beside the INP strap for 2.7 um. In the PMOS mirrors the diode net (D1 in xm34, D2 in xm56) runs beside the VDD rail's track across both rows (77.1 um each). D1 and D2 are the diode nodes of the PMOS mirrors, whose gates already tie them to VDD through the gate capacitance, and VSS is the block's reference, so these runs were left as the compiler draws them. OUT runs beside no supply or input inside any array.
 
 The checks of every array and block run on the block as well (`make checks`). The centroid checker passes every instance with its centroids 0.0000 um apart, LU.b reads 8.000 um at worst (in xpair) and LU.a 7.400 um (in xm56 and xm34), and the least wide-line margin is 0.360 um on Metal5, beside the VSS track. tests/test_ota_layout.py cuts a ring corner of xm78, swaps two units of xpair and removes the Via3 of xm78's VSS strap in the built GDS, and each must fail its check.
 
