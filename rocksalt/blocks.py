@@ -81,7 +81,8 @@ class Block:
         self.check_floorplan()
 
     def check_floorplan(self):
-        paths = [leaf.path for leaf in self.leaves()]
+        leaves = self.leaves()
+        paths = [leaf.path for leaf in leaves]
         if self.rows:
             if len(self.rows) > MAX_ROWS or not all(self.rows):
                 raise BlockError(f"block {self.name}: rows must be one or {MAX_ROWS} lists of instances, "
@@ -95,7 +96,7 @@ class Block:
                     raise BlockError(f"block {self.name}: rows {what}: {' '.join(found)}")
         if self.align not in ("left", "right"):
             raise BlockError(f"block {self.name}: align must be left or right, not {self.align!r}")
-        nets = {net for leaf in self.leaves() for net in leaf.nets.values()}
+        nets = {net for leaf in leaves for net in leaf.nets.values()}
         if self.tracks:
             unknown = [net for net in self.tracks if net not in nets]
             missing = sorted(nets - set(self.tracks))
@@ -274,8 +275,8 @@ def strap_choices(placed):
     choices = {}
     for item in placed:
         for port, net in item.leaf.nets.items():
-            straps = [[value + (item.dx if i % 2 == 0 else item.dy) for i, value in enumerate(strap)]
-                      for strap in item.array.meta["straps"][port]]
+            straps = [[left + item.dx, bottom + item.dy, right + item.dx, top + item.dy]
+                      for left, bottom, right, top in item.array.meta["straps"][port]]
             choices.setdefault(net, []).append((f"{item.leaf.path}/{port}", item.row, *straps))
     return choices
 
