@@ -5,10 +5,11 @@ CASES := $(basename $(notdir $(wildcard tests/cases/*.toml)))
 BLOCK_CASES := $(basename $(notdir $(wildcard tests/cases/blocks/*.toml)))
 CELLS := mirror_n mirror_p pair_n mirror_1to4_n tail_n ota $(CASES) $(BLOCK_CASES)
 OPEN_CONFIGS := signoff/ota.toml  # still being built, so SIGNOFF OPEN passes make test
+OSDI := build/osdi/ota_tanh.osdi
 
-.PHONY: all cells views sizing checks check-centroid check-lu check-wide test signoff verdict clean
+.PHONY: all cells osdi model views sizing checks check-centroid check-lu check-wide test signoff verdict clean
 
-all: cells
+all: cells osdi
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -18,6 +19,16 @@ $(PYTHON): pyproject.toml
 
 cells: $(PYTHON)
 	$(PYTHON) -m rocksalt.build --out build
+
+osdi: $(OSDI)
+
+$(OSDI): veriloga/ota_tanh.va
+	mkdir -p $(dir $@)
+	openvaf veriloga/ota_tanh.va -o $@
+
+# The tanh model's parameters from the sizing code; committed, so CI does not remake them
+model: cells
+	$(PYTHON) -m rocksalt.views.model
 
 # Committed views, compared with fresh builds by signoff's rebuilt check
 views: cells
