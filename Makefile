@@ -23,6 +23,7 @@ cells: $(PYTHON)
 views: cells
 	mkdir -p views/lef
 	cp build/lef/*.lef views/lef/
+	$(PYTHON) -m rocksalt.views.symbol ota --out views/symbols/ota.sym
 
 # Device tables and doc/sizing.md; the tables are committed, so CI does not remake them
 sizing: cells

@@ -20,6 +20,7 @@ The project needs these on PATH, with the kit in `$PDK_ROOT/ihp-sg13g2`:
 | klayout | the SG13_dev PCells for the unit devices |
 | ngspice | the benches, run by signoff |
 | magic, netgen | extraction and LVS, run by signoff |
+| xschem | netlists the test schematic of the amplifier's symbol |
 
 `make` sets up a virtual environment in build/venv with the package and its test extra
 (klayout, numpy, pytest).
@@ -61,6 +62,16 @@ build/meta/CELL.json, the last holding the pattern, the grid centroids and each 
 centre. Units are cached in build/units/ by device and parameters. After a change to the
 drawing, `make views` copies the LEFs to views/lef/, which sign-off compares with fresh
 builds.
+
+The amplifier's xschem symbol views/symbols/ota.sym is written by `python -m
+rocksalt.views.symbol` through `make views`, from the block's own port list. A symbol file
+must begin with xschem's version record, so it cannot carry a header line, and the
+generator is named in a comment inside that record. The pins are INP and INN on the left,
+OUT on the right, VDD on top, and IBIAS and VSS at the bottom. The instance line lists the
+nets in the order of `.subckt ota`. The symbol is marked `spice_primitive`, so xschem
+writes no subcircuit for it, and a testbench includes build/spice/ota.spice instead.
+tests/test_symbol.py netlists tests/cases/ota_symbol.sch with xschem and checks that
+order against build/spice/ota.spice.
 
 ## Array compiler
 
