@@ -27,8 +27,10 @@ specification runs in signoff/ota.toml (doc/ota.md). Step 6 is built. The
 block assembler lays the amplifier out in two rows with one routing channel,
 and every row is signed off on the extracted netlist. The configuration ends
 in SIGNOFF OPEN for the views of step 7 and the listed miss of the
-half-length fault. Where a covering test belongs to a later step, the row
-says that it is not built yet and names the step.
+half-length fault. Of those views, the xschem symbol is written and covered by
+tests/test_symbol.py, which netlists it in xschem and compares the instance's
+node order with the amplifier's subcircuit. Where a covering test belongs to
+a later step, the row says that it is not built yet and names the step.
 
 Findings
 --------
