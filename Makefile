@@ -34,6 +34,7 @@ model: cells
 views: cells
 	mkdir -p views/lef
 	cp build/lef/*.lef views/lef/
+	$(PYTHON) -m rocksalt.views.symbol ota --out views/symbols/ota.sym
 
 # Device tables and doc/sizing.md; the tables are committed, so CI does not remake them
 sizing: cells
