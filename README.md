@@ -21,9 +21,10 @@ The project needs these on PATH, with the kit in `$PDK_ROOT/ihp-sg13g2`:
 | ngspice | the benches, run by signoff |
 | magic, netgen | extraction and LVS, run by signoff |
 | xschem | netlists the test schematic of the amplifier's symbol |
+| openvaf | compiles the amplifier's Verilog-A model for ngspice |
 
 `make` sets up a virtual environment in build/venv with the package and its test extra
-(klayout, numpy, pytest).
+(klayout, numpy, matplotlib, pytest).
 
 ## Sign-off
 
