@@ -25,12 +25,11 @@ is built. The amplifier ota is placed from the primitives and tail_n, its
 netlist is written by the block's netlister, and every bench of the
 specification runs in signoff/ota.toml (doc/ota.md). Step 6 is built. The
 block assembler lays the amplifier out in two rows with one routing channel,
-and every row is signed off on the extracted netlist. The configuration ends
-in SIGNOFF OPEN for the views of step 7 and the listed miss of the
-half-length fault. Of those views, the xschem symbol is written and covered by
-tests/test_symbol.py, which netlists it in xschem and compares the instance's
-node order with the amplifier's subcircuit. Where a covering test belongs to
-a later step, the row says that it is not built yet and names the step.
+and every row is signed off on the extracted netlist. Step 7 is built. The
+amplifier has its four views (Views, below), and the configuration ends in
+SIGNOFF OPEN for the listed miss of the half-length fault alone. Where a
+covering test belongs to a later step, the row says that it is not built yet
+and names the step.
 
 Findings
 --------
@@ -244,6 +243,41 @@ The first plan also had the cap_cmim plates wrong. The plan now puts the
 bottom plate on Metal5 and reaches the top plate through Vmim on TopMetal1,
 with the per-label straps on those two layers. This is covered when the
 cap_cmim arrays are built in build order step 9, and it is not built yet.
+
+Views
+-----
+
+Build order step 7 gave the amplifier the views that the rest of a chip flow
+reads. Each is covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - View
+     - Source
+     - Covered by
+   * - LEF
+     - views/lef/ota.lef from the LEF writer
+     - signoff's lef check (a pin on its own net's metal, every other shape
+       under OBS, the size) and its rebuilt check against each build, both in
+       signoff/ota.toml
+   * - xschem symbol
+     - views/symbols/ota.sym from rocksalt.views.symbol
+     - tests/test_symbol.py, which netlists tests/cases/ota_symbol.sch in
+       xschem and compares the instance's node order with the `.subckt ota`
+       line, and fails a symbol with INP and INN swapped
+   * - behavioural model
+     - veriloga/ota_tanh.va, compiled by openvaf in `make`, with the card
+       veriloga/ota_tanh_tt.lib from rocksalt.views.model
+     - the model_tracking row at tt over every temperature and supply, the
+       doubled_kappa fault, which must fail it, and tests/test_model.py,
+       which holds the compiled model to the hand calculation at 27 C and
+       +-50 mV and checks that each grid point is used where it stands
+   * - datasheet
+     - doc/ota_datasheet.md from rocksalt.views.datasheet
+     - tests/test_datasheet.py, and the datasheet names the sign-off run and
+       commit of its figures
 
 Second review
 -------------

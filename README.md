@@ -64,16 +64,6 @@ centre. Units are cached in build/units/ by device and parameters. After a chang
 drawing, `make views` copies the LEFs to views/lef/, which sign-off compares with fresh
 builds.
 
-The amplifier's xschem symbol views/symbols/ota.sym is written by `python -m
-rocksalt.views.symbol` through `make views`, from the block's own port list. A symbol file
-must begin with xschem's version record, so it cannot carry a header line, and the
-generator is named in a comment inside that record. The pins are INP and INN on the left,
-OUT on the right, VDD on top, and IBIAS and VSS at the bottom. The instance line lists the
-nets in the order of `.subckt ota`. The symbol is marked `spice_primitive`, so xschem
-writes no subcircuit for it, and a testbench includes build/spice/ota.spice instead.
-tests/test_symbol.py netlists tests/cases/ota_symbol.sch with xschem and checks that
-order against build/spice/ota.spice.
-
 ## Array compiler
 
 - A pattern is rows of labels read top row first, with D for a dummy. The ratio is stated
@@ -137,6 +127,47 @@ The ports are INP, INN, OUT, IBIAS, VDD and VSS, and Iout = I1 - I2 flows out of
 is above INN. The benches are benches/ota_*.sp, and the dc bench's tanh fit is the post script
 `python -m rocksalt.sizing.dc_fit`. doc/ota.md gives every row's worst figure after extraction
 beside the schematic's and the sizing prediction.
+
+## Using the amplifier's views
+
+Beside its GDS and subcircuit, the amplifier comes with four views for the rest of a chip
+flow. Each is made from the design by a command of this repository and checked against it.
+
+| View | File | Written by | Checked by |
+|---|---|---|---|
+| LEF | views/lef/ota.lef | the LEF writer, `make views` | signoff's lef and rebuilt checks in signoff/ota.toml |
+| xschem symbol | views/symbols/ota.sym | `python -m rocksalt.views.symbol`, `make views` | tests/test_symbol.py |
+| behavioural model | veriloga/ota_tanh.va and its card veriloga/ota_tanh_tt.lib | the card by `make model` (`python -m rocksalt.views.model`) | the model_tracking row and tests/test_model.py |
+| datasheet | doc/ota_datasheet.md | `make datasheet` | names the sign-off run of its figures |
+
+**Schematic.** Add views/symbols to xschem's search path (`append XSCHEM_LIBRARY_PATH
+:/path/to/rocksalt-cells/views/symbols` in an xschemrc) and place ota.sym. The instance line
+lists its nets in the order of `.subckt ota` (INP INN OUT IBIAS VDD VSS). The symbol is marked
+`spice_primitive`, so xschem writes no subcircuit for it, and the testbench includes
+build/spice/ota.spice or an extracted netlist. A symbol file must begin with xschem's version
+record and cannot carry a header line, so the generator is named in a comment inside that
+record.
+
+**Behavioural model.** `make` compiles veriloga/ota_tanh.va with openvaf into
+build/osdi/ota_tanh.osdi. In ngspice 45 the model is loaded by an `osdi` line in .spiceinit
+(`pre_osdi` in older releases) or by the `osdi` command in a control block before the circuit
+is read. A testbench includes the card and places the model in the subcircuit's port order:
+
+```
+.include veriloga/ota_tanh_tt.lib
+Nota inp inn out ibias vdd 0 ota_tanh_tt
+```
+
+The model reads Ib from the current into IBIAS, so it serves from 10 nA to 100 nA, and it
+takes its temperature from the simulator. Its parameters are typical-process figures of the
+sizing code, and doc/ota.md says where each comes from. It carries no mismatch, noise or
+frequency response, so offset, noise and stability are simulated on the transistor netlist.
+
+**Place and route.** views/lef/ota.lef is a CLASS BLOCK macro of 237.64 um x 57.00 um. Every
+port is a PIN on the Metal5 end of its channel track, 0.6 um long at the block's edge (OUT on
+the right, the rest on the left). Every other shape of Metal1 to Metal5 is in OBS, drawn as it
+lies, and TopMetal1 and TopMetal2 are free. The wells are tied inside the block, and VDD and
+VSS are pins to connect like any other.
 
 ## Sizing
 
