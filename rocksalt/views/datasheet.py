@@ -1,0 +1,692 @@
+"""Write the amplifier's datasheet from a sign-off run, its LEF and its GDS."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..sizing.tanh_kappa import TanhError, read_rows
+from ..sizing import dc_fit
+
+COMMAND = "python -m rocksalt.views.datasheet"
+TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
+VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
+AC_FILE = "ota_ac_sweep.txt"
+AC_COLUMNS = ("frequency", "diff_db", "supply_db")
+TYPICAL = ("tt", 27.0, 3.3)
+DC_TEMPS_C = (-40.0, 27.0, 125.0)
+IB_RANGE_NA = (10, 100)
+PNG_LIMIT_BYTES = 200_000
+TABLE_TOLERANCE = 1e-4  # the table prints five significant digits
+
+PIN_FUNCTIONS = {
+    "INP": "non-inverting input",
+    "INN": "inverting input",
+    "OUT": "current output, Iout flows out when INP is above INN",
+    "IBIAS": "bias current Ib, sunk into the block",
+    "VDD": "supply",
+    "VSS": "ground and substrate",
+}
+
+# Layer, fill colour and whether it is hatched, drawn bottom first
+LAYOUT_LAYERS = (
+    ((31, 0), 0xd8ecd8, False),  # NWell
+    ((1, 0), 0x4caf50, False),  # Activ
+    ((5, 0), 0xd32f2f, True),  # GatPoly
+    ((8, 0), 0x1e88e5, True),  # Metal1
+    ((10, 0), 0x8e24aa, True),  # Metal2
+    ((30, 0), 0xfb8c00, True),  # Metal3
+    ((50, 0), 0x00897b, True),  # Metal4
+    ((67, 0), 0x6d4c41, False),  # Metal5
+)
+LAYOUT_PIXELS = (1200, 320)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class TableRow:
+    about: str
+    limit: str
+    worst: float | None
+    unit: str
+    where: str
+    least: float | None
+    greatest: float | None
+    status: str
+    line: int
+
+
+@dataclass(frozen=True)
+class Value:
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    stretch: bool
+    table: TableRow
+    values: tuple
+
+    @property
+    def measured(self):
+        return bool(self.values)
+
+    @property
+    def typical(self):
+        if len(self.values) == 1 and condition(self.values[0].where) is None:
+            return self.values[0]
+        found = [value for value in self.values if same_condition(condition(value.where), TYPICAL)]
+        return found[0] if len(found) == 1 else None
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    use: str
+    layer: str
+    rect: tuple  # x1, y1, x2, y2 in um
+
+
+@dataclass(frozen=True)
+class Macro:
+    name: str
+    width: float
+    height: float
+    pins: tuple
+
+
+# READING
+
+def condition(where):
+    """(corner, temp, vdd) of 'ss temp=-40 vdd=2.2' with anything after a comma, or None."""
+    found = re.fullmatch(r"(\w+) temp=(-?[\d.]+) vdd=([\d.]+)(?:, .*)?", where.strip())
+    if not found:
+        return None
+    return found.group(1), float(found.group(2)), float(found.group(3))
+
+
+def same_condition(first, second):
+    return (first is not None and second is not None and first[0] == second[0]
+            and math.isclose(first[1], second[1]) and math.isclose(first[2], second[2]))
+
+
+def table_cells(line):
+    cells = re.split(r"(?<!\\)\|", line.strip())
+    if len(cells) < 2 or cells[0] or cells[-1]:
+        return None
+    return [cell.strip().replace("\\|", "|") for cell in cells[1:-1]]
+
+
+def number(text, path, line, column):
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}, line {line}: {column} is {text!r}, not a number")
+    return value
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: the sign-off table is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or table_cells(lines[0]) != list(TABLE_COLUMNS):
+        raise DatasheetError(f"{path}, line 1: not the header | {' | '.join(TABLE_COLUMNS)} |")
+    if len(lines) < 2 or not re.fullmatch(r"\|(\s*-+\s*\|)+", lines[1].strip()):
+        raise DatasheetError(f"{path}, line 2: not the table's rule line")
+
+    rows = []
+    for index, line in enumerate(lines[2:], start=3):
+        if not line.strip():
+            continue
+        cells = table_cells(line)
+        if cells is None or len(cells) != len(TABLE_COLUMNS):
+            found = "no table row" if cells is None else f"{len(cells)} cells"
+            raise DatasheetError(f"{path}, line {index}: expected {len(TABLE_COLUMNS)} cells, found {found}")
+        about, limit, worst, unit, where, least, greatest, status = cells
+        if not about or not status:
+            raise DatasheetError(f"{path}, line {index}: a row needs its Row and Status")
+        rows.append(TableRow(about=about, limit=limit, worst=number(worst, path, index, "Worst"), unit=unit,
+                             where=where, least=number(least, path, index, "Least"),
+                             greatest=number(greatest, path, index, "Greatest"), status=status, line=index))
+    if not rows:
+        raise DatasheetError(f"{path}: the table holds no rows")
+    return rows
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: the values file is missing")
+    with open(path, newline="", errors="replace") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or tuple(header) != VALUES_COLUMNS:
+            raise DatasheetError(f"{path}, line 1: not the header {','.join(VALUES_COLUMNS)}")
+        found = {}
+        for fields in reader:
+            line = reader.line_num
+            if not fields:
+                continue
+            if len(fields) != len(VALUES_COLUMNS):
+                raise DatasheetError(f"{path}, line {line}: expected {len(VALUES_COLUMNS)} fields, found {len(fields)}")
+            name, where, text, unit, netlist = fields
+            if not name or not where:
+                raise DatasheetError(f"{path}, line {line}: a value needs its row and where")
+            value = number(text, path, line, "value")
+            if value is None:
+                raise DatasheetError(f"{path}, line {line}: the value of {name} is empty")
+            found.setdefault(name, []).append(Value(where=where, value=value, unit=unit, netlist=netlist))
+    if not found:
+        raise DatasheetError(f"{path}: the values file holds no values")
+    return found
+
+
+def read_specs(config):
+    """[(name, about, stretch)] of the configuration and what it includes, includes first."""
+    config = Path(config)
+    if not config.is_file():
+        raise DatasheetError(f"{config}: the sign-off configuration is missing")
+    try:
+        data = tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{config}: {error}") from None
+    included = data.get("include", [])
+    specs = []
+    for path in [included] if isinstance(included, str) else included:
+        specs += read_specs(path)
+    for entry in data.get("spec", []):
+        if "name" not in entry or "about" not in entry:
+            raise DatasheetError(f"{config}: a [[spec]] without its name or about")
+        specs.append((entry["name"], entry["about"], bool(entry.get("stretch", False))))
+    return specs
+
+
+def parasitics(config):
+    data = tomllib.loads(Path(config).read_text())
+    return data.get("library", {}).get("parasitics")
+
+
+def match_rows(specs, table, values, table_path, values_path):
+    unused = list(table)
+    rows = []
+    for name, about, stretch in specs:
+        entry = next((row for row in unused if row.about == about), None)
+        if entry is None:
+            raise DatasheetError(f"{table_path}: no row for {name} ({about})")
+        unused.remove(entry)
+        rows.append(Row(name=name, stretch=stretch, table=entry, values=tuple(values.get(name, ()))))
+    if unused:
+        raise DatasheetError(f"{table_path}, line {unused[0].line}: row {unused[0].about!r} is no [[spec]] of the configuration")
+    for name in values:
+        if name not in {row.name for row in rows}:
+            raise DatasheetError(f"{values_path}: row {name} is no [[spec]] of the configuration")
+
+    for row in rows:
+        check_row(row, table_path, values_path)
+    return sorted(rows, key=lambda row: row.table.line)
+
+
+def check_row(row, table_path, values_path):
+    """A measured row's values must span exactly the table's least and greatest."""
+    entry = row.table
+    if entry.least is None or entry.greatest is None:
+        if row.values:
+            raise DatasheetError(f"{values_path}: {row.name} has values, but the table's row has no figures "
+                                 f"({table_path}, line {entry.line})")
+        return
+    if not row.values:
+        raise DatasheetError(f"{values_path}: no value of {row.name}, which the table gives "
+                             f"({table_path}, line {entry.line})")
+    figures = [value.value for value in row.values]
+    for side, mine, theirs in (("least", min(figures), entry.least), ("greatest", max(figures), entry.greatest)):
+        if not math.isclose(mine, theirs, rel_tol=TABLE_TOLERANCE, abs_tol=1e-12):
+            raise DatasheetError(f"{values_path}: the {side} value of {row.name} is {mine:.5g}, the table's is "
+                                 f"{theirs:.5g} ({table_path}, line {entry.line})")
+    if row.typical is None:
+        raise DatasheetError(f"{values_path}: {row.name} has no single value at tt temp=27 vdd=3.3")
+
+
+def read_lef(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: the LEF is missing")
+    text = path.read_text(errors="replace")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    macro = re.search(r"^\s*MACRO\s+(\S+)", text, re.MULTILINE)
+    if not size or not macro:
+        raise DatasheetError(f"{path}: no MACRO with a SIZE")
+    pins = []
+    for found in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.MULTILINE | re.DOTALL):
+        name, body = found.groups()
+        direction = re.search(r"DIRECTION\s+(\w+)", body)
+        use = re.search(r"USE\s+(\w+)", body)
+        layer = re.search(r"LAYER\s+(\S+)\s*;", body)
+        rect = re.search(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", body)
+        if not (direction and layer and rect):
+            raise DatasheetError(f"{path}: pin {name} lacks its direction, layer or rectangle")
+        pins.append(Pin(name=name, direction=direction.group(1).lower(), use=use.group(1).lower() if use else "",
+                        layer=layer.group(1), rect=tuple(float(value) for value in rect.groups())))
+    if not pins:
+        raise DatasheetError(f"{path}: no pins")
+    names = {pin.name for pin in pins}
+    if names != set(PIN_FUNCTIONS):
+        raise DatasheetError(f"{path}: pins {', '.join(sorted(names))}, the datasheet describes "
+                             f"{', '.join(sorted(PIN_FUNCTIONS))}")
+    return Macro(name=macro.group(1), width=float(size.group(1)), height=float(size.group(2)), pins=tuple(pins))
+
+
+def run_folder(run, bench, wanted):
+    """The run folder of bench at (corner, temp, vdd), named as signoff names them."""
+    bench_folder = Path(run) / "spec" / bench
+    for folder in sorted(bench_folder.glob("*_temp_*_vdd_*")):
+        found = re.fullmatch(r"(\w+?)_temp_(-?[\d.]+)_vdd_([\d.]+)", folder.name)
+        if found and same_condition((found.group(1), float(found.group(2)), float(found.group(3))), wanted):
+            return folder
+    raise DatasheetError(f"{bench_folder}: no run folder at {where_text(wanted)}")
+
+
+def read_dc(run, temp_c):
+    folder = run_folder(run, "dc", (TYPICAL[0], temp_c, TYPICAL[2]))
+    try:
+        vdiff, current = dc_fit.read_sweep(folder / dc_fit.SWEEP_FILE)
+        _, ib = dc_fit.read_gm(folder / dc_fit.GM_FILE)
+    except TanhError as error:
+        raise DatasheetError(str(error)) from None
+    return vdiff, current / ib
+
+
+def read_ac(run, wanted):
+    path = run_folder(run, "ac", wanted) / AC_FILE
+    try:
+        rows = read_rows(path, AC_COLUMNS)
+    except TanhError as error:
+        raise DatasheetError(str(error)) from None
+    if len(rows) < 2 or not np.all(np.diff(rows[:, 0]) > 0) or rows[0, 0] <= 0:
+        raise DatasheetError(f"{path}: the frequency does not rise from above zero")
+    return rows
+
+
+# PICTURES
+
+def checked_size(path):
+    size = path.stat().st_size
+    if size > PNG_LIMIT_BYTES:
+        raise DatasheetError(f"{path}: {size} bytes, above {PNG_LIMIT_BYTES}")
+    return path
+
+
+def draw_layout(gds, path):
+    import klayout.lay as lay
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DatasheetError(f"{gds}: the layout is missing")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(gds), True)
+    view.max_hier()
+    view.clear_layers()
+    for (number, datatype), colour, hatched in LAYOUT_LAYERS:
+        properties = lay.LayerPropertiesNode()
+        properties.source = f"{number}/{datatype}@1"
+        properties.fill_color = colour
+        properties.frame_color = colour
+        properties.dither_pattern = 5 if hatched else 0
+        view.insert_layer(view.end_layers(), properties)
+    view.zoom_fit()
+    view.save_image(str(path), *LAYOUT_PIXELS)
+    return checked_size(path)
+
+
+def figure(height):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt, plt.figure(figsize=(6.4, height), dpi=100)
+
+
+def save(plt, fig, path):
+    fig.tight_layout()
+    fig.savefig(path, metadata={"Software": None})
+    plt.close(fig)
+    return checked_size(path)
+
+
+def draw_dc(curves, path):
+    plt, fig = figure(3.6)
+    axes = fig.add_subplot()
+    for temp_c, (vdiff, ratio) in curves.items():
+        axes.plot(vdiff * 1e3, ratio, label=f"{temp_c:g} C")
+    axes.set_xlabel("Vdiff = V(INP) - V(INN) (mV)")
+    axes.set_ylabel("Iout / Ib")
+    axes.set_title("tt, 3.3 V, Ib = 100 nA, output held at VDD/2", fontsize=10)
+    axes.axhline(0, color="0.7", linewidth=0.5)
+    axes.axvline(0, color="0.7", linewidth=0.5)
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    return save(plt, fig, path)
+
+
+def draw_ac(sweeps, marks, path):
+    """sweeps: {label: rows} for each panel; marks: (frequency, gain_db, psrr_db) of the printed figures."""
+    plt, fig = figure(5.2)
+    gain_axes = fig.add_subplot(2, 1, 1)
+    psrr_axes = fig.add_subplot(2, 1, 2, sharex=gain_axes)
+    for label, rows in sweeps["gain"].items():
+        gain_axes.semilogx(rows[:, 0], rows[:, 1], label=label)
+    for label, rows in sweeps["psrr"].items():
+        psrr_axes.semilogx(rows[:, 0], rows[:, 1] - rows[:, 2], label=label)
+    (gain_hz, gain_db), (psrr_hz, psrr_db) = marks
+    gain_axes.plot([gain_hz], [gain_db], "k+", markersize=10, label=f"gain_db at {gain_hz:g} Hz")
+    psrr_axes.plot([psrr_hz], [psrr_db], "k+", markersize=10, label=f"psrr_db at {psrr_hz / 1e3:g} kHz")
+    gain_axes.set_ylabel("differential gain (dB)")
+    psrr_axes.set_ylabel("PSRR (dB)")
+    psrr_axes.set_xlabel("frequency (Hz)")
+    gain_axes.set_title("Ib = 100 nA, 1 pF load, unity-gain DC servo", fontsize=10)
+    for axes in (gain_axes, psrr_axes):
+        axes.grid(True, which="both", linewidth=0.3)
+        axes.legend(fontsize=8)
+    return save(plt, fig, path)
+
+
+def falling_through(rows, level_db):
+    """Frequency where the differential gain first falls through level_db, interpolated in log frequency."""
+    gain = rows[:, 1] - level_db
+    below = np.flatnonzero((gain[:-1] >= 0) & (gain[1:] < 0))
+    if not below.size:
+        return None
+    index = below[0]
+    low, high = np.log10(rows[index, 0]), np.log10(rows[index + 1, 0])
+    share = gain[index] / (gain[index] - gain[index + 1])
+    return 10 ** (low + share * (high - low))
+
+
+# WRITING
+
+def where_text(value):
+    """'ss temp=-40 vdd=2.2, sigma of 40 samples' in the datasheet's words."""
+    if isinstance(value, tuple):
+        corner, temp_c, vdd = value
+        return f"{corner}, {temp_c:g} C, {vdd:g} V"
+    found = condition(value)
+    if found is None:
+        return value
+    rest = value.split(",", 1)[1].strip() if "," in value else ""
+    return where_text(found) + (f" ({rest})" if rest else "")
+
+
+def listing(items):
+    words = [f"{item:g}" if isinstance(item, float) else str(item) for item in items]
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def figure_text(value):
+    return "" if value is None else f"{value:.5g}"
+
+
+def rows_table(rows):
+    lines = ["| Row | Limit | Least | Typical | Greatest | Unit | Worst at | Conditions | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        entry = row.table
+        if row.measured:
+            typical = figure_text(row.typical.value)
+            worst = where_text(entry.where)
+        else:
+            typical, worst = "", ""
+        lines.append(f"| {row.name} | {entry.limit} | {figure_text(entry.least)} | {typical} | "
+                     f"{figure_text(entry.greatest)} | {entry.unit} | {worst} | {len(row.values)} | {entry.status} |")
+    return lines
+
+
+def pin_side(pin, macro):
+    x1, y1, x2, y2 = pin.rect
+    sides = [side for side, touches in (("left", x1 <= 0), ("right", x2 >= macro.width),
+                                        ("bottom", y1 <= 0), ("top", y2 >= macro.height)) if touches]
+    return ", ".join(sides) or "inside"
+
+
+def pins_table(macro):
+    lines = ["| Pin | Function | Direction (LEF) | Layer | Side | Centre x, y (um) | Size (um) |",
+             "|---|---|---|---|---|---|---|"]
+    for pin in macro.pins:
+        x1, y1, x2, y2 = pin.rect
+        direction = pin.direction + (f", {pin.use}" if pin.use else "")
+        lines.append(f"| {pin.name} | {PIN_FUNCTIONS[pin.name]} | {direction} | {pin.layer} | "
+                     f"{pin_side(pin, macro)} | {(x1 + x2) / 2:g}, {(y1 + y2) / 2:g} | "
+                     f"{x2 - x1:g} x {y2 - y1:g} |")
+    return lines
+
+
+def conditions_of(rows):
+    found = [condition(value.where) for row in rows for value in row.values]
+    return [entry for entry in found if entry is not None]
+
+
+def by_name(rows, name, path):
+    for row in rows:
+        if row.name == name:
+            return row
+    raise DatasheetError(f"{path}: no row {name}")
+
+
+def relative(path):
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(Path.cwd().resolve()).as_posix()
+    except ValueError:
+        return path.as_posix()
+
+
+@dataclass(frozen=True)
+class Sheet:
+    rows: list
+    macro: Macro
+    run: Path
+    ac_typical: np.ndarray
+    ac_sweeps: dict
+    dc_curves: dict
+
+
+def read_inputs(run, config, lef):
+    run = Path(run)
+    table_path, values_path = run / "spec" / "table.md", run / "spec" / "values.csv"
+    table = read_table(table_path)
+    values = read_values(values_path)
+    rows = match_rows(read_specs(config), table, values, table_path, values_path)
+    macro = read_lef(lef)
+    if not conditions_of(rows):
+        raise DatasheetError(f"{values_path}: no value names a corner, temperature and supply")
+
+    for name in ("gain_db", "psrr_db", "area", "swing"):
+        if not by_name(rows, name, table_path).measured:
+            raise DatasheetError(f"{table_path}: {name} is not measured")
+    worst = {name: condition(by_name(rows, name, table_path).table.where) for name in ("gain_db", "psrr_db")}
+    if None in worst.values():
+        raise DatasheetError(f"{table_path}: gain_db and psrr_db need a worst condition")
+    ac_typical = read_ac(run, TYPICAL)
+    ac_sweeps = {"gain": {where_text(TYPICAL): ac_typical, where_text(worst["gain_db"]): read_ac(run, worst["gain_db"])},
+                 "psrr": {where_text(TYPICAL): ac_typical, where_text(worst["psrr_db"]): read_ac(run, worst["psrr_db"])}}
+    dc_curves = {temp_c: read_dc(run, temp_c) for temp_c in DC_TEMPS_C}
+    return Sheet(rows=rows, macro=macro, run=run, ac_typical=ac_typical, ac_sweeps=ac_sweeps, dc_curves=dc_curves)
+
+
+def page(sheet, pictures, sources, commit, command, netlist_text, note):
+    rows, macro = sheet.rows, sheet.macro
+    named = {row.name: row for row in rows}
+    conditions = conditions_of(rows)
+    corners = list(dict.fromkeys(entry[0] for entry in conditions))
+    temps = sorted({entry[1] for entry in conditions})
+    vdds = sorted({entry[2] for entry in conditions})
+    corner_hz = falling_through(sheet.ac_typical, sheet.ac_typical[0, 1] - 3)
+    crossing = falling_through(sheet.ac_typical, 0.0)
+    if corner_hz is None or crossing is None:
+        raise DatasheetError(f"{run_folder(sheet.run, 'ac', TYPICAL) / AC_FILE}: the gain does not fall by 3 dB "
+                             "and through 0 dB")
+    unmeasured = [row.name for row in rows if not row.measured]
+    layout_png, dc_png, ac_png = pictures
+    lef, gds = sources
+
+    lines = [
+        f"Generated by make datasheet ({COMMAND}) from {relative(sheet.run)} (spec/table.md, spec/values.csv and "
+        f"the dc and ac run folders), {relative(lef)} and {relative(gds)}; do not edit.",
+        "",
+        "# ota, wide-range transconductance amplifier",
+        "",
+        "ota is Mead's wide-range transconductance amplifier on IHP SG13G2 thick-oxide devices, with its bias "
+        "mirror and a cascoded tail. The input pair runs in weak inversion, so the output current follows "
+        "Iout = Ib tanh(kappa (V(INP) - V(INN)) / (2 UT)) and the transconductance at the origin is "
+        f"kappa Ib / (2 UT). Ib is {IB_RANGE_NA[0]} nA to {IB_RANGE_NA[1]} nA, fed into IBIAS. With the input "
+        f"overdriven, the output still carries {named['swing'].table.least:.3g} Ib or more anywhere from 0.25 V "
+        "to VDD - 0.25 V (the swing row).",
+        "",
+        "We use it where a small, slow transconductance is wanted at nanoamperes: Gm-C filters, followers and "
+        "integrators driving capacitive loads, and comparators that need no speed. The output is a current "
+        "source of high resistance, so the voltage gain depends on the load, and the block needs a DC path "
+        "that sets its output (a feedback loop or a held node).",
+        "",
+        f"![Layout of ota]({layout_png})",
+        "",
+        f"The layout is {macro.width:g} um x {macro.height:g} um by the LEF. The area row gives "
+        f"{named['area'].typical.value:.5g} um2 ({named['area'].table.limit} um2), guard rings included. The NMOS "
+        "arrays (tail, pair and output sink) form the bottom row, the PMOS mirrors the top row, and the Metal5 "
+        "channel between them carries every net to the pins.",
+        "",
+        "## Pins",
+        "",
+        *pins_table(macro),
+        "",
+        "## Operating range",
+        "",
+        "| Quantity | Range |",
+        "|---|---|",
+        f"| Supply (VDD) | {vdds[0]:g} V to {vdds[-1]:g} V |",
+        f"| Temperature | {temps[0]:g} C to {temps[-1]:g} C |",
+        f"| Ib into IBIAS | {IB_RANGE_NA[0]} nA to {IB_RANGE_NA[1]} nA |",
+        f"| Process corners | {', '.join(corners)} |",
+        "",
+        f"Most rows run at every corner and at each combination of {listing(temps)} C with {listing(vdds)} V, "
+        "and the Conditions column of the tables below counts them. The benches feed Ib = 100 nA into "
+        "IBIAS from a source returning to VSS and hold the inputs (and, where stated, the output) at VDD/2. "
+        "gm_ratio compares Gm/Ib at 10 nA with that at 100 nA, which covers the bias range.",
+        "",
+        "## Performance",
+        "",
+        "Typical is tt, 27 C, 3.3 V. Least and greatest are taken over every condition the row runs at, "
+        "and the worst condition is the one that sets the row's margin.",
+        "",
+        *rows_table([row for row in rows if not row.stretch]),
+        "",
+        "Stretch rows gate nothing, and a limit of at least 0 only records the figure.",
+        "",
+        *rows_table([row for row in rows if row.stretch]),
+        "",
+        "The rows measure:",
+        "",
+        *[f"- {row.name}: {row.table.about}" for row in rows],
+        "",
+    ]
+    if unmeasured:
+        lines += [f"The run did not measure {listing(unmeasured)}.", ""]
+    lines += [
+        "## DC transfer",
+        "",
+        f"![Iout/Ib against Vdiff]({dc_png})",
+        "",
+        "The dc bench sweeps the input difference over +-300 mV in 2 mV steps with the output held at VDD/2, "
+        "and the picture shows it at -40, 27 and 125 C. The curve steepens as it cools, since UT falls, and "
+        "it levels out near Ib either way.",
+        "",
+        "## Gain and supply rejection",
+        "",
+        f"![Gain and PSRR against frequency]({ac_png})",
+        "",
+        "The ac bench sweeps from 0.1 Hz to 1 MHz, 10 points a decade, with 1 pF on the output. At tt, 27 C, "
+        f"3.3 V the gain is 3 dB down at {corner_hz:.3g} Hz and crosses 0 dB at {crossing / 1e3:.3g} kHz. PSRR "
+        "is the differential gain over the gain from VDD. The crosses mark gain_db and psrr_db as the run "
+        "prints them at tt, 27 C, 3.3 V, and the second curve of each panel is the row's worst condition.",
+        "",
+        "## Sign-off run",
+        "",
+        f"The figures come from `{command}` at commit {commit}, read from {relative(sheet.run)}. {netlist_text}"
+        + (f" {note}" if note else "") + " `make datasheet` repeats the run and rewrites this page.",
+        "",
+    ]
+    return lines
+
+
+def typical_value(sheet, name):
+    return next(row.typical.value for row in sheet.rows if row.name == name)
+
+
+def netlist_sentence(rows, config):
+    netlists = sorted({value.netlist for row in rows for value in row.values})
+    extracted = parasitics(config)
+    if netlists == ["layout"] and extracted:
+        return f"Every figure is from the netlist extracted from the layout with {extracted.upper()} parasitics."
+    return f"The figures are from the {listing(netlists)} netlists."
+
+
+def write(run, commit, command, config, lef, gds, out, note=""):
+    out = Path(out)
+    sheet = read_inputs(run, config, lef)
+
+    folder = out.with_suffix("")
+    folder.mkdir(parents=True, exist_ok=True)
+    pictures = (draw_layout(gds, folder / "layout.png"),
+                draw_dc(sheet.dc_curves, folder / "dc_transfer.png"),
+                draw_ac(sheet.ac_sweeps, ((1.0, typical_value(sheet, "gain_db")), (1e3, typical_value(sheet, "psrr_db"))),
+                        folder / "ac_gain_psrr.png"))
+
+    links = [path.relative_to(out.parent).as_posix() for path in pictures]
+    lines = page(sheet, links, (lef, gds), commit, command, netlist_sentence(sheet.rows, config), note)
+    out.write_text("\n".join(lines))
+    return out, pictures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the amplifier's datasheet from a sign-off run.")
+    parser.add_argument("--run", default="build/signoff/ota", help="the sign-off run's folder")
+    parser.add_argument("--commit", default="unknown", help="the commit the run was made at")
+    parser.add_argument("--command", default="signoff run signoff/ota.toml", help="the command that made the run")
+    parser.add_argument("--note", default="", help="a sentence on the run, added to its section")
+    parser.add_argument("--config", default="signoff/ota.toml")
+    parser.add_argument("--lef", default="views/lef/ota.lef")
+    parser.add_argument("--gds", default="build/gds/ota.gds")
+    parser.add_argument("--out", default="doc/ota_datasheet.md")
+    options = parser.parse_args(argv)
+    try:
+        out, pictures = write(options.run, options.commit, options.command, options.config, options.lef,
+                              options.gds, options.out, options.note)
+    except DatasheetError as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    for path in (out, *pictures):
+        print(f"{path}: {path.stat().st_size} bytes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+include = "signoff/ota.limits.toml"
+
+[library]
+parasitics = "rc"
