@@ -7,7 +7,7 @@ CELLS := mirror_n mirror_p pair_n mirror_1to4_n tail_n ota $(CASES) $(BLOCK_CASE
 OPEN_CONFIGS := signoff/ota.toml  # still being built, so SIGNOFF OPEN passes make test
 OSDI := build/osdi/ota_tanh.osdi
 
-.PHONY: all cells osdi model views sizing checks check-centroid check-lu check-wide test signoff verdict clean
+.PHONY: all cells osdi model views sizing datasheet checks check-centroid check-lu check-wide test signoff verdict clean
 
 all: cells osdi
 
@@ -40,6 +40,17 @@ views: cells
 sizing: cells
 	$(PYTHON) -m rocksalt.sizing.sweeps --out sizing/tables
 	$(PYTHON) -m rocksalt.sizing.report
+
+# The datasheet is committed, so CI does not remake it. The commit is recorded before the run
+# starts, because the run reads the tree as it stands then, and the page is written only from a
+# run that make test would pass.
+datasheet: all
+	git rev-parse --short HEAD > build/signoff-ota.commit
+	test -z "$$(git status --porcelain)" || echo "with uncommitted changes" >> build/signoff-ota.commit
+	signoff run signoff/ota.toml -v 2>&1 | tee build/signoff-ota.txt
+	$(MAKE) --no-print-directory --silent verdict CONFIG=signoff/ota.toml LOG=build/signoff-ota.txt
+	$(PYTHON) -m rocksalt.views.datasheet --run build/signoff/ota \
+	  --commit "$$(paste -sd ' ' build/signoff-ota.commit)" --command "signoff run signoff/ota.toml -v"
 
 # Commands run from the project root, so its rocksalt/ comes before the installed copy.
 check-centroid:

@@ -1,8 +1,9 @@
 # rocksalt-cells
 
 ```
-make        # units, arrays, netlists and metadata under build/
-make test   # make, then pytest, then our own checks, then signoff run on every configuration
+make            # units, arrays, netlists and metadata under build/
+make test       # make, then pytest, then our own checks, then signoff run on every configuration
+make datasheet  # signoff run signoff/ota.toml, then doc/ota_datasheet.md rewritten from that run
 ```
 
 rocksalt-cells draws matched analog arrays on IHP SG13G2. A unit device and a placement
