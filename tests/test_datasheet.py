@@ -116,8 +116,9 @@ def test_every_row_has_its_least_typical_and_greatest(written):
             continue
         assert float(least) == pytest.approx(row.least, rel=1e-4)
         assert float(greatest) == pytest.approx(row.greatest, rel=1e-4)
+        typical_where = ("tt temp=27 vdd=3.3", "the bounding box of ota")
         mine = [float(entry["value"]) for entry in values
-                if entry["row"] == name and entry["where"].split(",")[0] in ("tt temp=27 vdd=3.3", "the bounding box of ota")]
+                if entry["row"] == name and entry["where"].split(",")[0] in typical_where]
         assert len(mine) == 1, name
         assert float(typical) == pytest.approx(mine[0], rel=1e-4)
 

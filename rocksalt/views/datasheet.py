@@ -235,7 +235,8 @@ def match_rows(specs, table, values, table_path, values_path):
         unused.remove(entry)
         rows.append(Row(name=name, stretch=stretch, table=entry, values=tuple(values.get(name, ()))))
     if unused:
-        raise DatasheetError(f"{table_path}, line {unused[0].line}: row {unused[0].about!r} is no [[spec]] of the configuration")
+        extra = unused[0]
+        raise DatasheetError(f"{table_path}, line {extra.line}: row {extra.about!r} is no [[spec]] of the configuration")
     for name in values:
         if name not in {row.name for row in rows}:
             raise DatasheetError(f"{values_path}: row {name} is no [[spec]] of the configuration")
@@ -246,7 +247,7 @@ def match_rows(specs, table, values, table_path, values_path):
 
 
 def check_row(row, table_path, values_path):
-    """A measured row's values must span exactly the table's least and greatest."""
+    """A measured row's values must run from the table's least to its greatest, to the table's five digits."""
     entry = row.table
     if entry.least is None or entry.greatest is None:
         if row.values:
@@ -527,8 +528,8 @@ def read_inputs(run, config, lef):
     if None in worst.values():
         raise DatasheetError(f"{table_path}: gain_db and psrr_db need a worst condition")
     ac_typical = read_ac(run, TYPICAL)
-    ac_sweeps = {"gain": {where_text(TYPICAL): ac_typical, where_text(worst["gain_db"]): read_ac(run, worst["gain_db"])},
-                 "psrr": {where_text(TYPICAL): ac_typical, where_text(worst["psrr_db"]): read_ac(run, worst["psrr_db"])}}
+    ac_sweeps = {panel: {where_text(TYPICAL): ac_typical, where_text(worst[name]): read_ac(run, worst[name])}
+                 for panel, name in (("gain", "gain_db"), ("psrr", "psrr_db"))}
     dc_curves = {temp_c: read_dc(run, temp_c) for temp_c in DC_TEMPS_C}
     return Sheet(rows=rows, macro=macro, run=run, ac_typical=ac_typical, ac_sweeps=ac_sweeps, dc_curves=dc_curves)
 
@@ -655,10 +656,10 @@ def write(run, commit, command, config, lef, gds, out, note=""):
 
     folder = out.with_suffix("")
     folder.mkdir(parents=True, exist_ok=True)
+    marks = ((1.0, typical_value(sheet, "gain_db")), (1e3, typical_value(sheet, "psrr_db")))
     pictures = (draw_layout(gds, folder / "layout.png"),
                 draw_dc(sheet.dc_curves, folder / "dc_transfer.png"),
-                draw_ac(sheet.ac_sweeps, ((1.0, typical_value(sheet, "gain_db")), (1e3, typical_value(sheet, "psrr_db"))),
-                        folder / "ac_gain_psrr.png"))
+                draw_ac(sheet.ac_sweeps, marks, folder / "ac_gain_psrr.png"))
 
     links = [path.relative_to(out.parent).as_posix() for path in pictures]
     lines = page(sheet, links, (lef, gds), commit, command, netlist_sentence(sheet.rows, config), note)
