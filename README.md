@@ -34,7 +34,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 | Configuration | Cells | State |
 |---|---|---|
 | signoff/arrays.toml | the primitives, tail_n and every case under tests/cases | signed off |
-| signoff/ota.toml | ota | open until the amplifier's views exist (build order step 7) |
+| signoff/ota.toml | ota | open for the listed miss of the half_length_output fault |
 
 `make test` fails on any last line other than `SIGNOFF PASS`, with one exception. A
 configuration listed in the Makefile's OPEN_CONFIGS (now signoff/ota.toml alone) may also

@@ -47,12 +47,13 @@ Each bench is a deck in benches/ that holds the block as xdut, feeds Ib into IBI
 | gm | ota_gm.sp | output held at VDD/2, AC Gm at Ib = 100 nA and 10 nA | gm_ib_100n, gm_ib_10n (Gm/Ib in 1/V), gm_ratio, cs_100n_v, cs_10n_v |
 | supply | ota_supply.sp | output held at VDD/2, operating points at Vdiff = 0, +300 mV and -300 mV | supply_ratio, the greatest of the three |
 | noise | ota_noise.sp | the ac bench's servo, .noise from 10 Hz to 1 kHz referred to INP | noise_10_nv, noise_1k_nv |
+| model | ota_model.sp | the dc bench's sweep on the block and on the tanh model side by side, from one supply and one pair of input sources, each with its own Ib source and held output | model_error_pct, the largest difference over the sweep as a share of Ib |
 
 The tanh fit refuses a sweep whose ends are not flat (the slope of the last step at either end above 2% of the slope at the centre) or whose largest residual passes 1% of the fitted half span, because both mean that one side is clipped. The clean amplifier reaches 0.52% and 0.19% at worst.
 
 ## Rows after extraction
 
-The figures below come from `signoff run signoff/ota.toml -v` on the layout with RC parasitics (835 fF and 1645 resistors of wiring), which passed drc, lvs (70 devices and 6 ports), pex and every row of the specification, and ended in SIGNOFF OPEN only for the pending items of build order step 7. Its table is build/signoff/ota/spec/table.md. Every row runs at the five corners and at each combination of -40, 27 and 125 C with 2.2, 3.3 and 3.6 V, 45 conditions. The schematic figures are those of build order step 5, from the same command on build/spice/ota.spice before the layout existed.
+The figures below come from `signoff run signoff/ota.toml -v` (at build order step 7, with the views and the model row) on the layout with RC parasitics (835 fF and 1645 resistors of wiring), which passed drc, lvs (70 devices and 6 ports), pex and every row of the specification, and ended in SIGNOFF OPEN for the listed miss of the half-length fault alone. Its table is build/signoff/ota/spec/table.md. Every row runs at the five corners and at each combination of -40, 27 and 125 C with 2.2, 3.3 and 3.6 V, 45 conditions. model_tracking runs at tt only, at the nine combinations of temperature and supply. The schematic figures are those of build order step 5, from the same command on build/spice/ota.spice before the layout existed, but for model_tracking, whose schematic figure is from `signoff sim signoff/ota.toml model --schematic --corner tt`.
 
 | Row | Limit | Worst after extraction | Condition | Worst on the schematic | Condition |
 |---|---|---|---|---|---|
@@ -64,7 +65,7 @@ The figures below come from `signoff run signoff/ota.toml -v` on the layout with
 | supply_current | at most 2.3 | 2.0099 | ff, 125 C, 3.6 V | 2.0112 | ff, 125 C, 3.6 V |
 | area | at most 20000 um2 | 13545 um2 | the block's bounding box | not measured | |
 | gm_agreement | at most 5% | 0.665% | ss, -40 C, 2.2 V | 0.665% | ss, -40 C, 2.2 V |
-| model_tracking | at most 5% | not measured, build order step 7 | | | |
+| model_tracking | at most 5%, tt only | 0.454% | tt, -40 C, 2.2 V | 0.455% | tt, -40 C, 2.2 V |
 | psrr_db (stretch) | at least 60 dB | 72.53 dB | ff, 125 C, 3.6 V | 68.57 dB | ff, 125 C, 3.6 V |
 | tail_headroom (stretch) | at least 0.35 V | 0.396 V | ss, -40 C, 2.2 V | 0.396 V | ss, -40 C, 2.2 V |
 
@@ -92,6 +93,46 @@ The dc bench at tt, 27 C, 3.3 V gives an AC Gm of 1.5475 uS and a tanh slope at 
 
 Over the 45 conditions kappa_tanh runs from 0.7589 (ss, 125 C, 2.2 V) to 0.8079 (ff, -40 C, 3.6 V), and the AC Gm from 1.108 uS to 2.028 uS at the same two conditions. The fitted asymptotes are 1.0005 Ib to 1.0038 Ib when sourcing and 1.0081 Ib to 1.0254 Ib when sinking. Sinking passes through two mirrors, and Q8 sits at VDD/2 while Q7 is a diode, so the sink runs 1% to 2.5% high.
 
+## Behavioural model
+
+veriloga/ota_tanh.va is the amplifier as a tanh transconductor for system simulation. `make` compiles it with openvaf into build/osdi/ota_tanh.osdi, and signoff/ota.toml loads it through `[spice] osdi` with its card veriloga/ota_tanh_tt.lib.
+
+- The output current is Ipos tanh(x) for x at or above zero and Ineg tanh(x) below, with x = kappa (V(INP) - V(INN) - Vos) / (2 UT) and UT = kT/q at the simulator's temperature. Ipos and Ineg are Ib times the tail's ratio times the sourcing or sinking asymptote.
+- Ib is the current into IBIAS, which the model takes through an exponential diode that passes 100 nA at the reference's gate voltage. The model therefore follows Ib from 10 nA to 100 nA without a parameter.
+- An output conductance of Gm / gain acts about VDD/2, with Gm = kappa Itail / (2 UT).
+- Near either rail the current of the side that drives is scaled by 1 - exp(-V/UT), where V is the output device's drain voltage, as for a device in weak inversion.
+- VDD draws 2 Itail, split as the two pair branches, Q6's copy of I2 and the output devices draw it.
+
+Each parameter is given at tt at the nine grid points of -40, 27 and 125 C by 2.2, 3.3 and 3.6 V. The model interpolates quadratically through the three temperatures and the three supplies, and holds the end value outside them. Kappa's second index is the input common mode, at half of each supply, because the pair's source follows its gates. `make model` (python -m rocksalt.views.model) writes the card from the sizing code, and no parameter is fitted to the extracted sweep that the model row judges.
+
+| Parameter | At tt, 27 C, 3.3 V | Source |
+|---|---|---|
+| kappa | 0.7959 | tanh-intercept bench (rocksalt.sizing.tanh_kappa) on pair_n with a 100 nA tail and its gates at VDD/2, so that the common source sits where it does in the amplifier |
+| Vos | +0.461 mV | systematic offset of the sizing equations, -((1 + e34) - (1 + e56)(1 + e78)) UT / kappa, from the mirrors' drain voltages and the table's Early voltages |
+| tail ratio | 1.00137 | the tail's error at the pair's common source, from the device tables (rocksalt.sizing.tail) |
+| sourcing asymptote | 1.00179 | 1 + e34 with all of Ib through Q3 and Q4's drain at VDD/2 |
+| sinking asymptote | 1.01588 | (1 + e56)(1 + e78) with all of Ib through Q5, Q6's drain at VDD - VGS7 and Q8's at VDD/2 |
+| gain | 3153 (69.97 dB) | kappa / (UT (1/VN + 1/VP)) with the table's Early voltages of Q7/Q8 and Q3/Q4 at VDD/2 and the kappa above |
+| IBIAS voltage and slope | 0.718 V, 0.733 | the reference's gate voltage at 100 nA and the kappa_wi of its long bottom device, from the device table |
+
+The extracted block's dc bench at the same condition gives kappa_tanh 0.7958, asymptotes of 1.0033 Ib sourcing and 1.0175 Ib sinking, a systematic offset of +0.438 mV and a gain of 69.67 dB.
+
+The model row over the nine conditions of tt, from the sign-off run above:
+
+| Temperature | 2.2 V | 3.3 V | 3.6 V |
+|---|---|---|---|
+| -40 C | 0.454% | 0.349% | 0.344% |
+| 27 C | 0.390% | 0.327% | 0.301% |
+| 125 C | 0.380% | 0.295% | 0.265% |
+
+The largest differences lie on the shoulders of the tanh, 28 mV to 52 mV from the origin, where the model's shape and the pair's part company. At the origin and at +-300 mV the two agree within 0.2% of Ib. The limit is 5%.
+
+tests/test_model.py compiles the model and runs it in ngspice at 27 C and 3.3 V. At Vdiff = +50 mV, with the inputs about VDD/2, its output current agrees within 1% with Ipos tanh(kappa (0.05 - Vos) / (2 UT)) computed in the test from the card, about 65 nA. The same holds at -50 mV with Ineg, at 125 C, and at Ib = 10 nA with a tenth of the current. A card with a different offset at every grid point shows that each point is used where it stands, between points and beyond them. The doubled_kappa fault doubles kappa in the source, and the row fails with 30.7% to 31.0% at all nine conditions.
+
+The openvaf on this machine (OpenVAF-reloaded, which prints no release number) computes a call of an analog function wrongly when it stands among the arguments of another call of the same function. The model then read the 125 C row at every temperature, and the grid test found it. The interpolation now takes each row into a variable of its own first.
+
+The model carries no mismatch, noise or frequency response, and it is judged only at tt, as its row says. Offset, noise and stability are simulated on the transistor netlist.
+
 ## Tail headroom
 
 The pair's common source CS sits at 0.396 V at least (ss, -40 C, 2.2 V, 100 nA) and 0.443 V at 10 nA there (`signoff sim signoff/ota.toml gm --schematic`). The tail bench puts its knee at 0.229 V at most (ss, 125 C), and its error rows are signed off with the output at 0.35 V, so the tail keeps at least 46 mV above the point where its error is signed off and 167 mV above the worst knee. The stretch row tail_headroom prints this figure in every run.
@@ -104,7 +145,7 @@ For a check of the white part, each of the eight devices in the signal path carr
 
 ## Faults
 
-Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, which it then builds with `build/venv/bin/python -m rocksalt.build`, extracts and simulates at every corner and condition of the row that the entry names. The results are those of the run of the table above.
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, which it then builds with `build/venv/bin/python -m rocksalt.build` (the model's fault with `make osdi`), extracts and simulates at every corner and condition of the row that the entry names. The results are those of the run of the table above.
 
 | Entry | Patch | Must fail | Result |
 |---|---|---|---|
@@ -113,6 +154,7 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 | half_length_output_offset | the same patch | spec:offset_systematic | caught, 24.717 mV at ss, 125 C, 2.2 V, all 45 conditions outside (13.22 mV to 24.72 mV) |
 | open_mirror_gate | open_mirror_gate.patch: no gate contact on any B unit of mirror_n | lvs | caught, the layout has 20 nets against the schematic's 16 and D6 reaches no Q8 gate |
 | open_mirror_gate_gain | the same patch | spec:gain_db | caught, -84.28 dB at sf, 125 C, 3.3 V, all 45 conditions outside (-84.3 dB to +4.9 dB) |
+| doubled_kappa | doubled_kappa.patch: the model's tanh argument with twice its kappa, built by `make osdi` | spec:model_tracking | caught, 31.01% at tt, -40 C, 3.6 V, all 9 conditions outside (30.68% to 31.01%) |
 
 The outputs are sized for the 54 dB stretch row, so Q8 at half its length keeps 61.94 dB against the 40 dB row, 5.42 dB under the clean block's 67.36 dB at the same condition. doc/sizing.md predicted 61.3 dB at worst. The design is not weakened to catch it, and the miss stands in signoff/pending with that figure. The same patch leaves Q7:Q8 near 1:2, and the copy needs 24.7 mV of input at its worst, against the 24.6 mV that doc/sizing.md predicts for an exact 1:2.
 
