@@ -1,9 +1,8 @@
 # rocksalt-cells
 
 ```
-make            # units, arrays, netlists and metadata under build/
-make test       # make, then pytest, then our own checks, then signoff run on every configuration
-make datasheet  # signoff run signoff/ota.toml, then doc/ota_datasheet.md rewritten from that run
+make        # units, arrays, netlists and metadata under build/
+make test   # make, then pytest, then our own checks, then signoff run on every configuration
 ```
 
 rocksalt-cells draws matched analog arrays on IHP SG13G2. A unit device and a placement
@@ -140,6 +139,10 @@ flow. Each is made from the design by a command of this repository and checked a
 | xschem symbol | views/symbols/ota.sym | `python -m rocksalt.views.symbol`, `make views` | tests/test_symbol.py |
 | behavioural model | veriloga/ota_tanh.va and its card veriloga/ota_tanh_tt.lib | the card by `make model` (`python -m rocksalt.views.model`) | the model_tracking row and tests/test_model.py |
 | datasheet | doc/ota_datasheet.md | `make datasheet` | names the sign-off run of its figures |
+
+`make datasheet` records the commit, runs `signoff run signoff/ota.toml -v`, and rewrites
+doc/ota_datasheet.md and its pictures from that run if it ends as `make test` requires. The
+datasheet is committed, and CI does not remake it.
 
 **Schematic.** Add views/symbols to xschem's search path (`append XSCHEM_LIBRARY_PATH
 :/path/to/rocksalt-cells/views/symbols` in an xschemrc) and place ota.sym. The instance line

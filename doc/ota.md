@@ -162,4 +162,4 @@ With the gate contacts left out, each Q8 unit's gate is a poly island of its own
 
 ## Cost
 
-`signoff run signoff/ota.toml -v` took 561 s of wall time and 60.7 core-minutes (user and system time on 8 cores), against the ota budget of 30 core-minutes in the design review table (R6). The extracted netlist holds 1645 resistors, and an operating point of it takes about 1.34 s of CPU against 0.62 s on the schematic (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 300`, 402.5 s and 186.6 s of user time for 301 runs). The Monte Carlo of offset_sigma is 1800 of those runs, about 41 core-minutes. The five fault entries take 116 s of wall time of the run.
+`signoff run signoff/ota.toml -v`, run by `make datasheet` at 662bc9f, took 377 s of wall time and 43.5 core-minutes (2549.7 s user and 58.0 s system on 8 cores), against the ota budget of 30 core-minutes in the design review table (R6), so the budget is still missed. At build order step 6 the same command took 561 s and 60.7 core-minutes on a busier machine. The model row adds nine runs at tt, each a few seconds of CPU, and its fault nine more. The extracted netlist holds 1645 resistors, and an operating point of it takes about 1.34 s of CPU against 0.62 s on the schematic (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 300`, 402.5 s and 186.6 s of user time for 301 runs). The Monte Carlo of offset_sigma is 1800 of those runs, about 41 core-minutes. The six fault entries take 68 s of wall time of the run.
