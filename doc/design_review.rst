@@ -137,8 +137,9 @@ Findings
        netlist of step 6 the ota run takes 60.7 core-minutes and 561 s of
        wall time, twice its budget, because an operating point of the
        extracted netlist with its 1,645 resistors takes 1.34 s of CPU
-       against 0.62 s on the schematic. That budget is not met. The pierce
-       run is step 10.
+       against 0.62 s on the schematic. With the model row and its fault of
+       step 7 the ota run took 43.5 core-minutes and 377 s of wall time on a
+       quieter machine. That budget is not met. The pierce run is step 10.
    * - R7
      - high
      - An NMOS Pierce core places XI near 0.7 V, and an NMOS rectifier sits
