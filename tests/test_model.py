@@ -83,6 +83,10 @@ def test_sourcing_at_50mv_against_the_hand_calculation(compiled, tmp_path):
     assert expected == pytest.approx(6.5e-8, rel=0.05)
     assert iout == pytest.approx(expected, rel=0.01)
 
+    # The same without Vos, as Ipos tanh(kappa 0.05 / (2 UT)) is usually written
+    plain = 100e-9 * values["tail11"] * values["pos11"] * math.tanh(values["kappa11"] * 0.05 / (2 * thermal_voltage(27)))
+    assert iout == pytest.approx(plain, rel=0.01)
+
 
 def test_sinking_at_minus_50mv_takes_the_sink_asymptote(compiled, tmp_path):
     values = model.read_card(CARD)

@@ -125,9 +125,9 @@ The model row over the nine conditions of tt, from the sign-off run above:
 | 27 C | 0.390% | 0.327% | 0.301% |
 | 125 C | 0.380% | 0.295% | 0.265% |
 
-The largest differences lie on the shoulders of the tanh, 28 mV to 52 mV from the origin, where the model's shape and the pair's part company. At the origin and at +-300 mV the two agree within 0.2% of Ib. The limit is 5%.
+The largest differences lie on the shoulders of the tanh, 28 mV to 52 mV from the origin, where the model's shape and the pair's part company. At the origin and at +-300 mV the two agree within 0.2% of Ib. The limit is 5%. The row is set at 100 nA. At 10 nA, which no row judges yet, `signoff sim signoff/ota.toml model --corner tt --at ib=10n` gives 0.73% to 1.33% over the same nine conditions, worst at -40 C and 3.6 V.
 
-tests/test_model.py compiles the model and runs it in ngspice at 27 C and 3.3 V. At Vdiff = +50 mV, with the inputs about VDD/2, its output current agrees within 1% with Ipos tanh(kappa (0.05 - Vos) / (2 UT)) computed in the test from the card, about 65 nA. The same holds at -50 mV with Ineg, at 125 C, and at Ib = 10 nA with a tenth of the current. A card with a different offset at every grid point shows that each point is used where it stands, between points and beyond them. The doubled_kappa fault doubles kappa in the source, and the row fails with 30.7% to 31.0% at all nine conditions.
+tests/test_model.py compiles the model and runs it in ngspice at 27 C and 3.3 V. At Vdiff = +50 mV, with the inputs about VDD/2, its output current agrees within 1% with Ipos tanh(kappa (0.05 - Vos) / (2 UT)) computed in the test from the card (64.4 nA), and also with the same expression without Vos, which lies 0.6% higher. The same holds at -50 mV with Ineg, at 125 C, and at Ib = 10 nA with a tenth of the current. A card with a different offset at every grid point shows that each point is used where it stands, between points and beyond them. The doubled_kappa fault doubles kappa in the source, and the row fails with 30.7% to 31.0% at all nine conditions.
 
 The openvaf on this machine (OpenVAF-reloaded, which prints no release number) computes a call of an analog function wrongly when it stands among the arguments of another call of the same function. The model then read the 125 C row at every temperature, and the grid test found it. The interpolation now takes each row into a variable of its own first.
 
