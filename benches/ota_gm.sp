@@ -1,9 +1,9 @@
 Wide-range amplifier, transconductance over bias current at 10 nA and 100 nA, output held at VDD/2
 .option rshunt=1e15
-.param ib=100n
 
+* Both bias currents are set here, so the bench does not read the ib parameter.
 Vdd vdd 0 {vdd}
-Iib 0 ibias {ib}
+Iib 0 ibias 100n
 Vinn inn 0 {vdd / 2}
 Vinp inp 0 {vdd / 2} ac 1
 Vout out 0 {vdd / 2}

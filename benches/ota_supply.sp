@@ -1,6 +1,7 @@
 Wide-range amplifier, current from VDD over Ib, balanced and overdriven by 300 mV either way
 .option rshunt=1e15
 .param ib=100n
+.csparam ib_a = {ib}
 
 * Ib is pushed into IBIAS from VSS, so no part of it comes from VDD.
 Vdd vdd 0 {vdd}
@@ -13,15 +14,15 @@ xdut inp inn out ibias vdd 0 ota
 .control
 set strict_errorhandling
 op
-let balanced = -i(vdd) / 100n
+let balanced = -i(vdd) / ib_a
 set plot_balanced = $curplot
 alter vdiff dc = 0.3
 op
-let high = -i(vdd) / 100n
+let high = -i(vdd) / ib_a
 set plot_high = $curplot
 alter vdiff dc = -0.3
 op
-let low = -i(vdd) / 100n
+let low = -i(vdd) / ib_a
 let supply_balanced = {$plot_balanced}.balanced
 let supply_high = {$plot_high}.high
 let supply_low = low

@@ -1,6 +1,7 @@
 Wide-range amplifier, output current over the output range with the input overdriven by 300 mV either way
 .option rshunt=1e15
 .param ib=100n
+.csparam ib_a = {ib}
 
 * Vout runs from 0.25 V to VDD - 0.25 V as Vsweep runs from 0 to 1.
 Vdd vdd 0 {vdd}
@@ -16,13 +17,13 @@ xdut inp inn out ibias vdd 0 ota
 set strict_errorhandling
 * Sourcing: +300 mV, the current leaves OUT into Vout
 dc vsweep 0 1 0.005
-let source_ratio = i(vout) / 100n
+let source_ratio = i(vout) / ib_a
 let least_source = minimum(source_ratio)
 set plot_source = $curplot
 * Sinking: -300 mV, the current enters OUT from Vout
 alter vdiff dc = -0.3
 dc vsweep 0 1 0.005
-let sink_ratio = -i(vout) / 100n
+let sink_ratio = -i(vout) / ib_a
 let least_sink = minimum(sink_ratio)
 let least_source = {$plot_source}.least_source
 let iout_min_ratio = least_sink

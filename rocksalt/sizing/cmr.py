@@ -1,0 +1,126 @@
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .tanh_kappa import TanhError, read_rows
+
+SWEEP_FILE = "ota_cmr_sweep.txt"
+SWEEP_COLUMNS = ("v-sweep", "iout_pos", "iout_neg")
+STEP_V = 0.01  # of the bench's dc lines, from 0 V to VDD
+VDIFF_SPAN_V = 0.01  # Vdiff runs from -5 mV in one sweep to +5 mV in the other
+BAND = 0.1  # Gm within 10% of its value at VDD/2
+
+
+class CmrError(TanhError):
+    pass
+
+
+@dataclass(frozen=True)
+class Range:
+    vdd: float
+    gm_mid: float  # S
+    low: float  # V
+    high: float  # V
+
+    def lines(self):
+        return [
+            f"cmr_gm_mid_us = {self.gm_mid * 1e6:.5f}",
+            f"cmr_low_v = {self.low:.4f}",
+            f"cmr_high_v = {self.high:.4f}",
+            f"cmr_high_below_vdd_v = {self.vdd - self.high:.4f}",
+        ]
+
+
+# READING
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise CmrError(f"{name} is not set")
+    return value
+
+
+def read_vdd():
+    text = environment("SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except ValueError:
+        vdd = math.nan
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise CmrError(f"SIGNOFF_VDD is {text!r}, not a supply in V")
+    return vdd
+
+
+def read_sweep(path, vdd):
+    """(Vcm, Gm in S) of the two sweeps, which must run from 0 V to VDD in the bench's steps."""
+    try:
+        rows = read_rows(path, SWEEP_COLUMNS)
+    except CmrError:
+        raise
+    except TanhError as error:
+        raise CmrError(str(error)) from None
+    count = round(vdd / STEP_V) + 1
+    if len(rows) != count:
+        raise CmrError(f"{path}: {len(rows)} points, the sweep from 0 V to {vdd:g} V has {count}")
+    expected = STEP_V * np.arange(count)
+    expected[-1] = vdd
+    if np.max(np.abs(rows[:, 0] - expected)) > STEP_V * 1e-3:
+        raise CmrError(f"{path}: Vcm does not run from 0 V to {vdd:g} V in steps of {STEP_V} V")
+    vcm, pos, neg = rows.T
+    return vcm, (pos - neg) / VDIFF_SPAN_V
+
+
+# RANGE
+
+def edge(points):
+    """Where the ratio first leaves the band, walking out from VDD/2; None if it never does."""
+    for (v_in, r_in), (v_out, r_out) in zip(points, points[1:]):
+        if abs(r_out - 1) > BAND:
+            bound = 1 + BAND if r_out > 1 else 1 - BAND
+            return v_in + (bound - r_in) / (r_out - r_in) * (v_out - v_in)
+    return None
+
+
+def analyse(vcm, gm, vdd):
+    vcm = np.asarray(vcm, dtype=float)
+    gm = np.asarray(gm, dtype=float)
+    middle = vdd / 2
+    gm_mid = float(np.interp(middle, vcm, gm))
+    if not gm_mid > 0:
+        raise CmrError(f"Gm at VDD/2 is {gm_mid:.4g} S, not positive: the output current does not rise with Vdiff")
+    ratio = gm / gm_mid
+
+    below = [(middle, 1.0)] + [(v, r) for v, r in zip(vcm[::-1], ratio[::-1]) if v < middle]
+    above = [(middle, 1.0)] + [(v, r) for v, r in zip(vcm, ratio) if v > middle]
+    low = edge(below)
+    high = edge(above)
+    return Range(vdd=vdd, gm_mid=gm_mid, low=0.0 if low is None else low, high=vdd if high is None else high)
+
+
+def measure(folder, vdd):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CmrError(f"run folder {folder} is missing")
+    vcm, gm = read_sweep(folder / SWEEP_FILE, vdd)
+    try:
+        return analyse(vcm, gm, vdd)
+    except CmrError as error:
+        raise CmrError(f"{folder / SWEEP_FILE}: {error}") from None
+
+
+def main():
+    try:
+        result = measure(environment("SIGNOFF_DIR"), read_vdd())
+    except TanhError as error:
+        print(f"cmr: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(result.lines()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
