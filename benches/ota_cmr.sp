@@ -1,6 +1,7 @@
 Wide-range amplifier, transconductance over the input common mode, output held at VDD/2
 .option rshunt=1e15
 .param ib=100n
+.csparam ib_a = {ib}
 .csparam vdd_v = {vdd}
 
 * Gm is the change of the output current between Vdiff = +5 mV and -5 mV, over
@@ -27,6 +28,7 @@ alter vhalfn dc = -0.0025
 dc vcm 0 $&vdd_v 0.01
 let iout_neg = i(vout)
 let iout_pos = {$plot_pos}.iout_pos
-wrdata ota_cmr_sweep.txt iout_pos iout_neg
+let bias = 0 * iout_neg + ib_a
+wrdata ota_cmr_sweep.txt iout_pos iout_neg bias
 .endc
 .end

@@ -27,8 +27,10 @@ specification runs in signoff/ota.toml (doc/ota.md). Step 6 is built. The
 block assembler lays the amplifier out in two rows with one routing channel,
 and every row is signed off on the extracted netlist. Step 7 is built. The
 amplifier has its four views (Views, below), and the configuration ends in
-SIGNOFF OPEN for the listed miss of the half-length fault alone. Where a
-covering test belongs to a later step, the row says that it is not built yet
+SIGNOFF OPEN for the listed miss of the half-length fault alone. Step 8 is
+built. The amplifier has rows of our own at 10 nA and over its input
+common-mode range, and was run at the corner crossings (Corner crossings,
+below). Where a covering test belongs to a later step, the row says that it is not built yet
 and names the step.
 
 Findings
@@ -139,7 +141,10 @@ Findings
        extracted netlist with its 1,645 resistors takes 1.34 s of CPU
        against 0.62 s on the schematic. With the model row and its fault of
        step 7 the ota run took 43.5 core-minutes and 377 s of wall time on a
-       quieter machine. That budget is not met. The pierce run is step 10.
+       quieter machine. The 10 nA and common-mode rows of step 8 bring it
+       to 81.4 core-minutes and 666 s, against 42.6 core-minutes for the
+       step 7 configuration timed beside it. That budget is not met. The
+       pierce run is step 10.
    * - R7
      - high
      - An NMOS Pierce core places XI near 0.7 V, and an NMOS rectifier sits
@@ -279,6 +284,39 @@ reads. Each is covered as follows.
      - doc/ota_datasheet.md from rocksalt.views.datasheet
      - tests/test_datasheet.py, and the datasheet names the sign-off run and
        commit of its figures
+
+Corner crossings
+----------------
+
+Build order step 8 ran the amplifier's shortest benches on the extracted
+netlist at the crossings of process, passives and temperature that the
+specification's corners leave out, at 2.2 V and 3.6 V and at 10 nA and
+100 nA (Wide-range amplifier, section Corner crossings). Every binding row
+held at every crossing. The rows of our own at 10 nA and over the input
+common-mode range held at every corner, temperature and supply, and are
+binding. One case missed a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - PSRR at 1 kHz at Ib = 10 nA is 58.30 dB at ff MOS with res and cap
+       at wcs, 125 C, 3.6 V, under the 60 dB of the psrr_db stretch row,
+       which the specification sets at 100 nA (72.53 dB at the same
+       crossing). Above the dominant pole the gain from INP falls tenfold
+       with Ib, and the gain from VDD falls by 5.7 dB only.
+     - low
+     - None. The specification's row at 100 nA is met, and the design is
+       not changed. The case is listed with its figure in the
+       study:corner_crossings row of the pending list.
+     - `signoff run studies/ota_crossings.toml --only spec -v`, run by
+       hand and not in CI, at 8712494
 
 Second review
 -------------

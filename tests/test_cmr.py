@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 VDD = 2.2
 VCM = np.round(np.arange(0, 221) * 0.01, 9)
 GM = 1.5e-6
+IB = 100e-9
 
 
 def ratio_curve(low_slope=0.0, high_slope=0.0, knee=0.5):
@@ -22,10 +24,12 @@ def ratio_curve(low_slope=0.0, high_slope=0.0, knee=0.5):
     return ratio
 
 
-def write_sweep(folder, gm, vcm=VCM, header=SWEEP_COLUMNS):
+def write_sweep(folder, gm, vcm=VCM, header=SWEEP_COLUMNS, bias=None):
     base = 40e-9
+    bias = np.full(len(vcm), IB) if bias is None else bias
     lines = [" " + " ".join(header)]
-    lines += [f" {v:.12e} {base + g * 0.005:.12e} {base - g * 0.005:.12e}" for v, g in zip(vcm, gm)]
+    lines += [f" {v:.12e} {base + g * 0.005:.12e} {base - g * 0.005:.12e} {b:.12e}"
+              for v, g, b in zip(vcm, gm, bias)]
     (folder / cmr.SWEEP_FILE).write_text("\n".join(lines) + "\n")
     return folder
 
@@ -44,7 +48,7 @@ def run_main(monkeypatch, capsys, folder, vdd="2.2"):
 # RANGE
 
 def test_flat_gm_spans_the_whole_sweep():
-    found = cmr.analyse(VCM, GM * ratio_curve(), VDD)
+    found = cmr.analyse(VCM, GM * ratio_curve(), VDD, IB)
     assert found.gm_mid == pytest.approx(GM)
     assert found.low == 0.0
     assert found.high == VDD
@@ -53,14 +57,14 @@ def test_flat_gm_spans_the_whole_sweep():
 
 def test_low_end_is_where_the_fall_crosses_the_band():
     # Gm falls 1 per volt below 0.5 V, so it is 10% down at 0.4 V.
-    found = cmr.analyse(VCM, GM * ratio_curve(low_slope=1.0), VDD)
+    found = cmr.analyse(VCM, GM * ratio_curve(low_slope=1.0), VDD, IB)
     assert found.low == pytest.approx(0.4, abs=1e-9)
     assert found.high == VDD
 
 
 def test_high_end_is_where_a_rise_crosses_the_band():
     # Gm rises 0.2 per volt above 1.1 V, so it is 10% up at 1.6 V.
-    found = cmr.analyse(VCM, GM * ratio_curve(high_slope=0.2), VDD)
+    found = cmr.analyse(VCM, GM * ratio_curve(high_slope=0.2), VDD, IB)
     assert found.high == pytest.approx(1.6, abs=1e-9)
     assert found.low == 0.0
     assert "cmr_high_below_vdd_v = 0.6000" in found.lines()
@@ -69,29 +73,29 @@ def test_high_end_is_where_a_rise_crosses_the_band():
 def test_a_point_just_past_the_band_ends_the_range():
     ratio = ratio_curve()
     ratio[30] = 1 - BAND - 0.001
-    found = cmr.analyse(VCM, GM * ratio, VDD)
+    found = cmr.analyse(VCM, GM * ratio, VDD, IB)
     assert 0.30 < found.low < 0.31
     ratio[30] = 1 - BAND + 0.001
-    assert cmr.analyse(VCM, GM * ratio, VDD).low == 0.0
+    assert cmr.analyse(VCM, GM * ratio, VDD, IB).low == 0.0
 
 
 def test_a_point_just_past_the_band_above_ends_the_range():
     ratio = ratio_curve()
     ratio[200] = 1 + BAND + 0.001
-    found = cmr.analyse(VCM, GM * ratio, VDD)
+    found = cmr.analyse(VCM, GM * ratio, VDD, IB)
     assert 1.99 < found.high < 2.0
     ratio[200] = 1 + BAND - 0.001
-    assert cmr.analyse(VCM, GM * ratio, VDD).high == VDD
+    assert cmr.analyse(VCM, GM * ratio, VDD, IB).high == VDD
 
 
 def test_each_side_has_its_own_end_in_both_orders():
-    fall_low = cmr.analyse(VCM, GM * ratio_curve(low_slope=1.0, knee=0.7), VDD)
+    fall_low = cmr.analyse(VCM, GM * ratio_curve(low_slope=1.0, knee=0.7), VDD, IB)
     assert fall_low.low == pytest.approx(0.6, abs=1e-9)
     assert fall_low.high == VDD
 
     # The same curve mirrored about VDD/2: the fall is now at the top.
     mirrored = ratio_curve(low_slope=1.0, knee=0.7)[::-1]
-    found = cmr.analyse(VCM, GM * mirrored, VDD)
+    found = cmr.analyse(VCM, GM * mirrored, VDD, IB)
     assert found.low == 0.0
     assert found.high == pytest.approx(VDD - 0.6, abs=1e-9)
 
@@ -100,20 +104,28 @@ def test_the_first_exit_counts_when_gm_comes_back():
     ratio = ratio_curve()
     ratio[70:80] = 0.8
     ratio[150:160] = 1.3
-    found = cmr.analyse(VCM, GM * ratio, VDD)
+    found = cmr.analyse(VCM, GM * ratio, VDD, IB)
     assert 0.79 < found.low < 0.80
     assert 1.49 < found.high < 1.50
 
 
 def test_gm_that_falls_with_vdiff_fails():
     with pytest.raises(CmrError, match="not positive"):
-        cmr.analyse(VCM, -GM * ratio_curve(), VDD)
+        cmr.analyse(VCM, -GM * ratio_curve(), VDD, IB)
+
+
+def test_block_that_does_not_amplify_fails():
+    floor = cmr.LEAST_GM_PER_IB * IB
+    with pytest.raises(CmrError, match="does not amplify"):
+        cmr.analyse(VCM, 0.999 * floor * ratio_curve(), VDD, IB)
+    assert cmr.analyse(VCM, 1.001 * floor * ratio_curve(), VDD, IB).low == 0.0
 
 
 # READING
 
 def test_sweep_is_read_back(tmp_path):
-    vcm, gm = cmr.read_sweep(write_sweep(tmp_path, GM * ratio_curve(low_slope=1.0)) / cmr.SWEEP_FILE, VDD)
+    vcm, gm, ib = cmr.read_sweep(write_sweep(tmp_path, GM * ratio_curve(low_slope=1.0)) / cmr.SWEEP_FILE, VDD)
+    assert ib == pytest.approx(IB)
     assert vcm[-1] == pytest.approx(VDD)
     assert gm[110] == pytest.approx(GM, rel=1e-9)
     assert gm[0] == pytest.approx(GM * 0.5, rel=1e-9)
@@ -137,6 +149,13 @@ def test_garbled_line_fails(tmp_path):
     lines[50] = lines[50].replace("e-08", "e-0x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(CmrError, match="line 51"):
+        cmr.measure(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("bias", [np.zeros(221), np.r_[np.full(220, IB), 2 * IB]])
+def test_bias_column_that_is_not_one_positive_current_fails(tmp_path, bias):
+    write_sweep(tmp_path, GM * ratio_curve(), bias=bias)
+    with pytest.raises(CmrError, match="bias column"):
         cmr.measure(tmp_path, VDD)
 
 
@@ -210,3 +229,53 @@ def test_low_end_against_the_tail_knee_and_the_pair(typical):
     estimate = VDD / 2 - (typical["gm"]["cs_100n_v"] - knee_10pct) / typical["dc"]["kappa_tanh"]
     assert typical["cmr"]["cmr_low_v"] == pytest.approx(estimate, abs=0.03)
     assert typical["cmr"]["cmr_high_v"] == pytest.approx(VDD)
+
+
+# A BUILT LAYOUT WITH THE TAIL'S GATE CONTACTS GONE
+
+MUTANT_CONFIG = '''include = "signoff/ota.limits.toml"
+
+[library]
+cells = ["ota"]
+layout = "build/test_cmr/{cell}.gds"
+schematic = "build/spice/{cell}.spice"
+parasitics = "rc"
+
+[[bench]]
+name = "cmr"
+deck = "benches/ota_cmr.sp"
+cell = "ota"
+post = "build/venv/bin/python -m rocksalt.sizing.cmr"
+'''
+
+
+def test_layout_without_the_tail_gate_contacts_fails():
+    import klayout.db as db
+
+    built = ROOT / "build" / "gds" / "ota.gds"
+    if not built.exists():
+        pytest.fail(f"{built} is not built; run make first")
+    layout = db.Layout()
+    layout.read(str(built))
+    contact, poly = layout.layer(6, 0), layout.layer(5, 0)
+    top = layout.cell("tail_n_top")
+    removed = 0
+    for index in [top.cell_index(), *top.called_cells()]:
+        cell = layout.cell(index)
+        gates = db.Region(cell.shapes(poly))
+        doomed = [shape for shape in cell.shapes(contact).each()
+                  if not (gates & db.Region(shape.polygon)).is_empty()]
+        for shape in doomed:
+            cell.shapes(contact).erase(shape)
+        removed += len(doomed)
+    assert removed > 0
+    folder = ROOT / "build" / "test_cmr"
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "ota.gds"))
+    (folder / "mutant.toml").write_text(MUTANT_CONFIG)
+
+    done = subprocess.run(["signoff", "sim", "build/test_cmr/mutant.toml", "cmr", *AT, "--at", "ib=100n"],
+                          cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    assert "the block does not amplify" in text, text[-2000:]
+    assert "cmr_low_v" not in text

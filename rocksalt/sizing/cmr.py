@@ -9,10 +9,13 @@ import numpy as np
 from .tanh_kappa import TanhError, read_rows
 
 SWEEP_FILE = "ota_cmr_sweep.txt"
-SWEEP_COLUMNS = ("v-sweep", "iout_pos", "iout_neg")
+SWEEP_COLUMNS = ("v-sweep", "iout_pos", "iout_neg", "bias")
 STEP_V = 0.01  # of the bench's dc lines, from 0 V to VDD
 VDIFF_SPAN_V = 0.01  # Vdiff runs from -5 mV in one sweep to +5 mV in the other
 BAND = 0.1  # Gm within 10% of its value at VDD/2
+# A healthy block gives Gm/Ib of 11 per volt or more at VDD/2 (kappa over 2 UT at 125 C).
+# Far below that the ratios are noise, and no range is given.
+LEAST_GM_PER_IB = 1.0  # 1/V
 
 
 class CmrError(TanhError):
@@ -70,8 +73,10 @@ def read_sweep(path, vdd):
     expected[-1] = vdd
     if np.max(np.abs(rows[:, 0] - expected)) > STEP_V * 1e-3:
         raise CmrError(f"{path}: Vcm does not run from 0 V to {vdd:g} V in steps of {STEP_V} V")
-    vcm, pos, neg = rows.T
-    return vcm, (pos - neg) / VDIFF_SPAN_V
+    vcm, pos, neg, bias = rows.T
+    if not (bias[0] > 0 and np.all(bias == bias[0])):
+        raise CmrError(f"{path}: the bias column is not one positive Ib")
+    return vcm, (pos - neg) / VDIFF_SPAN_V, float(bias[0])
 
 
 # RANGE
@@ -85,13 +90,16 @@ def edge(points):
     return None
 
 
-def analyse(vcm, gm, vdd):
+def analyse(vcm, gm, vdd, ib):
     vcm = np.asarray(vcm, dtype=float)
     gm = np.asarray(gm, dtype=float)
     middle = vdd / 2
     gm_mid = float(np.interp(middle, vcm, gm))
     if not gm_mid > 0:
         raise CmrError(f"Gm at VDD/2 is {gm_mid:.4g} S, not positive: the output current does not rise with Vdiff")
+    if gm_mid < LEAST_GM_PER_IB * ib:
+        raise CmrError(f"Gm at VDD/2 is {gm_mid:.4g} S, {gm_mid / ib:.3g} Ib per volt at Ib = {ib:.3g} A, under "
+                       f"{LEAST_GM_PER_IB:g}: the block does not amplify")
     ratio = gm / gm_mid
 
     below = [(middle, 1.0)] + [(v, r) for v, r in zip(vcm[::-1], ratio[::-1]) if v < middle]
@@ -105,9 +113,9 @@ def measure(folder, vdd):
     folder = Path(folder)
     if not folder.is_dir():
         raise CmrError(f"run folder {folder} is missing")
-    vcm, gm = read_sweep(folder / SWEEP_FILE, vdd)
+    vcm, gm, ib = read_sweep(folder / SWEEP_FILE, vdd)
     try:
-        return analyse(vcm, gm, vdd)
+        return analyse(vcm, gm, vdd, ib)
     except CmrError as error:
         raise CmrError(f"{folder / SWEEP_FILE}: {error}") from None
 

@@ -124,9 +124,18 @@ doc/ota.md says what was placed where and why.
 | xtail | tail_n | IBIAS = IBIAS, OUT = CS | Qb, Ib sunk from IBIAS |
 
 The ports are INP, INN, OUT, IBIAS, VDD and VSS, and Iout = I1 - I2 flows out of OUT when INP
-is above INN. The benches are benches/ota_*.sp, and the dc bench's tanh fit is the post script
-`python -m rocksalt.sizing.dc_fit`. doc/ota.md gives every row's worst figure after extraction
-beside the schematic's and the sizing prediction.
+is above INN. The benches are benches/ota_*.sp. The dc bench's tanh fit is the post script
+`python -m rocksalt.sizing.dc_fit`, and the cmr bench's common-mode range is found by
+`python -m rocksalt.sizing.cmr`. Besides the specification's rows at 100 nA, signoff/ota.toml holds
+rows of our own at 10 nA and over the input common-mode range. doc/ota.md gives every row's worst
+figure after extraction beside the schematic's and the sizing prediction.
+
+The corner-crossing study studies/ota_crossings.toml is run by hand and never by CI:
+
+    signoff run studies/ota_crossings.toml --only spec -v
+    build/venv/bin/python -m rocksalt.sizing.crossings
+
+The second command prints the study's table from build/signoff/ota_crossings/spec/values.csv.
 
 ## Using the amplifier's views
 
@@ -212,3 +221,4 @@ the whole flattened block with each tie traced up to the block's own Metal5 rail
 - doc/design_review.rst holds the review table of the plan and what covers each finding.
 - signoff/ holds the configurations, the locked limits and the pending list of unmet items.
 - benches/ holds the ngspice decks that signoff runs on the extracted netlists.
+- studies/ holds configurations that are run by hand and gate nothing.

@@ -36,7 +36,7 @@ The checks of every array and block run on the block as well (`make checks`). Th
 
 ## Benches
 
-Each bench is a deck in benches/ that holds the block as xdut, feeds Ib into IBIAS from a current source returning to VSS, and sets `.option rshunt=1e15`. Ib is 100 nA unless the bench says otherwise.
+Each bench is a deck in benches/ that holds the block as xdut, feeds Ib into IBIAS from a current source returning to VSS, and sets `.option rshunt=1e15`. Ib is the deck's parameter ib, 100 nA unless a row sets it (the 10 nA rows set `ib = "10n"`), and every figure that is a share of Ib is divided by that parameter. The gm bench sets both of its bias currents itself and does not read ib.
 
 | Bench | Deck | Set-up | Figures |
 |---|---|---|---|
@@ -47,13 +47,14 @@ Each bench is a deck in benches/ that holds the block as xdut, feeds Ib into IBI
 | gm | ota_gm.sp | output held at VDD/2, AC Gm at Ib = 100 nA and 10 nA | gm_ib_100n, gm_ib_10n (Gm/Ib in 1/V), gm_ratio, cs_100n_v, cs_10n_v |
 | supply | ota_supply.sp | output held at VDD/2, operating points at Vdiff = 0, +300 mV and -300 mV | supply_ratio, the greatest of the three |
 | noise | ota_noise.sp | the ac bench's servo, .noise from 10 Hz to 1 kHz referred to INP | noise_10_nv, noise_1k_nv |
+| cmr | ota_cmr.sp | output held at VDD/2, the inputs' mean swept from 0 V to VDD in 10 mV steps at Vdiff = +5 mV and again at -5 mV; the post script rocksalt.sizing.cmr takes Gm as the difference over 10 mV and finds where it leaves 10% of its value at VDD/2, and refuses a block whose Gm there is under 1 Ib per volt | cmr_gm_mid_us, cmr_low_v, cmr_high_v, cmr_high_below_vdd_v |
 | model | ota_model.sp | the dc bench's sweep on the block and on the tanh model side by side, from one supply and one pair of input sources, each with its own Ib source and held output | model_error_pct, the largest difference over the sweep as a share of Ib |
 
 The tanh fit refuses a sweep whose ends are not flat (the slope of the last step at either end above 2% of the slope at the centre) or whose largest residual passes 1% of the fitted half span, because both mean that one side is clipped. The clean amplifier reaches 0.52% and 0.19% at worst.
 
 ## Rows after extraction
 
-The figures below come from `signoff run signoff/ota.toml -v` (at build order step 7, with the views and the model row) on the layout with RC parasitics (835 fF and 1645 resistors of wiring), which passed drc, lvs (70 devices and 6 ports), pex and every row of the specification, and ended in SIGNOFF OPEN for the listed miss of the half-length fault alone. Its table is build/signoff/ota/spec/table.md. Every row runs at the five corners and at each combination of -40, 27 and 125 C with 2.2, 3.3 and 3.6 V, 45 conditions. model_tracking runs at tt only, at the nine combinations of temperature and supply. The schematic figures are those of build order step 5, from the same command on build/spice/ota.spice before the layout existed, but for model_tracking, whose schematic figure is from `signoff sim signoff/ota.toml model --schematic --corner tt`.
+The figures below come from `signoff run signoff/ota.toml -v` at 8712494 (build order step 8, with the 10 nA and common-mode rows) on the layout with RC parasitics (835 fF and 1645 resistors of wiring), which passed drc, lvs (70 devices and 6 ports), pex and every row of the specification, and ended in SIGNOFF OPEN for the listed miss of the half-length fault alone. Every figure of the specification's rows is the one that the run of build order step 7 gave. Its table is build/signoff/ota/spec/table.md. Every row runs at the five corners and at each combination of -40, 27 and 125 C with 2.2, 3.3 and 3.6 V, 45 conditions. model_tracking runs at tt only, at the nine combinations of temperature and supply. The schematic figures are those of build order step 5, from the same command on build/spice/ota.spice before the layout existed, but for model_tracking, whose schematic figure is from `signoff sim signoff/ota.toml model --schematic --corner tt`.
 
 | Row | Limit | Worst after extraction | Condition | Worst on the schematic | Condition |
 |---|---|---|---|---|---|
@@ -137,6 +138,72 @@ The model carries no mismatch, noise or frequency response, and it is judged onl
 
 The pair's common source CS sits at 0.396 V at least (ss, -40 C, 2.2 V, 100 nA) and 0.443 V at 10 nA there (`signoff sim signoff/ota.toml gm --schematic`). The tail bench puts its knee at 0.229 V at most (ss, 125 C), and its error rows are signed off with the output at 0.35 V, so the tail keeps at least 46 mV above the point where its error is signed off and 167 mV above the worst knee. The stretch row tail_headroom prints this figure in every run.
 
+## At 10 nA
+
+Four rows of our own repeat gain_db, swing, supply_current and offset_sigma at Ib = 10 nA, at the specification's limits and at every corner, temperature and supply. Each holds at all 45 conditions, so all four are binding. The figures are those of the run of the table above.
+
+| Row | Limit | Worst at 10 nA | Condition | The same figure at 100 nA |
+|---|---|---|---|---|
+| gain_db_10n | at least 40 dB | 63.13 dB | ff, 125 C, 2.2 V | 67.36 dB (ss, -40 C, 2.2 V) |
+| swing_10n | at least 0.9 | 0.9670 | ff, 125 C, 3.6 V | 0.9884 (ss, -40 C, 2.2 V) |
+| supply_current_10n | at most 2.3 | 2.0441 | ff, 125 C, 3.6 V | 2.0099 (ff, 125 C, 3.6 V) |
+| offset_sigma_10n | at most 6 mV | 1.898 mV (40 samples) | ss, -40 C, 3.6 V | 1.882 mV (ss, -40 C, 3.6 V) |
+
+At tt, 27 C, 3.3 V the block gives 71.26 dB of gain at 10 nA against 69.67 dB at 100 nA, a swing of 1.0000 and a supply ratio of 2.0062. At -40 C the gain at 10 nA is 70.3 dB to 71.4 dB, above that at 100 nA. At 125 C the gain falls to 63.1 dB to 65.0 dB, and the swing and supply rows are worst there too.
+
+The cause is leakage, which does not scale with Ib. A probe of the extracted netlist at ff with Ib = 0, the inputs at VDD/2 and the output swept from 1.0 V to 1.2 V (`signoff sim` with a scratch bench, not committed) found 46 pS to 79 pS of conductance at OUT at 125 C (2.2 V and 3.6 V) and 0.25 nA to 0.43 nA drawn from VDD, against at most 1.4 pS and 0.005 nA at -40 C. With Ib = 10 nA the same probe reads 79 pS to 97 pS at OUT at 125 C, so the leakage is most of the output conductance, and the gain at 10 nA loses 6.3 dB to 7.6 dB between -40 C and 125 C at the same corner and supply. The 0.43 nA from VDD is the 0.04 Ib by which the supply ratio rises at ff, 125 C, 3.6 V, and the swing loses a current of the same order there (0.033 Ib). At 100 nA the same leakage is a tenth as large against Ib, and the gain loses at most 0.46 dB between the two temperatures.
+
+## Input common-mode range
+
+The Pierce oscillator's regulator will take its inputs 0.1 V to 0.3 V under VDD at 2.2 V. Two rows of our own hold the range at both biases and at every corner, temperature and supply (90 conditions each): cmr_low, the bottom of the range, at most 1.0 V, and cmr_high_below_vdd, VDD less the top of the range, at most 0.1 V. Both hold everywhere and are binding. Gm stays within 10% of its value at VDD/2 all the way up to VDD at every condition, so cmr_high_below_vdd reads 0 V throughout.
+
+| Corner | Bottom at 100 nA | Bottom at 10 nA | Top |
+|---|---|---|---|
+| tt | 0.532 V to 0.695 V | 0.384 V to 0.579 V | VDD |
+| ss | 0.575 V to 0.742 V | 0.421 V to 0.624 V | VDD |
+| ff | 0.488 V to 0.646 V | 0.345 V to 0.533 V | VDD |
+| sf | 0.553 V to 0.718 V | 0.402 V to 0.601 V | VDD |
+| fs | 0.510 V to 0.671 V | 0.364 V to 0.557 V | VDD |
+
+In every cell the lower figure is at 125 C and 2.2 V and the higher one at -40 C and 3.6 V (the run of the table above).
+
+The bottom is set by the tail. As the inputs fall, the pair's common source CS follows them with a slope of kappa, and when CS comes down to the tail's knee the tail current falls, and Gm with it. At tt, 27 C, 2.2 V and 100 nA the tail bench puts the knee, where the current is 1% down, at 0.186 V. With the exponential knee of weak inversion the current is 10% down ln(10) UT lower, at 0.127 V. The gm bench puts CS at 0.493 V with the inputs at VDD/2, and the dc bench gives kappa_tanh = 0.773, so the estimate is 1.1 V - (0.493 V - 0.127 V) / 0.773 = 0.626 V. The cmr bench gives 0.625 V there, on the schematic and on the extracted netlist alike. tests/test_cmr.py repeats the estimate from the three benches on the schematic and holds the bench within 30 mV of it. At 10 nA the bottom lies 0.11 V to 0.15 V lower at the same condition, because the pair needs less gate-source voltage and the tail's knee is lower. It is lower when hot too, where the thresholds fall.
+
+With the six gate contacts of the tail's top array taken out of the built GDS, the tail does not conduct, Gm at VDD/2 falls to 2 pS, and the cmr bench's post script fails the run, so both rows go unmeasured and fail. tests/test_cmr.py makes that change and runs the bench at tt, 27 C, 2.2 V.
+
+The top is set by the pair's drains. D1 and D2 sit one PMOS source-gate voltage under VDD, and Gm falls once CS rises to within a few UT of them. The pair's source is more than 1 V above its bulk there, and the body effect raises its gate-source voltage above the PMOS diode's. At ff, -40 C, 2.2 V on the schematic with the inputs at VDD, CS is at 1.375 V (Vgs of 0.825 V) and D1 at 1.543 V (a source-gate voltage of 0.657 V on Q3), so the pair still keeps 168 mV across it. A probe that swept the inputs 1 V past VDD on the schematic (tt, ss and ff at -40 C and 125 C, 2.2 V, 100 nA) found Gm leaving the band 0.12 V to 0.21 V above VDD. Between VDD/2 and VDD, Gm rises by 3.2% to 5.6% on the schematic, because kappa grows with the body effect as well.
+
+## Corner crossings
+
+The specification's corners pair slow MOS with slow passives, and the sign-off runs each of them at every temperature and supply. The study studies/ota_crossings.toml adds the crossings that a die can show: ss at -40 C, sf and fs at -40 C and at 125 C, ss MOS with res and cap at bcs, and ff MOS with res and cap at wcs at both temperatures. Each runs at 2.2 V and 3.6 V and at Ib = 10 nA and 100 nA, with tt at 27 C beside them for reference. It runs the shortest benches (ac, gm, offset without mismatch, swing, supply, dc and cmr) on the extracted netlist, by hand and never in CI: `signoff run studies/ota_crossings.toml --only spec -v` took 39.5 s of wall time and 4.7 core-minutes at 8712494. The table below is printed from that run's spec/values.csv by `build/venv/bin/python -m rocksalt.sizing.crossings`, and each cell is the worst of the two supplies. The gm rows set their own bias, so both lines of a crossing show the same gm_ratio and tail_headroom.
+
+| Crossing | Ib | gain_db | gain_stretch_db | psrr_db | gm_ratio | tail_headroom | offset_systematic | swing | supply_current | gm_agreement | cmr_low | cmr_high_below_vdd | Holds |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10nA | 70.32 | 70.32 | 72.86 | 1.018 | 0.4933 | 0.3943 | 0.9988 | 2.008 | 0.1043 | 0.5127 | 0 | every row |
+| tt | 100nA | 67.96 | 67.96 | 83.69 | 1.018 | 0.4933 | 0.4931 | 0.9949 | 2.005 | 0.4552 | 0.6429 | 0 | every row |
+| ss_cold | 10nA | 70.33 | 70.33 | 77.86 | 1.026 | 0.3962 | 0.3471 | 0.9959 | 2.006 | 0.1431 | 0.6239 | 0 | every row |
+| ss_cold | 100nA | 67.36 | 67.36 | 91.05 | 1.026 | 0.3962 | 0.4659 | 0.9884 | 2.004 | 0.6653 | 0.7415 | 0 | every row |
+| sf_cold | 10nA | 70.36 | 70.36 | 77.49 | 1.025 | 0.415 | 0.3543 | 0.9967 | 2.007 | 0.141 | 0.6006 | 0 | every row |
+| sf_cold | 100nA | 67.4 | 67.4 | 90.03 | 1.025 | 0.415 | 0.4765 | 0.9893 | 2.004 | 0.6486 | 0.7178 | 0 | every row |
+| sf_hot | 10nA | 63.21 | 63.21 | 62.02 | 1.014 | 0.5757 | 1.128 | 0.977 | 2.036 | 0.282 | 0.4599 | 0 | every row |
+| sf_hot | 100nA | 67.4 | 67.4 | 75.61 | 1.014 | 0.5757 | 0.5882 | 0.9955 | 2.009 | 0.3257 | 0.5894 | 0 | every row |
+| fs_cold | 10nA | 70.42 | 70.42 | 77.07 | 1.024 | 0.4534 | 0.3681 | 0.9975 | 2.007 | 0.1363 | 0.5567 | 0 | every row |
+| fs_cold | 100nA | 67.49 | 67.49 | 88.23 | 1.024 | 0.4534 | 0.499 | 0.9905 | 2.005 | 0.6359 | 0.6711 | 0 | every row |
+| fs_hot | 10nA | 63.62 | 63.62 | 65.79 | 1.014 | 0.613 | 0.9434 | 0.9808 | 2.03 | 0.2449 | 0.43 | 0 | every row |
+| fs_hot | 100nA | 67.55 | 67.55 | 75.62 | 1.014 | 0.613 | 0.5974 | 0.9955 | 2.008 | 0.3165 | 0.5477 | 0 | every row |
+| ss_bcs_cold | 10nA | 70.33 | 70.33 | 77.86 | 1.026 | 0.3962 | 0.3471 | 0.9959 | 2.006 | 0.1431 | 0.6239 | 0 | every row |
+| ss_bcs_cold | 100nA | 67.36 | 67.36 | 91.05 | 1.026 | 0.3962 | 0.4659 | 0.9884 | 2.004 | 0.6653 | 0.7415 | 0 | every row |
+| ss_bcs_hot | 10nA | 63.65 | 63.65 | 67.6 | 1.015 | 0.5574 | 0.8561 | 0.9841 | 2.028 | 0.1684 | 0.4829 | 0 | every row |
+| ss_bcs_hot | 100nA | 67.43 | 67.43 | 77.93 | 1.015 | 0.5574 | 0.558 | 0.9952 | 2.008 | 0.3245 | 0.6118 | 0 | every row |
+| ff_wcs_cold | 10nA | 70.45 | 70.45 | 75.91 | 1.024 | 0.4735 | 0.3803 | 0.9983 | 2.008 | 0.1345 | 0.5327 | 0 | every row |
+| ff_wcs_cold | 100nA | 67.53 | 67.53 | 87.04 | 1.024 | 0.4735 | 0.5105 | 0.9915 | 2.005 | 0.6188 | 0.6464 | 0 | every row |
+| ff_wcs_hot | 10nA | 63.13 | 63.13 | 58.3 | 1.013 | 0.6325 | 1.522 | 0.967 | 2.044 | 0.4145 | 0.4063 | 0 | misses psrr_db (stretch) |
+| ff_wcs_hot | 100nA | 67.52 | 67.52 | 72.53 | 1.013 | 0.6325 | 0.6531 | 0.9955 | 2.01 | 0.3266 | 0.5241 | 0 | every row |
+
+Every binding row holds at every crossing and at both biases. The passives change nothing. The block holds no resistor or capacitor device, and the extraction gives wiring only, so ss with res and cap at bcs gives the figures of ss with wcs to the last digit. The MOS crossings at 100 nA are conditions that the sign-off already runs, and they give its figures.
+
+The one miss is the psrr_db stretch row at 10 nA, 58.30 dB at ff, 125 C, 3.6 V against its 60 dB. The specification sets that row at 100 nA, where the same crossing gives 72.53 dB. PSRR is taken at 1 kHz, above the amplifier's dominant pole, which lies near 10 Hz at 10 nA with the 1 pF load. There the gain from INP is Gm over the load's admittance and falls tenfold with Ib, while the gain from VDD at 1 kHz falls only from -28.4 dB at 100 nA to -34.1 dB at 10 nA at that crossing (ota_ac_sweep.txt of the two runs). The ratio therefore loses 14 dB. At -40 C it loses 11 dB (ff with wcs, 3.6 V, from 87.0 dB to 75.9 dB). The miss is listed with its figure in the study:corner_crossings row of signoff/pending, and the design is not changed for it, because the specification's row at 100 nA is met.
+
 ## Noise
 
 The noise referred to the input at tt, 27 C, 3.3 V is 1692 nV/rtHz at 10 Hz and 279 nV/rtHz at 1 kHz. Over the 45 conditions it runs from 1400 to 2078 nV/rtHz at 10 Hz and from 218 to 376 nV/rtHz at 1 kHz, least at ff, -40 C, 3.6 V. The specification sets no limit, so the two stretch rows only print the figures.
@@ -162,4 +229,8 @@ With the gate contacts left out, each Q8 unit's gate is a poly island of its own
 
 ## Cost
 
-`signoff run signoff/ota.toml -v`, run by `make datasheet` at 662bc9f, took 377 s of wall time and 43.5 core-minutes (2549.7 s user and 58.0 s system on 8 cores), against the ota budget of 30 core-minutes in the design review table (R6), so the budget is still missed. At build order step 6 the same command took 561 s and 60.7 core-minutes on a busier machine. The model row adds nine runs at tt, each a few seconds of CPU, and its fault nine more. The extracted netlist holds 1645 resistors, and an operating point of it takes about 1.34 s of CPU against 0.62 s on the schematic (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 300`, 402.5 s and 186.6 s of user time for 301 runs). The Monte Carlo of offset_sigma is 1800 of those runs, about 41 core-minutes. The six fault entries take 68 s of wall time of the run.
+`signoff run signoff/ota.toml -v` at 8712494 took 666 s of wall time and 81.4 core-minutes (4787.2 s user and 96.4 s system on 8 cores). Run in turn with it on the same machine, the configuration of 1cf50f0 (the rows and faults of build order step 7, on the same benches) took 367 s and 42.6 core-minutes (2502.4 s user and 55.2 s system). Both were timed as whole processes, one run each. The 10 nA and common-mode rows therefore add 38.8 core-minutes, and the ota run is now 2.7 times the ota budget of 30 core-minutes in the design review table (R6), a miss.
+
+Most of the addition is the Monte Carlo of offset_sigma_10n, 1800 more operating points of the extracted netlist, like the 1800 of offset_sigma. The extracted netlist holds 1645 resistors, and an operating point of it takes about 1.34 s of CPU against 0.62 s on the schematic (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 300`, 402.5 s and 186.6 s of user time for 301 runs, at build order step 6). Each such run spends about 960 Newton iterations, nearly all in gmin stepping, and without the offset bench's servo the same operating point takes 268. The other new rows add 360 runs of the ac, swing and supply benches at 10 nA and 90 runs of the cmr bench, each two DC sweeps. The six fault entries take 68 s of wall time of the run.
+
+Two ways to cut the cost were tried on one run folder and not adopted in this step. ngspice's KLU solver (`options = "klu"` under [spice]) cut 81 runs of the offset bench from 81.9 s to 62.3 s of CPU with the printed offsets and sigmas equal within 0.4 uV (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 40`, 40 samples at each bias and the nominal run). With KLU, `noopiter gminsteps=5` cut one operating point from 961 to 416 iterations and from 0.66 s to 0.42 s, with the offset 0.8 uV away.
