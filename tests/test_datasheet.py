@@ -12,6 +12,7 @@ from rocksalt.views import datasheet
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
 CONFIG = CASES / "config.toml"
+CONFIG_10N = CASES / "config_10n.toml"
 LEF = ROOT / "views" / "lef" / "ota.lef"
 GDS = ROOT / "build" / "gds" / "ota.gds"
 DC_CONDITIONS = [("tt", -40, 3.3), ("tt", 27, 3.3), ("tt", 125, 3.3)]
@@ -61,9 +62,9 @@ def make_run(tmp_path, table="table.md", values="values.csv"):
     return run
 
 
-def generate(run, tmp_path):
+def generate(run, tmp_path, config=CONFIG):
     out = tmp_path / "doc" / "ota_datasheet.md"
-    return datasheet.main(["--run", str(run), "--commit", "abc1234", "--config", str(CONFIG),
+    return datasheet.main(["--run", str(run), "--commit", "abc1234", "--config", str(config),
                            "--lef", str(LEF), "--gds", str(GDS), "--out", str(out)]), out
 
 
@@ -208,3 +209,84 @@ def test_missing_sweep_fails_naming_its_folder(tmp_path, capsys):
     shutil.rmtree(run / "spec" / "ac" / folder_name("ff", 125, 3.6))
     line = failure(capsys, run, tmp_path)
     assert str(run / "spec" / "ac") in line and "ff, 125 C, 3.6 V" in line
+
+
+# PLACES WITH A BIAS
+
+def section_cells(text, name):
+    """Cells of the 10 nA and common-mode table's lines for a row, one list a bias."""
+    section = text.split("## At 10 nA and over the input common mode", 1)[1].split("\n## ", 1)[0]
+    return [[cell.strip() for cell in line.strip("|").split("|")]
+            for line in section.splitlines() if line.startswith(f"| {name} |")]
+
+
+def performance_cells(text, name):
+    found = [cells for cells in ([cell.strip() for cell in line.strip("|").split("|")]
+                                 for line in text.splitlines() if line.startswith(f"| {name} |")) if len(cells) == 9]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def reordered(run, names):
+    """values.csv with each named row's lines in reverse order, the other lines where they were."""
+    path = run / "spec" / "values.csv"
+    lines = path.read_text().splitlines()
+    for name in names:
+        indices = [index for index, line in enumerate(lines) if line.startswith(f"{name},")]
+        for index, line in zip(indices, [lines[index] for index in reversed(indices)]):
+            lines[index] = line
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_place_with_ib_is_read():
+    values = datasheet.read_values(CASES / "values_10n.csv")
+    assert values["gain_db_10n"][0].place == datasheet.Place("ff", 125.0, 2.2, 10e-9)
+    assert values["gain_db"][0].place == datasheet.Place("tt", -40.0, 3.3)
+    assert datasheet.condition("tt ib=0.1u temp=27 vdd=3.3").ib == datasheet.condition("tt ib=100n temp=27 vdd=3.3").ib
+    assert datasheet.value_where(values["offset_sigma_10n"][1]) == "ss, -40 C, 3.6 V, 10 nA (sigma of 40 samples)"
+
+
+def test_row_at_two_biases_has_a_typical_at_each(tmp_path):
+    run = make_run(tmp_path, table="table_10n.md", values="values_10n.csv")
+    code, out = generate(run, tmp_path, CONFIG_10N)
+    assert code == 0
+    text = out.read_text()
+    cells = performance_cells(text, "cmr_low")
+    assert cells[2:5] == ["0.5116", "0.5116 (10 nA), 0.641 (100 nA)", "0.7415"]
+    assert cells[6] == "ss, -40 C, 3.6 V, 100 nA"
+    assert [line[1:5] for line in section_cells(text, "cmr_low")] == [
+        ["10 nA", "at most 1", "0.5116", "0.6239"], ["100 nA", "at most 1", "0.641", "0.7415"]]
+    assert [line[6] for line in section_cells(text, "cmr_high_below_vdd")] == ["every condition"] * 2
+    assert "Gm holds within 10% up to VDD at every condition and bias" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["file_order", "reversed"])
+def test_worst_of_a_10n_row_in_either_order(tmp_path, reverse):
+    run = make_run(tmp_path, table="table_10n.md", values="values_10n.csv")
+    if reverse:
+        reordered(run, ["gain_db_10n", "cmr_low"])
+    code, out = generate(run, tmp_path, CONFIG_10N)
+    assert code == 0
+    text = out.read_text()
+    assert performance_cells(text, "gain_db_10n")[6] == "ff, 125 C, 2.2 V, 10 nA"
+    assert section_cells(text, "gain_db_10n") == [
+        ["gain_db_10n", "10 nA", "at least 40", "71.26", "63.13", "dB", "ff, 125 C, 2.2 V"]]
+    assert section_cells(text, "cmr_low")[0][4:] == ["0.6239", "V", "ss, -40 C, 3.6 V"]
+
+
+@pytest.mark.parametrize("values, words", [
+    ("values_garbled_ib.csv", "line 3: gain_db_10n at 'tt ib=10x temp=27 vdd=3.3': ib=10x is not a current"),
+    ("values_twice_at_place.csv", "line 4: cmr_low has a second value at 'tt ib=10n temp=27.0 vdd=3.3', "
+                                  "the first is on line 2"),
+])
+def test_garbled_ib_in_values_fails_naming_the_place(tmp_path, capsys, values, words):
+    run = make_run(tmp_path, table="table_10n.md", values=values)
+    line = failure(capsys, run, tmp_path)
+    assert str(run / "spec" / "values.csv") in line and words in line
+
+
+def test_garbled_ib_in_table_fails_naming_the_place(tmp_path, capsys):
+    run = make_run(tmp_path, table="table_garbled_ib.md", values="values_10n.csv")
+    line = failure(capsys, run, tmp_path)
+    assert str(run / "spec" / "table.md") in line
+    assert "line 3: Where at 'ff ib=ten temp=125 vdd=2.2': ib=ten is not a current" in line

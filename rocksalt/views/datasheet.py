@@ -19,9 +19,12 @@ TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
 AC_FILE = "ota_ac_sweep.txt"
 AC_COLUMNS = ("frequency", "diff_db", "supply_db")
-TYPICAL = ("tt", 27.0, 3.3)
+CURRENT_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 DC_TEMPS_C = (-40.0, 27.0, 125.0)
 IB_RANGE_NA = (10, 100)
+LOW_BIAS_SUFFIX = "_10n"
+LOW_BIAS = 10e-9
+COMMON_MODE_ROWS = ("cmr_low", "cmr_high_below_vdd")
 PNG_LIMIT_BYTES = 200_000
 TABLE_TOLERANCE = 1e-4  # the table prints five significant digits
 
@@ -52,6 +55,24 @@ class DatasheetError(Exception):
     pass
 
 
+class PlaceError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Place:
+    corner: str
+    temp: float
+    vdd: float
+    ib: float | None = None  # amperes, None at the bench's own bias
+
+    def at_bias(self, ib):
+        return Place(self.corner, self.temp, self.vdd, ib)
+
+
+TYPICAL = Place("tt", 27.0, 3.3)
+
+
 @dataclass(frozen=True)
 class TableRow:
     about: str
@@ -63,6 +84,7 @@ class TableRow:
     greatest: float | None
     status: str
     line: int
+    place: Place | None = None
 
 
 @dataclass(frozen=True)
@@ -71,6 +93,7 @@ class Value:
     value: float
     unit: str
     netlist: str
+    place: Place | None = None
 
 
 @dataclass(frozen=True)
@@ -85,11 +108,25 @@ class Row:
         return bool(self.values)
 
     @property
+    def biases(self):
+        return sorted({value.place.ib for value in self.values if value.place is not None},
+                      key=lambda ib: -1.0 if ib is None else ib)
+
+    @property
+    def typicals(self):
+        """{bias: the value at tt, 27 C, 3.3 V and that bias}, or {None: the row's only value} if it has no place."""
+        if len(self.values) == 1 and self.values[0].place is None:
+            return {None: self.values[0]}
+        found = {}
+        for ib in self.biases:
+            wanted = TYPICAL.at_bias(ib)
+            found[ib] = next((value for value in self.values if value.place == wanted), None)
+        return found
+
+    @property
     def typical(self):
-        if len(self.values) == 1 and condition(self.values[0].where) is None:
-            return self.values[0]
-        found = [value for value in self.values if same_condition(condition(value.where), TYPICAL)]
-        return found[0] if len(found) == 1 else None
+        typicals = self.typicals
+        return next(iter(typicals.values())) if len(typicals) == 1 else None
 
 
 @dataclass(frozen=True)
@@ -111,17 +148,54 @@ class Macro:
 
 # READING
 
-def condition(where):
-    """(corner, temp, vdd) of 'ss temp=-40 vdd=2.2' with anything after a comma, or None."""
-    found = re.fullmatch(r"(\w+) temp=(-?[\d.]+) vdd=([\d.]+)(?:, .*)?", where.strip())
+def current(text):
+    """Amperes of a bias written as signoff writes it (10n, 100n, 1u)."""
+    found = re.fullmatch(r"(\d+(?:\.\d*)?(?:e-?\d+)?)([fpnum]?)", text.strip().lower())
     if not found:
+        raise PlaceError(f"ib={text} is not a current such as 10n")
+    amperes = float(found.group(1)) * CURRENT_SCALES[found.group(2)]
+    if not amperes > 0:
+        raise PlaceError(f"ib={text} is not above zero")
+    return float(f"{amperes:.9g}")
+
+
+def condition(where):
+    """Place of 'ss ib=10n temp=-40 vdd=2.2' with anything after a comma, or None where it names no place.
+
+    Text that sets temp=, vdd= or ib= must be a whole place, so that a garbled one is never read as a
+    figure without a condition."""
+    head = where.split(",", 1)[0].strip()
+    if not re.search(r"\b(temp|vdd|ib)=", head):
         return None
-    return found.group(1), float(found.group(2)), float(found.group(3))
+    found = re.fullmatch(r"(\w+)(?: ib=(\S*))? temp=(\S+) vdd=(\S+)", head)
+    if not found:
+        raise PlaceError(f"{head!r} is not a place such as 'tt ib=10n temp=27 vdd=3.3'")
+    corner, ib, temp, vdd = found.groups()
+    try:
+        temp_c, volts = float(temp), float(vdd)
+    except ValueError:
+        raise PlaceError(f"{head!r} has no number for its temp or vdd") from None
+    if not (math.isfinite(temp_c) and math.isfinite(volts)):
+        raise PlaceError(f"{head!r} has no number for its temp or vdd")
+    return Place(corner, temp_c, volts, None if ib is None else current(ib))
 
 
-def same_condition(first, second):
-    return (first is not None and second is not None and first[0] == second[0]
-            and math.isclose(first[1], second[1]) and math.isclose(first[2], second[2]))
+def place_of(where, path, line, name):
+    try:
+        return condition(where)
+    except PlaceError as error:
+        raise DatasheetError(f"{path}, line {line}: {name} at {where!r}: {error}") from None
+
+
+def signoff_place(place):
+    """The place in signoff's own words, as values.csv writes it."""
+    bias = "" if place.ib is None else f" ib={bias_text(place.ib, spice=True)}"
+    return f"{place.corner}{bias} temp={place.temp:g} vdd={place.vdd:g}"
+
+
+def bias_text(ib, spice=False):
+    nanoamperes = f"{ib * 1e9:.6g}"
+    return f"{nanoamperes}n" if spice else f"{nanoamperes} nA"
 
 
 def table_cells(line):
@@ -166,7 +240,8 @@ def read_table(path):
             raise DatasheetError(f"{path}, line {index}: a row needs its Row and Status")
         rows.append(TableRow(about=about, limit=limit, worst=number(worst, path, index, "Worst"), unit=unit,
                              where=where, least=number(least, path, index, "Least"),
-                             greatest=number(greatest, path, index, "Greatest"), status=status, line=index))
+                             greatest=number(greatest, path, index, "Greatest"), status=status, line=index,
+                             place=place_of(where, path, index, "Where") if where else None))
     if not rows:
         raise DatasheetError(f"{path}: the table holds no rows")
     return rows
@@ -182,6 +257,7 @@ def read_values(path):
         if header is None or tuple(header) != VALUES_COLUMNS:
             raise DatasheetError(f"{path}, line 1: not the header {','.join(VALUES_COLUMNS)}")
         found = {}
+        seen = {}
         for fields in reader:
             line = reader.line_num
             if not fields:
@@ -194,7 +270,15 @@ def read_values(path):
             value = number(text, path, line, "value")
             if value is None:
                 raise DatasheetError(f"{path}, line {line}: the value of {name} is empty")
-            found.setdefault(name, []).append(Value(where=where, value=value, unit=unit, netlist=netlist))
+            place = place_of(where, path, line, name)
+
+            key = (name, where.strip() if place is None else place)
+            if key in seen:
+                raise DatasheetError(f"{path}, line {line}: {name} has a second value at {where!r}, "
+                                     f"the first is on line {seen[key]}")
+            seen[key] = line
+            found.setdefault(name, []).append(Value(where=where, value=value, unit=unit, netlist=netlist,
+                                                    place=place))
     if not found:
         raise DatasheetError(f"{path}: the values file holds no values")
     return found
@@ -259,11 +343,50 @@ def check_row(row, table_path, values_path):
                              f"({table_path}, line {entry.line})")
     figures = [value.value for value in row.values]
     for side, mine, theirs in (("least", min(figures), entry.least), ("greatest", max(figures), entry.greatest)):
-        if not math.isclose(mine, theirs, rel_tol=TABLE_TOLERANCE, abs_tol=1e-12):
+        if not close(mine, theirs):
             raise DatasheetError(f"{values_path}: the {side} value of {row.name} is {mine:.5g}, the table's is "
                                  f"{theirs:.5g} ({table_path}, line {entry.line})")
-    if row.typical is None:
-        raise DatasheetError(f"{values_path}: {row.name} has no single value at tt temp=27 vdd=3.3")
+    if not row.typicals:
+        raise DatasheetError(f"{values_path}: {row.name} has no value at {signoff_place(TYPICAL)}")
+    for ib, typical in row.typicals.items():
+        if typical is None:
+            raise DatasheetError(f"{values_path}: {row.name} has no value at {signoff_place(TYPICAL.at_bias(ib))}")
+
+    at_worst = [value for value in row.values
+                if (value.place == entry.place if entry.place else value.where.strip() == entry.where)]
+    if len(at_worst) != 1 or not close(at_worst[0].value, entry.worst):
+        raise DatasheetError(f"{values_path}: {row.name} has no value of {figure_text(entry.worst)} at "
+                             f"{entry.where!r}, the table's worst ({table_path}, line {entry.line})")
+
+
+def close(mine, theirs):
+    return theirs is not None and math.isclose(mine, theirs, rel_tol=TABLE_TOLERANCE, abs_tol=1e-12)
+
+
+def limit_sides(entry, table_path):
+    """[('least' or 'most', bound)] of a limit such as 'at least 0.8696, at most 1.15'."""
+    sides = []
+    for part in entry.limit.split(","):
+        found = re.fullmatch(r"at (least|most) (\S+)", part.strip())
+        bound = number(found.group(2), table_path, entry.line, "the limit") if found else None
+        if bound is None:
+            raise DatasheetError(f"{table_path}, line {entry.line}: limit {entry.limit!r} is not "
+                                 "'at least X', 'at most Y' or both")
+        sides.append((found.group(1), bound))
+    return sides
+
+
+def place_order(value):
+    place = value.place
+    return ("", 0.0, 0.0, 0.0) if place is None else (place.corner, place.temp, place.vdd, place.ib or 0.0)
+
+
+def worst_of(values, sides):
+    """The value nearest its limit, taken in place order so that the file's order never decides a tie."""
+    def margin(value):
+        return min(value.value - bound if side == "least" else bound - value.value for side, bound in sides)
+
+    return min(sorted(values, key=place_order), key=margin)
 
 
 def read_lef(path):
@@ -296,17 +419,24 @@ def read_lef(path):
 
 
 def run_folder(run, bench, wanted):
-    """The run folder of bench at (corner, temp, vdd), named as signoff names them."""
+    """The run folder of bench at a place, named as signoff names them (tt_ib_10n_temp_27.0_vdd_3.3)."""
     bench_folder = Path(run) / "spec" / bench
     for folder in sorted(bench_folder.glob("*_temp_*_vdd_*")):
-        found = re.fullmatch(r"(\w+?)_temp_(-?[\d.]+)_vdd_([\d.]+)", folder.name)
-        if found and same_condition((found.group(1), float(found.group(2)), float(found.group(3))), wanted):
+        found = re.fullmatch(r"(\w+?)(?:_ib_([^_]+))?_temp_(-?[\d.]+)_vdd_([\d.]+)", folder.name)
+        if not found:
+            continue
+        corner, ib, temp, vdd = found.groups()
+        try:
+            place = Place(corner, float(temp), float(vdd), None if ib is None else current(ib))
+        except (ValueError, PlaceError):
+            raise DatasheetError(f"{folder}: not a run folder's name") from None
+        if place == wanted:
             return folder
     raise DatasheetError(f"{bench_folder}: no run folder at {where_text(wanted)}")
 
 
 def read_dc(run, temp_c):
-    folder = run_folder(run, "dc", (TYPICAL[0], temp_c, TYPICAL[2]))
+    folder = run_folder(run, "dc", Place(TYPICAL.corner, temp_c, TYPICAL.vdd))
     try:
         vdiff, current = dc_fit.read_sweep(folder / dc_fit.SWEEP_FILE)
         _, ib = dc_fit.read_gm(folder / dc_fit.GM_FILE)
@@ -427,15 +557,24 @@ def falling_through(rows, level_db):
 # WRITING
 
 def where_text(value):
-    """'ss temp=-40 vdd=2.2, sigma of 40 samples' in the datasheet's words."""
-    if isinstance(value, tuple):
-        corner, temp_c, vdd = value
-        return f"{corner}, {temp_c:g} C, {vdd:g} V"
+    """'ss ib=10n temp=-40 vdd=2.2, sigma of 40 samples' in the datasheet's words."""
+    if isinstance(value, Place):
+        bias = "" if value.ib is None else f", {bias_text(value.ib)}"
+        return f"{value.corner}, {value.temp:g} C, {value.vdd:g} V{bias}"
     found = condition(value)
     if found is None:
         return value
     rest = value.split(",", 1)[1].strip() if "," in value else ""
     return where_text(found) + (f" ({rest})" if rest else "")
+
+
+def value_where(value, bias=True):
+    """Where a value was taken, in the datasheet's words, with or without its bias."""
+    if value.place is None:
+        return value.where
+    place = value.place if bias else value.place.at_bias(None)
+    rest = value.where.split(",", 1)[1].strip() if "," in value.where else ""
+    return where_text(place) + (f" ({rest})" if rest else "")
 
 
 def listing(items):
@@ -453,13 +592,21 @@ def rows_table(rows):
     for row in rows:
         entry = row.table
         if row.measured:
-            typical = figure_text(row.typical.value)
+            typical = typical_text(row)
             worst = where_text(entry.where)
         else:
             typical, worst = "", ""
         lines.append(f"| {row.name} | {entry.limit} | {figure_text(entry.least)} | {typical} | "
                      f"{figure_text(entry.greatest)} | {entry.unit} | {worst} | {len(row.values)} | {entry.status} |")
     return lines
+
+
+def typical_text(row):
+    typicals = row.typicals
+    if len(typicals) == 1:
+        return figure_text(next(iter(typicals.values())).value)
+    return ", ".join(f"{figure_text(value.value)} ({bias_text(ib) if ib is not None else 'bench bias'})"
+                     for ib, value in typicals.items())
 
 
 def pin_side(pin, macro):
@@ -482,8 +629,7 @@ def pins_table(macro):
 
 
 def conditions_of(rows):
-    found = [condition(value.where) for row in rows for value in row.values]
-    return [entry for entry in found if entry is not None]
+    return [value.place for row in rows for value in row.values if value.place is not None]
 
 
 def by_name(rows, name, path):
@@ -509,6 +655,7 @@ class Sheet:
     ac_typical: np.ndarray
     ac_sweeps: dict
     dc_curves: dict
+    low_bias: list
 
 
 def read_inputs(run, config, lef):
@@ -524,23 +671,94 @@ def read_inputs(run, config, lef):
     for name in ("gain_db", "psrr_db", "area", "swing"):
         if not by_name(rows, name, table_path).measured:
             raise DatasheetError(f"{table_path}: {name} is not measured")
-    worst = {name: condition(by_name(rows, name, table_path).table.where) for name in ("gain_db", "psrr_db")}
+    worst = {name: by_name(rows, name, table_path).table.place for name in ("gain_db", "psrr_db")}
     if None in worst.values():
         raise DatasheetError(f"{table_path}: gain_db and psrr_db need a worst condition")
     ac_typical = read_ac(run, TYPICAL)
     ac_sweeps = {panel: {where_text(TYPICAL): ac_typical, where_text(worst[name]): read_ac(run, worst[name])}
                  for panel, name in (("gain", "gain_db"), ("psrr", "psrr_db"))}
     dc_curves = {temp_c: read_dc(run, temp_c) for temp_c in DC_TEMPS_C}
-    return Sheet(rows=rows, macro=macro, run=run, ac_typical=ac_typical, ac_sweeps=ac_sweeps, dc_curves=dc_curves)
+    return Sheet(rows=rows, macro=macro, run=run, ac_typical=ac_typical, ac_sweeps=ac_sweeps, dc_curves=dc_curves,
+                 low_bias=low_bias_lines(rows, table_path))
+
+
+def low_bias_lines(rows, table_path):
+    """Lines of the 10 nA and common-mode table, one a row and bias: (row, bias, typical figure, worst value,
+    whether every value at that bias equals the worst)."""
+    named = {row.name: row for row in rows}
+    chosen = [row for row in rows if row.name.endswith(LOW_BIAS_SUFFIX)]
+    chosen += [named[name] for name in COMMON_MODE_ROWS if name in named]
+    lines = []
+    for row in chosen:
+        entry = row.table
+        if not row.measured:
+            raise DatasheetError(f"{table_path}, line {entry.line}: {row.name} is not measured")
+        if any(value.place is None or value.place.ib is None for value in row.values):
+            raise DatasheetError(f"{table_path}, line {entry.line}: {row.name} has values that name no ib")
+        if row.name.endswith(LOW_BIAS_SUFFIX) and row.biases != [LOW_BIAS]:
+            raise DatasheetError(f"{table_path}, line {entry.line}: {row.name} is not run at ib=10n alone")
+        sides = limit_sides(entry, table_path)
+        overall = worst_of(row.values, sides).value
+        if not close(overall, entry.worst):
+            raise DatasheetError(f"{table_path}, line {entry.line}: the worst of {row.name} is {overall:.5g}, "
+                                 f"the table's is {figure_text(entry.worst)}")
+        for ib, typical in row.typicals.items():
+            values = [value for value in row.values if value.place.ib == ib]
+            worst = worst_of(values, sides)
+            named_worst = [value for value in values if value.place == entry.place and close(value.value, worst.value)]
+            worst = named_worst[0] if named_worst else worst
+            same = all(close(value.value, worst.value) for value in values)
+            lines.append((row, ib, typical.value, worst, same))
+    return lines
+
+
+def low_bias_section(rows, lines, table_path):
+    if not lines:
+        return []
+    names = {row.name for row, *_ in lines}
+    low_rows = [name for name in dict.fromkeys(row.name for row, *_ in lines) if name.endswith(LOW_BIAS_SUFFIX)]
+    repeated = [name.removesuffix(LOW_BIAS_SUFFIX) for name in low_rows
+                if name.removesuffix(LOW_BIAS_SUFFIX) in {row.name for row in rows}]
+    text = ["## At 10 nA and over the input common mode", ""]
+    if low_rows:
+        sentence = f"The rows {listing(low_rows)} run at Ib = 10 nA, the bottom of the bias range"
+        text += [sentence + (f", and repeat {listing(repeated)}." if repeated else "."), ""]
+    text += ["| Row | Ib | Limit | Typical | Worst | Unit | Worst at |", "|---|---|---|---|---|---|---|"]
+    for row, ib, typical, worst, same in lines:
+        where = "every condition" if same else value_where(worst, bias=False)
+        text.append(f"| {row.name} | {bias_text(ib)} | {row.table.limit} | {figure_text(typical)} | "
+                    f"{figure_text(worst.value)} | {row.table.unit} | {where} |")
+    text.append("")
+
+    if all(name in names for name in COMMON_MODE_ROWS):
+        low, high = (next(row for row, *_ in lines if row.name == name) for name in COMMON_MODE_ROWS)
+        text += common_mode_sentences(low, high)
+    elif any(name in names for name in COMMON_MODE_ROWS):
+        raise DatasheetError(f"{table_path}: the common-mode rows need both {' and '.join(COMMON_MODE_ROWS)}")
+    return text
+
+
+def common_mode_sentences(low, high):
+    unit = low.table.unit
+    typical = [f"{figure_text(value.value)} {unit} at {bias_text(ib)}" for ib, value in low.typicals.items()]
+    sentences = ("The input common-mode range is where Gm stays within 10% of its value with the inputs at "
+                 f"VDD/2. At tt, 27 C, 3.3 V its low end is {listing(typical)}.")
+    if all(value.value == 0 for value in high.values):
+        sentences += (" Gm holds within 10% up to VDD at every condition and bias, so cmr_high_below_vdd is "
+                      f"0 {high.table.unit} throughout.")
+    else:
+        sentences += (f" Its top comes as much as {figure_text(high.table.worst)} {high.table.unit} below VDD, "
+                      f"at {where_text(high.table.where)}.")
+    return [sentences, ""]
 
 
 def page(sheet, pictures, sources, commit, command, netlist_text, note):
     rows, macro = sheet.rows, sheet.macro
     named = {row.name: row for row in rows}
     conditions = conditions_of(rows)
-    corners = list(dict.fromkeys(entry[0] for entry in conditions))
-    temps = sorted({entry[1] for entry in conditions})
-    vdds = sorted({entry[2] for entry in conditions})
+    corners = list(dict.fromkeys(entry.corner for entry in conditions))
+    temps = sorted({entry.temp for entry in conditions})
+    vdds = sorted({entry.vdd for entry in conditions})
     corner_hz = falling_through(sheet.ac_typical, sheet.ac_typical[0, 1] - 3)
     crossing = falling_through(sheet.ac_typical, 0.0)
     if corner_hz is None or crossing is None:
@@ -589,14 +807,16 @@ def page(sheet, pictures, sources, commit, command, netlist_text, note):
         f"| Process corners | {', '.join(corners)} |",
         "",
         f"Most rows run at every corner and at each combination of {listing(temps)} C with {listing(vdds)} V, "
-        "and the Conditions column of the tables below counts them. The benches feed Ib = 100 nA into "
-        "IBIAS from a source returning to VSS and hold the inputs (and, where stated, the output) at VDD/2. "
-        "gm_ratio compares Gm/Ib at 10 nA with that at 100 nA, which covers the bias range.",
+        "and the Conditions column of the tables below counts them. The benches feed Ib into IBIAS from a "
+        "source returning to VSS and hold the inputs (and, where stated, the output) at VDD/2. Ib is 100 nA "
+        "wherever a row's conditions name no bias. gm_ratio compares Gm/Ib at 10 nA with that at 100 nA, "
+        "which covers the bias range.",
         "",
         "## Performance",
         "",
-        "Typical is tt, 27 C, 3.3 V. Least and greatest are taken over every condition the row runs at, "
-        "and the worst condition is the one that sets the row's margin.",
+        "Typical is tt, 27 C, 3.3 V at the row's own bias, and a row run at two biases has a typical at "
+        "each. Least and greatest are taken over every condition the row runs at, and the worst condition "
+        "is the one that sets the row's margin.",
         "",
         *rows_table([row for row in rows if not row.stretch]),
         "",
@@ -611,6 +831,7 @@ def page(sheet, pictures, sources, commit, command, netlist_text, note):
     ]
     if unmeasured:
         lines += [f"The run did not measure {listing(unmeasured)}.", ""]
+    lines += low_bias_section(rows, sheet.low_bias, relative(sheet.run / "spec" / "table.md"))
     lines += [
         "## DC transfer",
         "",
