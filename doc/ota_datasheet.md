@@ -30,11 +30,11 @@ The layout is 237.64 um x 57 um by the LEF. The area row gives 13545 um2 (at mos
 | Ib into IBIAS | 10 nA to 100 nA |
 | Process corners | tt, ss, ff, sf, fs |
 
-Most rows run at every corner and at each combination of -40, 27 and 125 C with 2.2, 3.3 and 3.6 V, and the Conditions column of the tables below counts them. The benches feed Ib = 100 nA into IBIAS from a source returning to VSS and hold the inputs (and, where stated, the output) at VDD/2. gm_ratio compares Gm/Ib at 10 nA with that at 100 nA, which covers the bias range.
+Most rows run at every corner and at each combination of -40, 27 and 125 C with 2.2, 3.3 and 3.6 V, and the Conditions column of the tables below counts them. The benches feed Ib into IBIAS from a source returning to VSS and hold the inputs (and, where stated, the output) at VDD/2. Ib is 100 nA wherever a row's conditions name no bias. gm_ratio compares Gm/Ib at 10 nA with that at 100 nA, which covers the bias range.
 
 ## Performance
 
-Typical is tt, 27 C, 3.3 V. Least and greatest are taken over every condition the row runs at, and the worst condition is the one that sets the row's margin.
+Typical is tt, 27 C, 3.3 V at the row's own bias, and a row run at two biases has a typical at each. Least and greatest are taken over every condition the row runs at, and the worst condition is the one that sets the row's margin.
 
 | Row | Limit | Least | Typical | Greatest | Unit | Worst at | Conditions | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -47,6 +47,12 @@ Typical is tt, 27 C, 3.3 V. Least and greatest are taken over every condition th
 | area | at most 20000 | 13545 | 13545 | 13545 | um2 | the bounding box of ota | 1 | met |
 | gm_agreement | at most 5 | 0.3115 | 0.4436 | 0.6653 | % | ss, -40 C, 2.2 V | 45 | met |
 | model_tracking | at most 5 | 0.26452 | 0.32727 | 0.45445 | % | tt, -40 C, 2.2 V | 9 | met |
+| gain_db_10n | at least 40 | 63.13 | 71.26 | 71.369 | dB | ff, 125 C, 2.2 V, 10 nA | 45 | met |
+| swing_10n | at least 0.9 | 0.96701 | 1.0001 | 1.0005 |  | ff, 125 C, 3.6 V, 10 nA | 45 | met |
+| supply_current_10n | at most 2.3 | 2.0009 | 2.0062 | 2.044 |  | ff, 125 C, 3.6 V, 10 nA | 45 | met |
+| offset_sigma_10n | at most 6 | 1.878 | 1.8898 | 1.8984 | mV | ss, -40 C, 3.6 V, 10 nA (sigma of 40 samples) | 45 | met |
+| cmr_low | at most 1 | 0.3451 | 0.5116 (10 nA), 0.641 (100 nA) | 0.7415 | V | ss, -40 C, 3.6 V, 100 nA | 90 | met |
+| cmr_high_below_vdd | at most 0.1 | 0 | 0 (10 nA), 0 (100 nA) | 0 | V | tt, -40 C, 2.2 V, 10 nA | 90 | met |
 
 Stretch rows gate nothing, and a limit of at least 0 only records the figure.
 
@@ -71,9 +77,32 @@ The rows measure:
 - model_tracking: largest difference between the Verilog-A model and the extracted netlist over the DC sweep, as a share of Ib
 - gain_stretch_db: open-loop voltage gain at 1 Hz, Ib = 100 nA
 - psrr_db: differential gain over gain from VDD, at 1 kHz, Ib = 100 nA
+- gain_db_10n: open-loop voltage gain at 1 Hz, Ib = 10 nA, inputs and output at VDD/2, 1 pF load
+- swing_10n: least |Iout|/Ib at Ib = 10 nA with the input overdriven by 300 mV either way, Vout swept from 0.25 V to VDD - 0.25 V
+- supply_current_10n: current drawn from VDD divided by Ib at Ib = 10 nA; the greater of balanced and overdriven input
+- offset_sigma_10n: input offset with device mismatch, Ib = 10 nA, inputs and output at VDD/2
+- cmr_low: lowest input common mode with Gm within 10% of its value at VDD/2, output held at VDD/2
+- cmr_high_below_vdd: VDD less the highest input common mode with Gm within 10% of its value at VDD/2, output held at VDD/2
 - tail_headroom: the tail's output CS, the pair's common source, at Ib = 100 nA with inputs and output at VDD/2
 - noise_10hz: noise referred to the input at 10 Hz, Ib = 100 nA, unity-gain DC servo
 - noise_1khz: noise referred to the input at 1 kHz, Ib = 100 nA, unity-gain DC servo
+
+## At 10 nA and over the input common mode
+
+The rows gain_db_10n, swing_10n, supply_current_10n and offset_sigma_10n run at Ib = 10 nA, the bottom of the bias range, and repeat gain_db, swing, supply_current and offset_sigma.
+
+| Row | Ib | Limit | Typical | Worst | Unit | Worst at |
+|---|---|---|---|---|---|---|
+| gain_db_10n | 10 nA | at least 40 | 71.26 | 63.13 | dB | ff, 125 C, 2.2 V |
+| swing_10n | 10 nA | at least 0.9 | 1.0001 | 0.96701 |  | ff, 125 C, 3.6 V |
+| supply_current_10n | 10 nA | at most 2.3 | 2.0062 | 2.044 |  | ff, 125 C, 3.6 V |
+| offset_sigma_10n | 10 nA | at most 6 | 1.8898 | 1.8984 | mV | ss, -40 C, 3.6 V (sigma of 40 samples) |
+| cmr_low | 10 nA | at most 1 | 0.5116 | 0.6239 | V | ss, -40 C, 3.6 V |
+| cmr_low | 100 nA | at most 1 | 0.641 | 0.7415 | V | ss, -40 C, 3.6 V |
+| cmr_high_below_vdd | 10 nA | at most 0.1 | 0 | 0 | V | every condition |
+| cmr_high_below_vdd | 100 nA | at most 0.1 | 0 | 0 | V | every condition |
+
+The input common-mode range is where Gm stays within 10% of its value with the inputs at VDD/2. At tt, 27 C, 3.3 V its low end is 0.5116 V at 10 nA and 0.641 V at 100 nA. Gm holds within 10% up to VDD at every condition and bias, so cmr_high_below_vdd is 0 V throughout.
 
 ## DC transfer
 
@@ -89,4 +118,4 @@ The ac bench sweeps from 0.1 Hz to 1 MHz, 10 points a decade, with 1 pF on the o
 
 ## Sign-off run
 
-The figures come from `signoff run signoff/ota.toml -v` at commit 662bc9f, read from build/signoff/ota. Every figure is from the netlist extracted from the layout with RC parasitics. `make datasheet` repeats the run and rewrites this page.
+The figures come from `signoff run signoff/ota.toml -v` at commit 44a5829, read from build/signoff/ota. Every figure is from the netlist extracted from the layout with RC parasitics. `make datasheet` repeats the run and rewrites this page.
