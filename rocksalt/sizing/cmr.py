@@ -1,12 +1,10 @@
-import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .tanh_kappa import TanhError, read_rows
+from .tanh_kappa import TanhError, environment, environment_number, read_rows
 
 SWEEP_FILE = "ota_cmr_sweep.txt"
 SWEEP_COLUMNS = ("v-sweep", "iout_pos", "iout_neg", "bias")
@@ -40,22 +38,8 @@ class Range:
 
 # READING
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise CmrError(f"{name} is not set")
-    return value
-
-
 def read_vdd():
-    text = environment("SIGNOFF_VDD")
-    try:
-        vdd = float(text)
-    except ValueError:
-        vdd = math.nan
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise CmrError(f"SIGNOFF_VDD is {text!r}, not a supply in V")
-    return vdd
+    return environment_number("SIGNOFF_VDD", "a supply in V", lambda vdd: vdd > 0)
 
 
 def read_sweep(path, vdd):

@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from .physics import thermal_voltage
-from .tanh_kappa import TanhError, crossing, gauss_newton, read_rows, read_table, rising
+from .tanh_kappa import (TanhError, crossing, environment, environment_number, gauss_newton, read_rows,
+                         read_table, rising)
 
 SWEEP_FILE = "ota_dc_sweep.txt"
 SWEEP_COLUMNS = ("v-sweep", "iout")
@@ -86,22 +86,8 @@ class Result:
 
 # READING
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise DcFitError(f"{name} is not set")
-    return value
-
-
 def read_temperature():
-    text = environment("SIGNOFF_TEMP")
-    try:
-        temp_c = float(text)
-    except ValueError:
-        temp_c = math.nan
-    if not (math.isfinite(temp_c) and temp_c > -273.15):
-        raise DcFitError(f"SIGNOFF_TEMP is {text!r}, not a temperature in C")
-    return temp_c
+    return environment_number("SIGNOFF_TEMP", "a temperature in C", lambda temp_c: temp_c > -273.15)
 
 
 def read_sweep(path):

@@ -97,6 +97,25 @@ class Result:
 
 # READING
 
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise TanhError(f"{name} is not set")
+    return value
+
+
+def environment_number(name, meaning, valid):
+    """A number from the environment that valid() accepts; meaning names it in the error."""
+    text = environment(name)
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and valid(value)):
+        raise TanhError(f"{name} is {text!r}, not {meaning}")
+    return value
+
+
 def read_rows(path, columns):
     """Numbers of a wrdata file under the header columns, one row a line."""
     path = Path(path)
