@@ -43,11 +43,9 @@ def read_vdd():
 
 
 def read_sweep(path, vdd):
-    """(Vcm, Gm in S) of the two sweeps, which must run from 0 V to VDD in the bench's steps."""
+    """(Vcm, Gm in S, Ib in A) of the two sweeps, which must run from 0 V to VDD in the bench's steps."""
     try:
         rows = read_rows(path, SWEEP_COLUMNS)
-    except CmrError:
-        raise
     except TanhError as error:
         raise CmrError(str(error)) from None
     count = round(vdd / STEP_V) + 1
