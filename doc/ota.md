@@ -233,4 +233,4 @@ With the gate contacts left out, each Q8 unit's gate is a poly island of its own
 
 Most of the addition is the Monte Carlo of offset_sigma_10n, 1800 more operating points of the extracted netlist, like the 1800 of offset_sigma. The extracted netlist holds 1645 resistors, and an operating point of it takes about 1.34 s of CPU against 0.62 s on the schematic (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 300`, 402.5 s and 186.6 s of user time for 301 runs, at build order step 6). Each such run spends about 960 Newton iterations, nearly all in gmin stepping, and without the offset bench's servo the same operating point takes 268. The other new rows add 360 runs of the ac, swing and supply benches at 10 nA and 90 runs of the cmr bench, each two DC sweeps. The six fault entries take 68 s of wall time of the run.
 
-Two ways to cut the cost were tried on one run folder and not adopted in this step. ngspice's KLU solver (`options = "klu"` under [spice]) cut 81 runs of the offset bench from 81.9 s to 62.3 s of CPU with the printed offsets and sigmas equal within 0.4 uV (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 40`, 40 samples at each bias and the nominal run). With KLU, `noopiter gminsteps=5` cut one operating point from 961 to 416 iterations and from 0.66 s to 0.42 s, with the offset 0.8 uV away.
+Two ways to cut the cost were tried and are not used. ngspice's KLU solver (`options = "klu"` under [spice]) cut 81 runs of the offset bench from 81.9 s to 62.3 s of CPU with the printed offsets and sigmas equal within 0.4 uV (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 40`, 40 samples at each bias and the nominal run). On the whole configuration, though, it found false operating points at -40 C and 3.6 V: a swing of -125.3 at fs, a supply ratio of 154.5 at ff and 1499 at tt with 10 nA, a model error of 3956% at tt, and eight dc sweeps that the tanh fit refused (`signoff run` of a copy of signoff/ota.toml with that option, at d39fbb1). With KLU, `noopiter gminsteps=5` also cut one operating point of the offset bench from 961 to 416 iterations and from 0.66 s to 0.42 s, with the offset 0.8 uV away, but it was not run on the whole configuration.
