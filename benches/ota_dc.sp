@@ -1,5 +1,5 @@
 Wide-range amplifier, output current against the input difference with a tanh fit, and AC Gm at the origin
-.option rshunt=1e15
+.option rshunt=1e15 noopiter
 .param ib=100n
 .csparam ib_a = {ib}
 

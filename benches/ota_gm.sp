@@ -1,5 +1,5 @@
 Wide-range amplifier, transconductance over bias current at 10 nA and 100 nA, output held at VDD/2
-.option rshunt=1e15
+.option rshunt=1e15 noopiter
 
 * Both bias currents are set here, so the bench does not read the ib parameter.
 Vdd vdd 0 {vdd}

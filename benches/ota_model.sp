@@ -1,5 +1,5 @@
 Wide-range amplifier against its tanh model, the dc bench's sweep on both from the same sources
-.option rshunt=1e15
+.option rshunt=1e15 noopiter
 .param ib=100n
 .csparam ib_a = {ib}
 

@@ -1,5 +1,5 @@
 Wide-range amplifier, noise referred to the input at 10 Hz and 1 kHz
-.option rshunt=1e15
+.option rshunt=1e15 noopiter
 .param ib=100n
 
 * The unity-gain DC servo of the ac bench holds the operating point; above

@@ -14,6 +14,7 @@ VDD = 2.2
 VCM = np.round(np.arange(0, 221) * 0.01, 9)
 GM = 1.5e-6
 IB = 100e-9
+LOW_FILE = "ota_cmr_sweep_10n.txt"
 
 
 def ratio_curve(low_slope=0.0, high_slope=0.0, knee=0.5):
@@ -24,13 +25,22 @@ def ratio_curve(low_slope=0.0, high_slope=0.0, knee=0.5):
     return ratio
 
 
-def write_sweep(folder, gm, vcm=VCM, header=SWEEP_COLUMNS, bias=None):
+def write_sweep(folder, gm, vcm=VCM, header=SWEEP_COLUMNS, bias=None, name=cmr.SWEEP_FILE):
     base = 40e-9
     bias = np.full(len(vcm), IB) if bias is None else bias
     lines = [" " + " ".join(header)]
     lines += [f" {v:.12e} {base + g * 0.005:.12e} {base - g * 0.005:.12e} {b:.12e}"
               for v, g, b in zip(vcm, gm, bias)]
-    (folder / cmr.SWEEP_FILE).write_text("\n".join(lines) + "\n")
+    (folder / name).write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def write_both(folder, high=None, low=None):
+    """The bench's two sweeps: 100 nA with a fall below 0.5 V, 10 nA a tenth of its Gm with a fall below 0.3 V."""
+    high = GM * ratio_curve(low_slope=1.0) if high is None else high
+    low = GM / 10 * ratio_curve(low_slope=1.0, knee=0.3) if low is None else low
+    write_sweep(folder, high)
+    write_sweep(folder, low, bias=np.full(len(VCM), IB / 10), name=LOW_FILE)
     return folder
 
 
@@ -171,13 +181,49 @@ def test_sweep_to_another_supply_fails(tmp_path):
         cmr.measure(tmp_path, 3.3)
 
 
-def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path, GM * ratio_curve(low_slope=1.0))
+def test_main_prints_the_figures_of_both_biases(tmp_path, monkeypatch, capsys):
+    write_both(tmp_path)
     code, out, err = run_main(monkeypatch, capsys, tmp_path)
     assert code == 0, err
-    assert "cmr_low_v = 0.4000" in out
-    assert "cmr_high_v = 2.2000" in out
-    assert "cmr_gm_mid_us = 1.50000" in out
+    assert out.splitlines() == [
+        "cmr_gm_mid_us = 1.50000", "cmr_low_v = 0.4000", "cmr_high_v = 2.2000", "cmr_high_below_vdd_v = 0.0000",
+        "cmr_gm_mid_10n_us = 0.15000", "cmr_low_10n_v = 0.2000", "cmr_high_10n_v = 2.2000",
+        "cmr_high_below_vdd_10n_v = 0.0000"]
+
+
+def test_sweeps_of_the_two_biases_swapped_fail(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, GM / 10 * ratio_curve(), bias=np.full(len(VCM), IB / 10))
+    write_sweep(tmp_path, GM * ratio_curve(), name=LOW_FILE)
+    code, out, err = run_main(monkeypatch, capsys, tmp_path)
+    assert code == 1
+    assert "ota_cmr_sweep.txt: the bias column holds 1e-08 A, this sweep is at 1e-07 A" in err
+    assert out == ""
+
+
+@pytest.mark.parametrize("share, passes", [(1 + 0.5e-6, True), (1 + 2e-6, False), (1 - 2e-6, False)])
+def test_bias_column_just_off_its_bias(tmp_path, share, passes):
+    write_sweep(tmp_path, GM * ratio_curve(), bias=np.full(len(VCM), IB * share))
+    if passes:
+        assert cmr.measure(tmp_path, VDD, at_ib=IB).gm_mid == pytest.approx(GM)
+    else:
+        with pytest.raises(CmrError, match="bias column holds"):
+            cmr.measure(tmp_path, VDD, at_ib=IB)
+
+
+def test_main_without_the_10n_sweep_prints_nothing(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, GM * ratio_curve())
+    code, out, err = run_main(monkeypatch, capsys, tmp_path)
+    assert code == 1
+    assert f"{LOW_FILE}" in err and "missing" in err
+    assert out == ""
+
+
+def test_main_with_a_flat_10n_sweep_prints_nothing(tmp_path, monkeypatch, capsys):
+    write_both(tmp_path, low=0.5 * cmr.LEAST_GM_PER_IB * IB / 10 * ratio_curve())
+    code, out, err = run_main(monkeypatch, capsys, tmp_path)
+    assert code == 1
+    assert LOW_FILE in err and "does not amplify" in err
+    assert out == ""
 
 
 @pytest.mark.parametrize("vdd", [None, "2.2V", "-1"])
@@ -208,7 +254,7 @@ def typical():
         return next(iter(printed.values()))
 
     return {
-        "cmr": figures("signoff/ota.toml", "cmr", "--at", "ib=100n"),
+        "cmr": figures("signoff/ota.toml", "cmr"),
         "gm": figures("signoff/ota.toml", "gm"),
         "dc": figures("signoff/ota.toml", "dc"),
         "tail": figures("signoff/arrays.toml", "tail"),
@@ -216,8 +262,10 @@ def typical():
 
 
 def test_gm_at_the_middle_against_the_ac_bench(typical):
-    # The +-5 mV step reads the tanh's slope about 0.15% low.
+    # The +-5 mV step reads the tanh's slope about 0.15% low. Gm/Ib is in 1/V, so
+    # Gm in uS is Gm/Ib times 0.1 at 100 nA and times 0.01 at 10 nA.
     assert typical["cmr"]["cmr_gm_mid_us"] == pytest.approx(typical["gm"]["gm_ib_100n"] * 0.1, rel=0.01)
+    assert typical["cmr"]["cmr_gm_mid_10n_us"] == pytest.approx(typical["gm"]["gm_ib_10n"] * 0.01, rel=0.01)
 
 
 def test_low_end_against_the_tail_knee_and_the_pair(typical):
@@ -274,7 +322,7 @@ def test_layout_without_the_tail_gate_contacts_fails():
     layout.write(str(folder / "ota.gds"))
     (folder / "mutant.toml").write_text(MUTANT_CONFIG)
 
-    done = subprocess.run(["signoff", "sim", "build/test_cmr/mutant.toml", "cmr", *AT, "--at", "ib=100n"],
+    done = subprocess.run(["signoff", "sim", "build/test_cmr/mutant.toml", "cmr", *AT],
                           cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     assert "the block does not amplify" in text, text[-2000:]

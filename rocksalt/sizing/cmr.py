@@ -1,3 +1,4 @@
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,6 +8,8 @@ import numpy as np
 from .tanh_kappa import TanhError, environment, environment_number, read_rows
 
 SWEEP_FILE = "ota_cmr_sweep.txt"
+# Figure tag, sweep file and the bias that its bias column must hold
+BIASES = (("", SWEEP_FILE, 100e-9), ("_10n", "ota_cmr_sweep_10n.txt", 10e-9))
 SWEEP_COLUMNS = ("v-sweep", "iout_pos", "iout_neg", "bias")
 STEP_V = 0.01  # of the bench's dc lines, from 0 V to VDD
 VDIFF_SPAN_V = 0.01  # Vdiff runs from -5 mV in one sweep to +5 mV in the other
@@ -27,12 +30,12 @@ class Range:
     low: float  # V
     high: float  # V
 
-    def lines(self):
+    def lines(self, tag=""):
         return [
-            f"cmr_gm_mid_us = {self.gm_mid * 1e6:.5f}",
-            f"cmr_low_v = {self.low:.4f}",
-            f"cmr_high_v = {self.high:.4f}",
-            f"cmr_high_below_vdd_v = {self.vdd - self.high:.4f}",
+            f"cmr_gm_mid{tag}_us = {self.gm_mid * 1e6:.5f}",
+            f"cmr_low{tag}_v = {self.low:.4f}",
+            f"cmr_high{tag}_v = {self.high:.4f}",
+            f"cmr_high_below_vdd{tag}_v = {self.vdd - self.high:.4f}",
         ]
 
 
@@ -42,8 +45,9 @@ def read_vdd():
     return environment_number("SIGNOFF_VDD", "a supply in V", lambda vdd: vdd > 0)
 
 
-def read_sweep(path, vdd):
-    """(Vcm, Gm in S, Ib in A) of the two sweeps, which must run from 0 V to VDD in the bench's steps."""
+def read_sweep(path, vdd, at_ib=None):
+    """(Vcm, Gm in S, Ib in A) of the two sweeps, which must run from 0 V to VDD in the bench's steps,
+    and at the given bias where one is given."""
     try:
         rows = read_rows(path, SWEEP_COLUMNS)
     except TanhError as error:
@@ -58,6 +62,8 @@ def read_sweep(path, vdd):
     vcm, pos, neg, bias = rows.T
     if not (bias[0] > 0 and np.all(bias == bias[0])):
         raise CmrError(f"{path}: the bias column is not one positive Ib")
+    if at_ib is not None and not math.isclose(bias[0], at_ib, rel_tol=1e-6):
+        raise CmrError(f"{path}: the bias column holds {bias[0]:.4g} A, this sweep is at {at_ib:.4g} A")
     return vcm, (pos - neg) / VDIFF_SPAN_V, float(bias[0])
 
 
@@ -91,24 +97,32 @@ def analyse(vcm, gm, vdd, ib):
     return Range(vdd=vdd, gm_mid=gm_mid, low=0.0 if low is None else low, high=vdd if high is None else high)
 
 
-def measure(folder, vdd):
+def measure(folder, vdd, name=SWEEP_FILE, at_ib=None):
     folder = Path(folder)
     if not folder.is_dir():
         raise CmrError(f"run folder {folder} is missing")
-    vcm, gm, ib = read_sweep(folder / SWEEP_FILE, vdd)
+    vcm, gm, ib = read_sweep(folder / name, vdd, at_ib)
     try:
         return analyse(vcm, gm, vdd, ib)
     except CmrError as error:
-        raise CmrError(f"{folder / SWEEP_FILE}: {error}") from None
+        raise CmrError(f"{folder / name}: {error}") from None
+
+
+def measure_biases(folder, vdd):
+    """Lines of every bias's figures; nothing is printed unless every sweep gives its range."""
+    lines = []
+    for tag, name, bias in BIASES:
+        lines += measure(folder, vdd, name, bias).lines(tag)
+    return lines
 
 
 def main():
     try:
-        result = measure(environment("SIGNOFF_DIR"), read_vdd())
+        lines = measure_biases(environment("SIGNOFF_DIR"), read_vdd())
     except TanhError as error:
         print(f"cmr: error: {error}", file=sys.stderr)
         return 1
-    print("\n".join(result.lines()))
+    print("\n".join(lines))
     return 0
 
 

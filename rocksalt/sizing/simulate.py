@@ -53,3 +53,40 @@ def parse_printed(text, bench):
     if not found:
         raise SimulateError(f"signoff sim {bench} printed no figures")
     return found
+
+
+def sample_runs(config, bench, *extra, root="."):
+    """{run folder name: folder} of an extracted run of bench with samples; extra goes to signoff sim as it is."""
+    if not shutil.which("signoff"):
+        raise SimulateError("signoff is not on PATH")
+    done = subprocess.run(["signoff", "sim", str(config), bench, *extra], cwd=root, capture_output=True, text=True)
+    if done.returncode:
+        raise SimulateError(f"signoff sim {config} {bench} failed: {(done.stdout + done.stderr)[-800:]}")
+    folder = Path(root) / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
+    runs = {path.name: path for path in sorted(folder.glob("*_sample_*"))}
+    if not runs:
+        raise SimulateError(f"signoff sim {config} {bench} left no sample folders in {folder}")
+    return runs
+
+
+def logged(folder, names):
+    """{name: value} of lines 'name = value' in a run's run.log; every name must be there once, as a number."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise SimulateError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        if not equals or name not in names:
+            continue
+        if name in found:
+            raise SimulateError(f"{path}: {name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SimulateError(f"{path}: {name} = {value.strip()!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulateError(f"{path}: no line for {', '.join(missing)}")
+    return found
