@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
 CONFIG = CASES / "config.toml"
 CONFIG_10N = CASES / "config_10n.toml"
+CONFIG_NO_TWIN = CASES / "config_no_twin.toml"
+CONFIG_NO_HIGH = CASES / "config_no_high.toml"
 LEF = ROOT / "views" / "lef" / "ota.lef"
 GDS = ROOT / "build" / "gds" / "ota.gds"
 DC_CONDITIONS = [("tt", -40, 3.3), ("tt", 27, 3.3), ("tt", 125, 3.3)]
@@ -50,11 +52,32 @@ def write_ac(folder, gain_db=69.67, pole_hz=70.0, supply_db=-35.0):
     (folder / datasheet.AC_FILE).write_text("\n".join(lines) + "\n")
 
 
-def make_run(tmp_path, table="table.md", values="values.csv"):
+def patch_rows(path, patch):
+    """Put the patch's lines for each row it holds in place of the file's own lines for that row."""
+    if path.suffix == ".md":
+        key, header = lambda line: datasheet.table_cells(line)[0], 2
+    else:
+        key, header = lambda line: line.split(",", 1)[0], 1
+    replacements = {}
+    for line in (CASES / patch).read_text().splitlines()[header:]:
+        replacements.setdefault(key(line), []).append(line)
+    lines = []
+    for line in path.read_text().splitlines():
+        if key(line) not in replacements:
+            lines.append(line)
+        elif key(line) not in {key(done) for done in lines}:
+            lines += replacements[key(line)]
+    assert set(replacements) <= {key(line) for line in lines}, patch
+    path.write_text("\n".join(lines) + "\n")
+
+
+def make_run(tmp_path, table="table.md", values="values.csv", patches=()):
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     shutil.copy(CASES / table, run / "spec" / "table.md")
     shutil.copy(CASES / values, run / "spec" / "values.csv")
+    for patch in patches:
+        patch_rows(run / "spec" / ("table.md" if patch.endswith(".md") else "values.csv"), patch)
     for condition in DC_CONDITIONS:
         write_dc(run / "spec" / "dc" / folder_name(*condition), condition[1])
     for condition in AC_CONDITIONS:
@@ -68,8 +91,8 @@ def generate(run, tmp_path, config=CONFIG):
                            "--lef", str(LEF), "--gds", str(GDS), "--out", str(out)]), out
 
 
-def failure(capsys, run, tmp_path):
-    code, out = generate(run, tmp_path)
+def failure(capsys, run, tmp_path, config=CONFIG):
+    code, out = generate(run, tmp_path, config)
     captured = capsys.readouterr()
     assert code == 1
     assert not out.exists()
@@ -238,50 +261,122 @@ def reordered(run, names):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_place_with_ib_is_read():
+def test_10n_row_is_read_at_10n_without_ib():
     values = datasheet.read_values(CASES / "values_10n.csv")
     assert values["gain_db_10n"][0].place == datasheet.Place("ff", 125.0, 2.2, 10e-9)
     assert values["gain_db"][0].place == datasheet.Place("tt", -40.0, 3.3)
-    assert datasheet.condition("tt ib=0.1u temp=27 vdd=3.3").ib == datasheet.condition("tt ib=100n temp=27 vdd=3.3").ib
+    assert values["cmr_low"][0].place == datasheet.Place("tt", 27.0, 3.3)
     assert datasheet.value_where(values["offset_sigma_10n"][1]) == "ss, -40 C, 3.6 V, 10 nA (sigma of 40 samples)"
 
 
-def test_row_at_two_biases_has_a_typical_at_each(tmp_path):
+def test_place_with_ib_is_read():
+    named = datasheet.read_values(CASES / "values_named_ib.csv")
+    unnamed = datasheet.read_values(CASES / "values_10n.csv")
+    assert named["gain_db_10n"][0].place == unnamed["gain_db_10n"][1].place
+    assert [value.place.ib for value in named["cmr_low"]] == [10e-9, 10e-9, 100e-9, 100e-9]
+    assert datasheet.condition("tt ib=0.1u temp=27 vdd=3.3").ib == datasheet.condition("tt ib=100n temp=27 vdd=3.3").ib
+
+
+def test_row_at_two_biases_has_a_typical_at_each():
+    values = datasheet.read_values(CASES / "values_named_ib.csv")["cmr_low"]
+    row = datasheet.Row(name="cmr_low", stretch=False, table=None, values=tuple(values))
+    assert datasheet.typical_text(row) == "0.5116 (10 nA), 0.641 (100 nA)"
+
+
+def test_10n_rows_keep_their_bias_on_the_page(tmp_path):
     run = make_run(tmp_path, table="table_10n.md", values="values_10n.csv")
     code, out = generate(run, tmp_path, CONFIG_10N)
     assert code == 0
     text = out.read_text()
-    cells = performance_cells(text, "cmr_low")
-    assert cells[2:5] == ["0.5116", "0.5116 (10 nA), 0.641 (100 nA)", "0.7415"]
-    assert cells[6] == "ss, -40 C, 3.6 V, 100 nA"
-    assert [line[1:5] for line in section_cells(text, "cmr_low")] == [
-        ["10 nA", "at most 1", "0.5116", "0.6239"], ["100 nA", "at most 1", "0.641", "0.7415"]]
-    assert [line[6] for line in section_cells(text, "cmr_high_below_vdd")] == ["every condition"] * 2
-    assert "Gm holds within 10% up to VDD at every condition and bias" in text
+    assert performance_cells(text, "offset_sigma_10n")[6] == "ss, -40 C, 3.6 V, 10 nA (sigma of 40 samples)"
+    assert performance_cells(text, "gain_db")[6] == "ss, -40 C, 2.2 V"
+    assert ("The rows gain_db_10n, swing_10n, supply_current_10n and offset_sigma_10n run at Ib = 10 nA, the bottom "
+            "of the bias range, and repeat gain_db, swing, supply_current and offset_sigma.") in text
+    assert section_cells(text, "swing_10n") == [
+        ["swing_10n", "10 nA", "at least 0.9", "1.0001", "0.96701", "", "ff, 125 C, 3.6 V"]]
+
+
+def test_common_mode_rows_at_both_biases_from_the_split_rows(tmp_path):
+    run = make_run(tmp_path, table="table_10n.md", values="values_10n.csv")
+    code, out = generate(run, tmp_path, CONFIG_10N)
+    assert code == 0
+    text = out.read_text()
+    assert performance_cells(text, "cmr_low")[2:7] == ["0.641", "0.641", "0.7415", "V", "ss, -40 C, 3.6 V"]
+    assert performance_cells(text, "cmr_low_10n")[2:7] == ["0.5116", "0.5116", "0.6239", "V", "ss, -40 C, 3.6 V, 10 nA"]
+    section = text.split("## At 10 nA and over the input common mode", 1)[1]
+    order = [line.split("|")[1].strip() for line in section.splitlines() if line.startswith("| cmr_")]
+    assert order == ["cmr_low_10n", "cmr_low", "cmr_high_below_vdd_10n", "cmr_high_below_vdd"]
+    assert section_cells(text, "cmr_low_10n") == [
+        ["cmr_low_10n", "10 nA", "at most 1", "0.5116", "0.6239", "V", "ss, -40 C, 3.6 V"]]
+    assert section_cells(text, "cmr_low") == [
+        ["cmr_low", "100 nA", "at most 1", "0.641", "0.7415", "V", "ss, -40 C, 3.6 V"]]
+    assert [line[1:] for line in section_cells(text, "cmr_high_below_vdd")] == [
+        ["100 nA", "at most 0.1", "0", "0", "V", "every condition"]]
+    assert section_cells(text, "cmr_high_below_vdd_10n")[0][6] == "every condition"
+    assert "At tt, 27 C, 3.3 V its low end is 0.5116 V at 10 nA and 0.641 V at 100 nA." in text
+    assert ("Gm holds within 10% up to VDD at every condition and bias, so cmr_high_below_vdd_10n and "
+            "cmr_high_below_vdd are 0 V throughout.") in text
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["file_order", "reversed"])
 def test_worst_of_a_10n_row_in_either_order(tmp_path, reverse):
     run = make_run(tmp_path, table="table_10n.md", values="values_10n.csv")
     if reverse:
-        reordered(run, ["gain_db_10n", "cmr_low"])
+        reordered(run, ["gain_db_10n", "cmr_low_10n"])
     code, out = generate(run, tmp_path, CONFIG_10N)
     assert code == 0
     text = out.read_text()
     assert performance_cells(text, "gain_db_10n")[6] == "ff, 125 C, 2.2 V, 10 nA"
     assert section_cells(text, "gain_db_10n") == [
         ["gain_db_10n", "10 nA", "at least 40", "71.26", "63.13", "dB", "ff, 125 C, 2.2 V"]]
-    assert section_cells(text, "cmr_low")[0][4:] == ["0.6239", "V", "ss, -40 C, 3.6 V"]
+    assert section_cells(text, "cmr_low_10n")[0][4:] == ["0.6239", "V", "ss, -40 C, 3.6 V"]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["file_order", "reversed"])
+@pytest.mark.parametrize("higher, where", [
+    ("10n", "at tt, -40 C, 2.2 V, 10 nA"),
+    ("100n", "at ss, -40 C, 3.6 V, 100 nA"),
+])
+def test_top_of_the_common_mode_range_is_the_higher_twin(tmp_path, reverse, higher, where):
+    run = make_run(tmp_path, table="table_10n.md", values="values_10n.csv",
+                   patches=(f"table_cmr_top_{higher}.md", f"values_cmr_top_{higher}.csv"))
+    if reverse:
+        reordered(run, ["cmr_high_below_vdd", "cmr_high_below_vdd_10n"])
+    code, out = generate(run, tmp_path, CONFIG_10N)
+    assert code == 0
+    assert f"Its top comes as much as 0.04 V below VDD, {where}." in out.read_text()
+
+
+@pytest.mark.parametrize("config, words", [
+    (CONFIG_NO_TWIN, "no [[spec]] cmr_low_10n, the twin of cmr_low"),
+    (CONFIG_NO_HIGH, "no [[spec]] cmr_high_below_vdd or cmr_high_below_vdd_10n, which the common-mode range "
+                     "needs beside cmr_low"),
+])
+def test_missing_common_mode_row_fails_naming_it(tmp_path, capsys, config, words):
+    run = make_run(tmp_path, table="table_10n.md", values="values_10n.csv")
+    line = failure(capsys, run, tmp_path, config)
+    assert str(config) in line and words in line
+
+
+def test_common_mode_row_with_a_value_at_10n_fails(tmp_path, capsys):
+    run = make_run(tmp_path, table="table_10n.md", values="values_10n.csv",
+                   patches=("table_cmr_low_at_10n.md", "values_cmr_low_at_10n.csv"))
+    line = failure(capsys, run, tmp_path, CONFIG_10N)
+    assert str(run / "spec" / "table.md") in line and "line 18: cmr_low is not run at 100 nA alone" in line
 
 
 @pytest.mark.parametrize("values, words", [
     ("values_garbled_ib.csv", "line 3: gain_db_10n at 'tt ib=10x temp=27 vdd=3.3': ib=10x is not a current"),
-    ("values_twice_at_place.csv", "line 4: cmr_low has a second value at 'tt ib=10n temp=27.0 vdd=3.3', "
+    ("values_twice_at_place.csv", "line 4: cmr_low_10n has a second value at 'tt temp=27.0 vdd=3.3', "
                                   "the first is on line 2"),
+    ("values_twice_named_bias.csv", "line 3: gain_db_10n has a second value at 'tt ib=10n temp=27 vdd=3.3', "
+                                    "the first is on line 2"),
+    ("values_10n_at_100n.csv", "line 3: gain_db_10n at 'tt ib=100n temp=27 vdd=3.3': a row named *_10n runs at "
+                               "10 nA, not 100 nA"),
 ])
 def test_garbled_ib_in_values_fails_naming_the_place(tmp_path, capsys, values, words):
     run = make_run(tmp_path, table="table_10n.md", values=values)
-    line = failure(capsys, run, tmp_path)
+    line = failure(capsys, run, tmp_path, CONFIG_10N)
     assert str(run / "spec" / "values.csv") in line and words in line
 
 
@@ -290,3 +385,10 @@ def test_garbled_ib_in_table_fails_naming_the_place(tmp_path, capsys):
     line = failure(capsys, run, tmp_path)
     assert str(run / "spec" / "table.md") in line
     assert "line 3: Where at 'ff ib=ten temp=125 vdd=2.2': ib=ten is not a current" in line
+
+
+def test_10n_row_at_another_bias_in_table_fails(tmp_path, capsys):
+    run = make_run(tmp_path, table="table_10n.md", values="values_10n.csv", patches=("table_10n_at_100n.md",))
+    line = failure(capsys, run, tmp_path, CONFIG_10N)
+    assert str(run / "spec" / "table.md") in line
+    assert "line 14: Where at 'ff ib=100n temp=125 vdd=2.2': a row named *_10n runs at 10 nA, not 100 nA" in line

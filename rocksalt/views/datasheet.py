@@ -6,7 +6,7 @@ import math
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +24,9 @@ DC_TEMPS_C = (-40.0, 27.0, 125.0)
 IB_RANGE_NA = (10, 100)
 LOW_BIAS_SUFFIX = "_10n"
 LOW_BIAS = 10e-9
+BENCH_BIAS = 100e-9  # where a place names no ib
 COMMON_MODE_ROWS = ("cmr_low", "cmr_high_below_vdd")
+COMMON_MODE_TWINS = tuple((name + LOW_BIAS_SUFFIX, name) for name in COMMON_MODE_ROWS)  # at 10 nA, then 100 nA
 PNG_LIMIT_BYTES = 200_000
 TABLE_TOLERANCE = 1e-4  # the table prints five significant digits
 
@@ -180,22 +182,24 @@ def condition(where):
     return Place(corner, temp_c, volts, None if ib is None else current(ib))
 
 
-def place_of(where, path, line, name):
+def at_row_bias(place, row):
+    """The place at its row's bias. A row named *_10n runs at 10 nA whether or not its places name ib."""
+    if place is None or not row.endswith(LOW_BIAS_SUFFIX):
+        return place
+    if place.ib not in (None, LOW_BIAS):
+        raise PlaceError(f"a row named *{LOW_BIAS_SUFFIX} runs at {bias_text(LOW_BIAS)}, not {bias_text(place.ib)}")
+    return place.at_bias(LOW_BIAS)
+
+
+def place_of(where, path, line, name, row=""):
     try:
-        return condition(where)
+        return at_row_bias(condition(where), row)
     except PlaceError as error:
         raise DatasheetError(f"{path}, line {line}: {name} at {where!r}: {error}") from None
 
 
-def signoff_place(place):
-    """The place in signoff's own words, as values.csv writes it."""
-    bias = "" if place.ib is None else f" ib={bias_text(place.ib, spice=True)}"
-    return f"{place.corner}{bias} temp={place.temp:g} vdd={place.vdd:g}"
-
-
-def bias_text(ib, spice=False):
-    nanoamperes = f"{ib * 1e9:.6g}"
-    return f"{nanoamperes}n" if spice else f"{nanoamperes} nA"
+def bias_text(ib):
+    return f"{ib * 1e9:.6g} nA"
 
 
 def table_cells(line):
@@ -270,7 +274,7 @@ def read_values(path):
             value = number(text, path, line, "value")
             if value is None:
                 raise DatasheetError(f"{path}, line {line}: the value of {name} is empty")
-            place = place_of(where, path, line, name)
+            place = place_of(where, path, line, name, row=name)
 
             key = (name, where.strip() if place is None else place)
             if key in seen:
@@ -304,6 +308,21 @@ def read_specs(config):
     return specs
 
 
+def check_twins(specs, config):
+    """Each common-mode row needs its twin at 10 nA, and the range needs both rows or neither."""
+    names = {name for name, _, _ in specs}
+    for pair in COMMON_MODE_TWINS:
+        present = [name for name in pair if name in names]
+        if len(present) == 1:
+            missing = next(name for name in pair if name not in names)
+            raise DatasheetError(f"{config}: no [[spec]] {missing}, the twin of {present[0]}")
+    held = [pair for pair in COMMON_MODE_TWINS if pair[0] in names]
+    if held and len(held) != len(COMMON_MODE_TWINS):
+        missing = next(pair for pair in COMMON_MODE_TWINS if pair[0] not in names)
+        raise DatasheetError(f"{config}: no [[spec]] {missing[1]} or {missing[0]}, which the common-mode range "
+                             f"needs beside {held[0][1]}")
+
+
 def parasitics(config):
     data = tomllib.loads(Path(config).read_text())
     return data.get("library", {}).get("parasitics")
@@ -317,7 +336,9 @@ def match_rows(specs, table, values, table_path, values_path):
         if entry is None:
             raise DatasheetError(f"{table_path}: no row for {name} ({about})")
         unused.remove(entry)
-        rows.append(Row(name=name, stretch=stretch, table=entry, values=tuple(values.get(name, ()))))
+        place = place_of(entry.where, table_path, entry.line, "Where", row=name) if entry.where else None
+        rows.append(Row(name=name, stretch=stretch, table=replace(entry, place=place),
+                        values=tuple(values.get(name, ()))))
     if unused:
         extra = unused[0]
         raise DatasheetError(f"{table_path}, line {extra.line}: row {extra.about!r} is no [[spec]] of the configuration")
@@ -347,10 +368,10 @@ def check_row(row, table_path, values_path):
             raise DatasheetError(f"{values_path}: the {side} value of {row.name} is {mine:.5g}, the table's is "
                                  f"{theirs:.5g} ({table_path}, line {entry.line})")
     if not row.typicals:
-        raise DatasheetError(f"{values_path}: {row.name} has no value at {signoff_place(TYPICAL)}")
+        raise DatasheetError(f"{values_path}: {row.name} has no value at {where_text(TYPICAL)}")
     for ib, typical in row.typicals.items():
         if typical is None:
-            raise DatasheetError(f"{values_path}: {row.name} has no value at {signoff_place(TYPICAL.at_bias(ib))}")
+            raise DatasheetError(f"{values_path}: {row.name} has no value at {where_text(TYPICAL.at_bias(ib))}")
 
     at_worst = [value for value in row.values
                 if (value.place == entry.place if entry.place else value.where.strip() == entry.where)]
@@ -569,7 +590,7 @@ def where_text(value):
 
 
 def value_where(value, bias=True):
-    """Where a value was taken, in the datasheet's words, with or without its bias."""
+    """Where a value or a table row's worst was taken, in the datasheet's words, with or without its bias."""
     if value.place is None:
         return value.where
     place = value.place if bias else value.place.at_bias(None)
@@ -593,7 +614,7 @@ def rows_table(rows):
         entry = row.table
         if row.measured:
             typical = typical_text(row)
-            worst = where_text(entry.where)
+            worst = value_where(entry)
         else:
             typical, worst = "", ""
         lines.append(f"| {row.name} | {entry.limit} | {figure_text(entry.least)} | {typical} | "
@@ -658,12 +679,23 @@ class Sheet:
     low_bias: list
 
 
+@dataclass(frozen=True)
+class BiasLine:
+    row: Row
+    ib: float
+    typical: float
+    worst: Value
+    same: bool  # every value equals the worst
+
+
 def read_inputs(run, config, lef):
     run = Path(run)
     table_path, values_path = run / "spec" / "table.md", run / "spec" / "values.csv"
     table = read_table(table_path)
     values = read_values(values_path)
-    rows = match_rows(read_specs(config), table, values, table_path, values_path)
+    specs = read_specs(config)
+    check_twins(specs, config)
+    rows = match_rows(specs, table, values, table_path, values_path)
     macro = read_lef(lef)
     if not conditions_of(rows):
         raise DatasheetError(f"{values_path}: no value names a corner, temperature and supply")
@@ -683,40 +715,42 @@ def read_inputs(run, config, lef):
 
 
 def low_bias_lines(rows, table_path):
-    """Lines of the 10 nA and common-mode table, one a row and bias: (row, bias, typical figure, worst value,
-    whether every value at that bias equals the worst)."""
+    """Lines of the 10 nA and common-mode table: the rows at 10 nA, then each common-mode row's twin at 10 nA
+    beside the row at 100 nA."""
     named = {row.name: row for row in rows}
-    chosen = [row for row in rows if row.name.endswith(LOW_BIAS_SUFFIX)]
-    chosen += [named[name] for name in COMMON_MODE_ROWS if name in named]
+    common_mode = [name for pair in COMMON_MODE_TWINS for name in pair if name in named]
+    chosen = [(row, LOW_BIAS) for row in rows if row.name.endswith(LOW_BIAS_SUFFIX) and row.name not in common_mode]
+    chosen += [(named[name], LOW_BIAS if name.endswith(LOW_BIAS_SUFFIX) else BENCH_BIAS) for name in common_mode]
     lines = []
-    for row in chosen:
+    for row, bias in chosen:
         entry = row.table
         if not row.measured:
             raise DatasheetError(f"{table_path}, line {entry.line}: {row.name} is not measured")
-        if any(value.place is None or value.place.ib is None for value in row.values):
-            raise DatasheetError(f"{table_path}, line {entry.line}: {row.name} has values that name no ib")
-        if row.name.endswith(LOW_BIAS_SUFFIX) and row.biases != [LOW_BIAS]:
-            raise DatasheetError(f"{table_path}, line {entry.line}: {row.name} is not run at ib=10n alone")
+        if any(value.place is None for value in row.values):
+            raise DatasheetError(f"{table_path}, line {entry.line}: {row.name} has values that name no place")
+        if [BENCH_BIAS if ib is None else ib for ib in row.biases] != [bias]:
+            raise DatasheetError(f"{table_path}, line {entry.line}: {row.name} is not run at {bias_text(bias)} alone")
+
         sides = limit_sides(entry, table_path)
-        overall = worst_of(row.values, sides).value
-        if not close(overall, entry.worst):
-            raise DatasheetError(f"{table_path}, line {entry.line}: the worst of {row.name} is {overall:.5g}, "
+        worst = worst_of(row.values, sides)
+        if not close(worst.value, entry.worst):
+            raise DatasheetError(f"{table_path}, line {entry.line}: the worst of {row.name} is {worst.value:.5g}, "
                                  f"the table's is {figure_text(entry.worst)}")
-        for ib, typical in row.typicals.items():
-            values = [value for value in row.values if value.place.ib == ib]
-            worst = worst_of(values, sides)
-            named_worst = [value for value in values if value.place == entry.place and close(value.value, worst.value)]
-            worst = named_worst[0] if named_worst else worst
-            same = all(close(value.value, worst.value) for value in values)
-            lines.append((row, ib, typical.value, worst, same))
+        named_worst = [value for value in row.values if value.place == entry.place and close(value.value, worst.value)]
+        worst = named_worst[0] if named_worst else worst
+        same = all(close(value.value, worst.value) for value in row.values)
+        lines.append(BiasLine(row=row, ib=bias, typical=row.typical.value, worst=worst, same=same))
     return lines
 
 
-def low_bias_section(rows, lines, table_path):
+def common_mode_of(line):
+    return line.row.name.removesuffix(LOW_BIAS_SUFFIX) in COMMON_MODE_ROWS
+
+
+def low_bias_section(rows, lines):
     if not lines:
         return []
-    names = {row.name for row, *_ in lines}
-    low_rows = [name for name in dict.fromkeys(row.name for row, *_ in lines) if name.endswith(LOW_BIAS_SUFFIX)]
+    low_rows = [line.row.name for line in lines if not common_mode_of(line)]
     repeated = [name.removesuffix(LOW_BIAS_SUFFIX) for name in low_rows
                 if name.removesuffix(LOW_BIAS_SUFFIX) in {row.name for row in rows}]
     text = ["## At 10 nA and over the input common mode", ""]
@@ -724,31 +758,34 @@ def low_bias_section(rows, lines, table_path):
         sentence = f"The rows {listing(low_rows)} run at Ib = 10 nA, the bottom of the bias range"
         text += [sentence + (f", and repeat {listing(repeated)}." if repeated else "."), ""]
     text += ["| Row | Ib | Limit | Typical | Worst | Unit | Worst at |", "|---|---|---|---|---|---|---|"]
-    for row, ib, typical, worst, same in lines:
-        where = "every condition" if same else value_where(worst, bias=False)
-        text.append(f"| {row.name} | {bias_text(ib)} | {row.table.limit} | {figure_text(typical)} | "
-                    f"{figure_text(worst.value)} | {row.table.unit} | {where} |")
+    for line in lines:
+        entry = line.row.table
+        where = "every condition" if line.same else value_where(line.worst, bias=False)
+        text.append(f"| {line.row.name} | {bias_text(line.ib)} | {entry.limit} | {figure_text(line.typical)} | "
+                    f"{figure_text(line.worst.value)} | {entry.unit} | {where} |")
     text.append("")
 
-    if all(name in names for name in COMMON_MODE_ROWS):
-        low, high = (next(row for row, *_ in lines if row.name == name) for name in COMMON_MODE_ROWS)
-        text += common_mode_sentences(low, high)
-    elif any(name in names for name in COMMON_MODE_ROWS):
-        raise DatasheetError(f"{table_path}: the common-mode rows need both {' and '.join(COMMON_MODE_ROWS)}")
+    common_mode = [line for line in lines if common_mode_of(line)]
+    if common_mode:
+        text += common_mode_sentences(common_mode)
     return text
 
 
-def common_mode_sentences(low, high):
-    unit = low.table.unit
-    typical = [f"{figure_text(value.value)} {unit} at {bias_text(ib)}" for ib, value in low.typicals.items()]
+def common_mode_sentences(lines):
+    low_name, high_name = COMMON_MODE_ROWS
+    low = [line for line in lines if line.row.name.removesuffix(LOW_BIAS_SUFFIX) == low_name]
+    high = [line for line in lines if line.row.name.removesuffix(LOW_BIAS_SUFFIX) == high_name]
+    typical = [f"{figure_text(line.typical)} {line.row.table.unit} at {bias_text(line.ib)}" for line in low]
     sentences = ("The input common-mode range is where Gm stays within 10% of its value with the inputs at "
                  f"VDD/2. At tt, 27 C, 3.3 V its low end is {listing(typical)}.")
-    if all(value.value == 0 for value in high.values):
-        sentences += (" Gm holds within 10% up to VDD at every condition and bias, so cmr_high_below_vdd is "
-                      f"0 {high.table.unit} throughout.")
+    if all(value.value == 0 for line in high for value in line.row.values):
+        sentences += (" Gm holds within 10% up to VDD at every condition and bias, so "
+                      f"{listing([line.row.name for line in high])} are 0 {high[0].row.table.unit} throughout.")
     else:
-        sentences += (f" Its top comes as much as {figure_text(high.table.worst)} {high.table.unit} below VDD, "
-                      f"at {where_text(high.table.where)}.")
+        # On equal tops the twin at 10 nA, which comes first, is named whatever the order of values.csv.
+        top = max(high, key=lambda line: line.worst.value)
+        sentences += (f" Its top comes as much as {figure_text(top.worst.value)} {top.row.table.unit} below VDD, "
+                      f"at {where_text(top.worst.place.at_bias(top.ib))}.")
     return [sentences, ""]
 
 
@@ -831,7 +868,7 @@ def page(sheet, pictures, sources, commit, command, netlist_text, note):
     ]
     if unmeasured:
         lines += [f"The run did not measure {listing(unmeasured)}.", ""]
-    lines += low_bias_section(rows, sheet.low_bias, relative(sheet.run / "spec" / "table.md"))
+    lines += low_bias_section(rows, sheet.low_bias)
     lines += [
         "## DC transfer",
         "",

@@ -21,8 +21,16 @@ about = "input offset with device mismatch, Ib = 10 nA, inputs and output at VDD
 
 [[spec]]
 name = "cmr_low"
-about = "lowest input common mode with Gm within 10% of its value at VDD/2, output held at VDD/2"
+about = "lowest input common mode with Gm within 10% of its value at VDD/2, Ib = 100 nA, output held at VDD/2"
+
+[[spec]]
+name = "cmr_low_10n"
+about = "lowest input common mode with Gm within 10% of its value at VDD/2, Ib = 10 nA, output held at VDD/2"
 
 [[spec]]
 name = "cmr_high_below_vdd"
-about = "VDD less the highest input common mode with Gm within 10% of its value at VDD/2, output held at VDD/2"
+about = "VDD less the highest input common mode with Gm within 10% of its value at VDD/2, Ib = 100 nA, output held at VDD/2"
+
+[[spec]]
+name = "cmr_high_below_vdd_10n"
+about = "VDD less the highest input common mode with Gm within 10% of its value at VDD/2, Ib = 10 nA, output held at VDD/2"
