@@ -11,6 +11,8 @@ from pathlib import Path
 CONFIG = Path("studies/ota_crossings.toml")
 VALUES = Path("build/signoff/ota_crossings/spec/values.csv")
 BIASES = ("10n", "100n")
+TWIN = "_10n"
+SELF_BIASED = ("gm",)  # benches that set their own two biases
 
 
 class CrossingError(Exception):
@@ -23,7 +25,9 @@ class Row:
     low: float | None
     high: float | None
     stretch: bool
-    biased: bool  # runs at each Ib, rather than setting its own
+    column: str
+    biases: tuple[str, ...]  # the lines of a crossing that it fills
+    keyed: bool  # its places carry ib
 
     def margin(self, value):
         """Distance inside the nearer limit, negative when outside."""
@@ -51,16 +55,48 @@ def read_rows(config):
         data = tomllib.loads(config.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CrossingError(f"{config}: {error}") from None
-    rows = []
-    for spec in data.get("spec", []):
+    specs = data.get("spec", [])
+    for spec in specs:
+        if "name" not in spec:
+            raise CrossingError(f"{config}: a [[spec]] row has no name")
         if "min" not in spec and "max" not in spec:
-            raise CrossingError(f"{config}: row {spec.get('name')!r} has no limit")
-        rows.append(Row(name=spec["name"], low=spec.get("min"), high=spec.get("max"),
-                        stretch=bool(spec.get("stretch", False)), biased="ib" in spec.get("at", {})))
+            raise CrossingError(f"{config}: row {spec['name']!r} has no limit")
+    unkeyed = {spec["name"] for spec in specs if "ib" not in spec.get("at", {})}
+    rows = [row_of(spec, unkeyed, config) for spec in specs]
     corners = [corner["name"] for corner in data.get("corner", [])]
     if not rows or not corners:
         raise CrossingError(f"{config}: no [[spec]] rows or no [[corner]] entries")
     return rows, corners
+
+
+def row_of(spec, unkeyed, config):
+    """The row of a [[spec]] entry, with the column and the lines that it fills."""
+    name = spec["name"]
+    limits = dict(name=name, low=spec.get("min"), high=spec.get("max"),
+                  stretch=bool(spec.get("stretch", False)))
+
+    # rows at each ib
+    if "ib" in spec.get("at", {}):
+        ib = spec["at"]["ib"]
+        biases = tuple(str(value) for value in (ib if isinstance(ib, list) else [ib]))
+        missing = [bias for bias in BIASES if bias not in biases]
+        if missing:
+            raise CrossingError(f"{config}: row {name!r} sets ib to {', '.join(biases)} but not to {', '.join(missing)}")
+        return Row(**limits, column=name, biases=biases, keyed=True)
+
+    # 10 nA twins
+    if name.endswith(TWIN):
+        stem = name.removesuffix(TWIN)
+        if stem not in unkeyed:
+            raise CrossingError(f"{config}: row {name!r} at 10 nA has no twin {stem!r} at 100 nA")
+        return Row(**limits, column=stem, biases=("10n",), keyed=False)
+    if name + TWIN in unkeyed:
+        return Row(**limits, column=name, biases=("100n",), keyed=False)
+
+    # own bias
+    if spec.get("figure", "").partition(".")[0] not in SELF_BIASED:
+        raise CrossingError(f"{config}: row {name!r} sets no ib and has no twin {name + TWIN!r} at 10 nA")
+    return Row(**limits, column=name, biases=BIASES, keyed=False)
 
 
 def parse_where(where):
@@ -100,20 +136,23 @@ def read_values(path):
 # TABLE
 
 def table(rows, corners, values):
-    lines = ["| Crossing | Ib | " + " | ".join(row.name for row in rows) + " | Holds |",
-             "|---|---|" + "---|" * len(rows) + "---|"]
+    columns = list(dict.fromkeys(row.column for row in rows))
+    filling = {(row.column, bias): row for row in rows for bias in row.biases}
+    lines = ["| Crossing | Ib | " + " | ".join(columns) + " | Holds |",
+             "|---|---|" + "---|" * len(columns) + "---|"]
     for corner in corners:
         for bias in BIASES:
             cells = []
             missed = []
-            for row in rows:
-                key = (row.name, corner, bias if row.biased else None)
+            for column in columns:
+                row = filling[column, bias]
+                key = (row.name, corner, bias if row.keyed else None)
                 if key not in values:
                     raise CrossingError(f"no figure of row {row.name} at {corner}, Ib = {bias}")
                 worst = row.worst(values[key])
                 cells.append(f"{worst:.4g}")
                 if not row.holds(worst):
-                    missed.append(f"{row.name} (stretch)" if row.stretch else row.name)
+                    missed.append(f"{column} (stretch)" if row.stretch else column)
             holds = "every row" if not missed else "misses " + ", ".join(missed)
             lines.append(f"| {corner} | {bias}A | " + " | ".join(cells) + f" | {holds} |")
     return "\n".join(lines)
