@@ -40,8 +40,8 @@ Typical is tt, 27 C, 3.3 V at the row's own bias, and a row run at two biases ha
 |---|---|---|---|---|---|---|---|---|
 | gain_db | at least 40 | 67.359 | 69.671 | 69.903 | dB | ss, -40 C, 2.2 V | 45 | met |
 | gm_ratio | at least 0.8696, at most 1.15 | 1.0117 | 1.0168 | 1.0261 |  | ss, -40 C, 2.2 V | 45 | met |
-| offset_sigma | at most 6 | 1.8707 | 1.8788 | 1.8815 | mV | ss, -40 C, 3.6 V (sigma of 40 samples) | 45 | met |
-| offset_systematic | at least -3, at most 3 | 0.22802 | 0.43796 | 0.65306 | mV | ff, 125 C, 3.6 V | 45 | met |
+| offset_sigma | at most 6 | 1.87 | 1.8783 | 1.881 | mV | fs, -40 C, 3.6 V (sigma of 40 samples) | 45 | met |
+| offset_systematic | at least -3, at most 3 | 0.22794 | 0.43787 | 0.65292 | mV | ff, 125 C, 3.6 V | 45 | met |
 | swing | at least 0.9 | 0.98837 | 0.99717 | 0.99933 |  | ss, -40 C, 2.2 V | 45 | met |
 | supply_current | at most 2.3 | 1.9996 | 2.0041 | 2.0099 |  | ff, 125 C, 3.6 V | 45 | met |
 | area | at most 20000 | 13545 | 13545 | 13545 | um2 | the bounding box of ota | 1 | met |
@@ -50,9 +50,11 @@ Typical is tt, 27 C, 3.3 V at the row's own bias, and a row run at two biases ha
 | gain_db_10n | at least 40 | 63.13 | 71.26 | 71.369 | dB | ff, 125 C, 2.2 V, 10 nA | 45 | met |
 | swing_10n | at least 0.9 | 0.96701 | 1.0001 | 1.0005 |  | ff, 125 C, 3.6 V, 10 nA | 45 | met |
 | supply_current_10n | at most 2.3 | 2.0009 | 2.0062 | 2.044 |  | ff, 125 C, 3.6 V, 10 nA | 45 | met |
-| offset_sigma_10n | at most 6 | 1.878 | 1.8898 | 1.8984 | mV | ss, -40 C, 3.6 V, 10 nA (sigma of 40 samples) | 45 | met |
-| cmr_low | at most 1 | 0.3451 | 0.5116 (10 nA), 0.641 (100 nA) | 0.7415 | V | ss, -40 C, 3.6 V, 100 nA | 90 | met |
-| cmr_high_below_vdd | at most 0.1 | 0 | 0 (10 nA), 0 (100 nA) | 0 | V | tt, -40 C, 2.2 V, 10 nA | 90 | met |
+| offset_sigma_10n | at most 6 | 1.8784 | 1.8905 | 1.8989 | mV | ss, -40 C, 3.6 V, 10 nA (sigma of 40 samples) | 45 | met |
+| cmr_low | at most 1 | 0.4881 | 0.641 | 0.7415 | V | ss, -40 C, 3.6 V | 45 | met |
+| cmr_low_10n | at most 1 | 0.3451 | 0.5116 | 0.6239 | V | ss, -40 C, 3.6 V, 10 nA | 45 | met |
+| cmr_high_below_vdd | at most 0.1 | 0 | 0 | 0 | V | tt, -40 C, 2.2 V | 45 | met |
+| cmr_high_below_vdd_10n | at most 0.1 | 0 | 0 | 0 | V | tt, -40 C, 2.2 V, 10 nA | 45 | met |
 
 Stretch rows gate nothing, and a limit of at least 0 only records the figure.
 
@@ -81,8 +83,10 @@ The rows measure:
 - swing_10n: least |Iout|/Ib at Ib = 10 nA with the input overdriven by 300 mV either way, Vout swept from 0.25 V to VDD - 0.25 V
 - supply_current_10n: current drawn from VDD divided by Ib at Ib = 10 nA; the greater of balanced and overdriven input
 - offset_sigma_10n: input offset with device mismatch, Ib = 10 nA, inputs and output at VDD/2
-- cmr_low: lowest input common mode with Gm within 10% of its value at VDD/2, output held at VDD/2
-- cmr_high_below_vdd: VDD less the highest input common mode with Gm within 10% of its value at VDD/2, output held at VDD/2
+- cmr_low: lowest input common mode with Gm within 10% of its value at VDD/2, Ib = 100 nA, output held at VDD/2
+- cmr_low_10n: lowest input common mode with Gm within 10% of its value at VDD/2, Ib = 10 nA, output held at VDD/2
+- cmr_high_below_vdd: VDD less the highest input common mode with Gm within 10% of its value at VDD/2, Ib = 100 nA, output held at VDD/2
+- cmr_high_below_vdd_10n: VDD less the highest input common mode with Gm within 10% of its value at VDD/2, Ib = 10 nA, output held at VDD/2
 - tail_headroom: the tail's output CS, the pair's common source, at Ib = 100 nA with inputs and output at VDD/2
 - noise_10hz: noise referred to the input at 10 Hz, Ib = 100 nA, unity-gain DC servo
 - noise_1khz: noise referred to the input at 1 kHz, Ib = 100 nA, unity-gain DC servo
@@ -96,13 +100,13 @@ The rows gain_db_10n, swing_10n, supply_current_10n and offset_sigma_10n run at 
 | gain_db_10n | 10 nA | at least 40 | 71.26 | 63.13 | dB | ff, 125 C, 2.2 V |
 | swing_10n | 10 nA | at least 0.9 | 1.0001 | 0.96701 |  | ff, 125 C, 3.6 V |
 | supply_current_10n | 10 nA | at most 2.3 | 2.0062 | 2.044 |  | ff, 125 C, 3.6 V |
-| offset_sigma_10n | 10 nA | at most 6 | 1.8898 | 1.8984 | mV | ss, -40 C, 3.6 V (sigma of 40 samples) |
-| cmr_low | 10 nA | at most 1 | 0.5116 | 0.6239 | V | ss, -40 C, 3.6 V |
+| offset_sigma_10n | 10 nA | at most 6 | 1.8905 | 1.8989 | mV | ss, -40 C, 3.6 V (sigma of 40 samples) |
+| cmr_low_10n | 10 nA | at most 1 | 0.5116 | 0.6239 | V | ss, -40 C, 3.6 V |
 | cmr_low | 100 nA | at most 1 | 0.641 | 0.7415 | V | ss, -40 C, 3.6 V |
-| cmr_high_below_vdd | 10 nA | at most 0.1 | 0 | 0 | V | every condition |
+| cmr_high_below_vdd_10n | 10 nA | at most 0.1 | 0 | 0 | V | every condition |
 | cmr_high_below_vdd | 100 nA | at most 0.1 | 0 | 0 | V | every condition |
 
-The input common-mode range is where Gm stays within 10% of its value with the inputs at VDD/2. At tt, 27 C, 3.3 V its low end is 0.5116 V at 10 nA and 0.641 V at 100 nA. Gm holds within 10% up to VDD at every condition and bias, so cmr_high_below_vdd is 0 V throughout.
+The input common-mode range is where Gm stays within 10% of its value with the inputs at VDD/2. At tt, 27 C, 3.3 V its low end is 0.5116 V at 10 nA and 0.641 V at 100 nA. Gm holds within 10% up to VDD at every condition and bias, so cmr_high_below_vdd_10n and cmr_high_below_vdd are 0 V throughout.
 
 ## DC transfer
 
@@ -118,4 +122,4 @@ The ac bench sweeps from 0.1 Hz to 1 MHz, 10 points a decade, with 1 pF on the o
 
 ## Sign-off run
 
-The figures come from `signoff run signoff/ota.toml -v` at commit 44a5829, read from build/signoff/ota. Every figure is from the netlist extracted from the layout with RC parasitics. `make datasheet` repeats the run and rewrites this page.
+The figures come from `signoff run signoff/ota.toml -v` at commit 3ab38cf, read from build/signoff/ota. Every figure is from the netlist extracted from the layout with RC parasitics. `make datasheet` repeats the run and rewrites this page.
