@@ -30,7 +30,8 @@ amplifier has its four views (Views, below), and the configuration ends in
 SIGNOFF OPEN for the listed miss of the half-length fault alone. Step 8 is
 built. The amplifier has rows of our own at 10 nA and over its input
 common-mode range, and was run at the corner crossings (Corner crossings,
-below). Where a covering test belongs to a later step, the row says that it is not built yet
+below). Of step 9, the sign-off cost is back within its budget (R6), and the
+cap_cmim and rppd arrays are not built yet. Where a covering test belongs to a later step, the row says that it is not built yet
 and names the step.
 
 Findings
@@ -124,9 +125,11 @@ Findings
      - A sign-off that takes 30 min of parallel simulation on 8 cores takes
        about 96 min on 2 cores. The offset row alone would be 1,800
        extracted DC sweeps.
-     - Budget in core-minutes, with 80 core-minutes of simulation (arrays 10,
-       ota 30, pierce 40) and 15 minutes of serial work. Monte Carlo runs as
-       one servoed operating point per sample. Core-minutes are measured per
+     - Budget in core-minutes, with 90 core-minutes of simulation (arrays 5,
+       ota 45, pierce 40) and 8 minutes of serial work. Monte Carlo runs as
+       one operating point per sample, the amplifier as a follower that
+       skips the failing direct iteration, and a bench judged at 10 nA and
+       100 nA solves both biases in one run. Core-minutes are measured per
        configuration.
      - Core-minutes from report.json, recorded in the closing note of each
        issue that changes a configuration. After step 3 the whole arrays run
@@ -143,8 +146,12 @@ Findings
        step 7 the ota run took 43.5 core-minutes and 377 s of wall time on a
        quieter machine. The 10 nA and common-mode rows of step 8 bring it
        to 81.4 core-minutes and 666 s, against 42.6 core-minutes for the
-       step 7 configuration timed beside it. That budget is not met. The
-       pierce run is step 10.
+       step 7 configuration timed beside it, and on 5c712a5 it took 91.9
+       core-minutes and 758 s, over the budget. In step 9 the benches solve
+       both biases in one run, the offset bench is a follower with
+       noopiter, and the runs fall from 4149 to 2169. The ota run then took
+       26.9 core-minutes and 244 s of wall time on 8 cores (doc/ota.md,
+       Cost), within its budget of 45. The pierce run is step 10.
    * - R7
      - high
      - An NMOS Pierce core places XI near 0.7 V, and an NMOS rectifier sits

@@ -127,8 +127,11 @@ The ports are INP, INN, OUT, IBIAS, VDD and VSS, and Iout = I1 - I2 flows out of
 is above INN. The benches are benches/ota_*.sp. The dc bench's tanh fit is the post script
 `python -m rocksalt.sizing.dc_fit`, and the cmr bench's common-mode range is found by
 `python -m rocksalt.sizing.cmr`. Besides the specification's rows at 100 nA, signoff/ota.toml holds
-rows of our own at 10 nA and over the input common-mode range. doc/ota.md gives every row's worst
-figure after extraction beside the schematic's and the sizing prediction.
+rows of our own at 10 nA and over the input common-mode range. The benches that rows judge at both
+biases (offset, ac, swing, supply and cmr) solve 100 nA and 10 nA in one run and print the 10 nA
+figures with `_10n` in their names, and the offset bench holds the amplifier as a unity-gain
+follower. doc/ota.md gives every row's worst figure after extraction beside the schematic's and
+the sizing prediction, and the cost of each bench.
 
 The corner-crossing study studies/ota_crossings.toml is run by hand and never by CI:
 

@@ -36,31 +36,33 @@ The checks of every array and block run on the block as well (`make checks`). Th
 
 ## Benches
 
-Each bench is a deck in benches/ that holds the block as xdut, feeds Ib into IBIAS from a current source returning to VSS, and sets `.option rshunt=1e15`. Ib is the deck's parameter ib, 100 nA unless a row sets it (the 10 nA rows set `ib = "10n"`), and every figure that is a share of Ib is divided by that parameter. The gm bench sets both of its bias currents itself and does not read ib.
+Each bench is a deck in benches/ that holds the block as xdut, feeds Ib into IBIAS from a current source returning to VSS, and sets `.option rshunt=1e15`. The benches that rows judge at both 10 nA and 100 nA (offset, ac, swing, supply and cmr) solve 100 nA first, then set the source to 10 nA with `alter` and solve again in the same run. They print the 10 nA figure under its own name, with `_10n` before the unit (gain_10n_db, offset_10n_mv), and divide each share of Ib by the bias at which it was taken. A run is one die, since `alter` keeps the circuit and its mismatch, so the Monte Carlo rows at the two biases draw from the same samples. The gm bench sets its two biases in the same way. The dc, noise and model benches run at the deck's parameter ib, 100 nA unless a row sets it.
+
+Every bench but cmr sets `noopiter`. It skips the direct Newton iteration of the operating point and goes straight to gmin stepping, because the direct iteration fails on the extracted block at most conditions and ngspice fell back to gmin stepping anyway after it. The cmr bench starts its sweeps at 0 V, where the direct iteration converges in most runs (Cost, below). No bench calls `reset`, so the options stay on their dot card.
 
 | Bench | Deck | Set-up | Figures |
 |---|---|---|---|
-| offset | ota_offset.sp | output held at VDD/2, INN at VDD/2, INP servoed by a behavioural source until the output current is zero | offset_mv |
+| offset | ota_offset.sp | the block as a unity-gain follower, OUT on INN and INP at VDD/2, so that OUT settles at VDD/2 less the offset with no output current | offset_mv, offset_10n_mv, each V(INP) - V(OUT) |
 | dc | ota_dc.sp | Vdiff swept over +-300 mV in 2 mV steps about VDD/2, output held at VDD/2, then AC Gm at Vdiff = 0; the post script rocksalt.sizing.dc_fit fits I = c + a tanh(k (V - v0)) | gm_us, gm_tanh_us, gm_agreement_pct, kappa_tanh, isat_pos_ratio, isat_neg_ratio |
-| swing | ota_swing.sp | Vdiff at +300 mV and -300 mV, output swept from 0.25 V to VDD - 0.25 V in 0.5% steps of the range | iout_min_ratio, with the sourcing and sinking parts |
-| ac | ota_ac.sp | unity-gain DC servo through 1e12 H, 1 F from INN to ground, 1 pF load; AC on INP, then on VDD | gain_db at 1 Hz, psrr_db at 1 kHz, and in ota_ac_sweep.txt the gain from INP and from VDD over 0.1 Hz to 1 MHz, 10 points a decade |
+| swing | ota_swing.sp | Vdiff at +300 mV and -300 mV, output swept from 0.25 V to VDD - 0.25 V in 0.5% steps of the range | iout_min_ratio and iout_min_10n_ratio, each with its sourcing and sinking parts |
+| ac | ota_ac.sp | unity-gain DC servo through 1e12 H, 1 F from INN to ground, 1 pF load; AC on INP, then on VDD, each swept from 0.1 Hz to 1 MHz at 10 points a decade, and the figures read from the sweeps with `meas` | gain_db at 1 Hz, psrr_db at 1 kHz and their 10 nA figures gain_10n_db and psrr_10n_db; the sweeps in ota_ac_sweep.txt and ota_ac_sweep_10n.txt |
 | gm | ota_gm.sp | output held at VDD/2, AC Gm at Ib = 100 nA and 10 nA | gm_ib_100n, gm_ib_10n (Gm/Ib in 1/V), gm_ratio, cs_100n_v, cs_10n_v |
-| supply | ota_supply.sp | output held at VDD/2, operating points at Vdiff = 0, +300 mV and -300 mV | supply_ratio, the greatest of the three |
+| supply | ota_supply.sp | output held at VDD/2, operating points at Vdiff = 0, +300 mV and -300 mV | supply_ratio and supply_10n_ratio, each the greatest of the three |
 | noise | ota_noise.sp | the ac bench's servo, .noise from 10 Hz to 1 kHz referred to INP | noise_10_nv, noise_1k_nv |
-| cmr | ota_cmr.sp | output held at VDD/2, the inputs' mean swept from 0 V to VDD in 10 mV steps at Vdiff = +5 mV and again at -5 mV; the post script rocksalt.sizing.cmr takes Gm as the difference over 10 mV and finds where it leaves 10% of its value at VDD/2, and refuses a block whose Gm there is under 1 Ib per volt | cmr_gm_mid_us, cmr_low_v, cmr_high_v, cmr_high_below_vdd_v |
+| cmr | ota_cmr.sp | output held at VDD/2, the inputs' mean swept from 0 V to VDD in 10 mV steps at Vdiff = +5 mV and again at -5 mV, into ota_cmr_sweep.txt at 100 nA and ota_cmr_sweep_10n.txt at 10 nA; the post script rocksalt.sizing.cmr takes Gm as the difference over 10 mV and finds where it leaves 10% of its value at VDD/2, refuses a block whose Gm there is under 1 Ib per volt, and refuses a sweep whose bias column is not the bias of its file | cmr_gm_mid_us, cmr_low_v, cmr_high_v, cmr_high_below_vdd_v, and the same four with `_10n` |
 | model | ota_model.sp | the dc bench's sweep on the block and on the tanh model side by side, from one supply and one pair of input sources, each with its own Ib source and held output | model_error_pct, the largest difference over the sweep as a share of Ib |
 
 The tanh fit refuses a sweep whose ends are not flat (the slope of the last step at either end above 2% of the slope at the centre) or whose largest residual passes 1% of the fitted half span, because both mean that one side is clipped. The clean amplifier reaches 0.52% and 0.19% at worst.
 
 ## Rows after extraction
 
-The figures below come from `signoff run signoff/ota.toml -v` at 8712494 (build order step 8, with the 10 nA and common-mode rows) on the layout with RC parasitics (835 fF and 1645 resistors of wiring), which passed drc, lvs (70 devices and 6 ports), pex and every row of the specification, and ended in SIGNOFF OPEN for the listed miss of the half-length fault alone. Every figure of the specification's rows is the one that the run of build order step 7 gave. Its table is build/signoff/ota/spec/table.md. Every row runs at the five corners and at each combination of -40, 27 and 125 C with 2.2, 3.3 and 3.6 V, 45 conditions. model_tracking runs at tt only, at the nine combinations of temperature and supply. The schematic figures are those of build order step 5, from the same command on build/spice/ota.spice before the layout existed, but for model_tracking, whose schematic figure is from `signoff sim signoff/ota.toml model --schematic --corner tt`.
+The figures below come from `signoff run signoff/ota.toml -v` at 3ab38cf (build order step 9, both biases in one run and the offset bench as a follower), the run of `make datasheet`, on the layout with RC parasitics (835 fF and 1645 resistors of wiring), which passed drc, lvs (70 devices and 6 ports), pex and every row of the specification, and ended in SIGNOFF OPEN for the listed miss of the half-length fault alone. Every worst figure of the specification's rows but offset_sigma is the one that the runs of build order steps 7 and 8 gave to the digits shown, and offset_sigma moved from 1.882 mV to 1.881 mV (Cost, below). Its table is build/signoff/ota/spec/table.md. Every row runs at the five corners and at each combination of -40, 27 and 125 C with 2.2, 3.3 and 3.6 V, 45 conditions. model_tracking runs at tt only, at the nine combinations of temperature and supply. The schematic figures are those of build order step 5, from the same command on build/spice/ota.spice before the layout existed, but for model_tracking, whose schematic figure is from `signoff sim signoff/ota.toml model --schematic --corner tt`.
 
 | Row | Limit | Worst after extraction | Condition | Worst on the schematic | Condition |
 |---|---|---|---|---|---|
 | gain_db | at least 40 dB (stretch 54 dB) | 67.36 dB | ss, -40 C, 2.2 V | 67.36 dB | ss, -40 C, 2.2 V |
 | gm_ratio | 0.8696 to 1.15 | 1.0117 to 1.0261 | ff, 125 C, 3.6 V and ss, -40 C, 2.2 V | 1.0099 to 1.0261 | ff, 125 C, 3.6 V and ss, -40 C, 2.2 V |
-| offset_sigma | at most 6 mV | 1.882 mV (40 samples) | ss, -40 C, 3.6 V | 1.509 mV (40 samples) | sf, 125 C, 2.2 V |
+| offset_sigma | at most 6 mV | 1.881 mV (40 samples) | fs, -40 C, 3.6 V | 1.509 mV (40 samples) | sf, 125 C, 2.2 V |
 | offset_systematic | within 3 mV | +0.653 mV | ff, 125 C, 3.6 V | +0.741 mV | ff, 125 C, 3.6 V |
 | swing | at least 0.9 | 0.9884 | ss, -40 C, 2.2 V | 0.9884 | ss, -40 C, 2.2 V |
 | supply_current | at most 2.3 | 2.0099 | ff, 125 C, 3.6 V | 2.0112 | ff, 125 C, 3.6 V |
@@ -140,14 +142,14 @@ The pair's common source CS sits at 0.396 V at least (ss, -40 C, 2.2 V, 100 nA) 
 
 ## At 10 nA
 
-Four rows of our own repeat gain_db, swing, supply_current and offset_sigma at Ib = 10 nA, at the specification's limits and at every corner, temperature and supply. Each holds at all 45 conditions, so all four are binding. The figures are those of the run of the table above.
+Four rows of our own repeat gain_db, swing, supply_current and offset_sigma at Ib = 10 nA, at the specification's limits and at every corner, temperature and supply. They judge the 10 nA figures that the benches print beside those at 100 nA (gain_10n_db, iout_min_10n_ratio, supply_10n_ratio and offset_10n_mv), so they share the runs of the rows at 100 nA. Each holds at all 45 conditions, so all four are binding. The figures are those of the run of the table above.
 
 | Row | Limit | Worst at 10 nA | Condition | The same figure at 100 nA |
 |---|---|---|---|---|
 | gain_db_10n | at least 40 dB | 63.13 dB | ff, 125 C, 2.2 V | 67.36 dB (ss, -40 C, 2.2 V) |
 | swing_10n | at least 0.9 | 0.9670 | ff, 125 C, 3.6 V | 0.9884 (ss, -40 C, 2.2 V) |
 | supply_current_10n | at most 2.3 | 2.0441 | ff, 125 C, 3.6 V | 2.0099 (ff, 125 C, 3.6 V) |
-| offset_sigma_10n | at most 6 mV | 1.898 mV (40 samples) | ss, -40 C, 3.6 V | 1.882 mV (ss, -40 C, 3.6 V) |
+| offset_sigma_10n | at most 6 mV | 1.899 mV (40 samples) | ss, -40 C, 3.6 V | 1.881 mV (fs, -40 C, 3.6 V) |
 
 At tt, 27 C, 3.3 V the block gives 71.26 dB of gain at 10 nA against 69.67 dB at 100 nA, a swing of 1.0000 and a supply ratio of 2.0062. At -40 C the gain at 10 nA is 70.3 dB to 71.4 dB, above that at 100 nA. At 125 C the gain falls to 63.1 dB to 65.0 dB, and the swing and supply rows are worst there too.
 
@@ -155,7 +157,7 @@ The cause is leakage, which does not scale with Ib. A probe of the extracted net
 
 ## Input common-mode range
 
-The Pierce oscillator's regulator will take its inputs 0.1 V to 0.3 V under VDD at 2.2 V. Two rows of our own hold the range at both biases and at every corner, temperature and supply (90 conditions each): cmr_low, the bottom of the range, at most 1.0 V, and cmr_high_below_vdd, VDD less the top of the range, at most 0.1 V. Both hold everywhere and are binding. Gm stays within 10% of its value at VDD/2 all the way up to VDD at every condition, so cmr_high_below_vdd reads 0 V throughout.
+The Pierce oscillator's regulator will take its inputs 0.1 V to 0.3 V under VDD at 2.2 V. Rows of our own hold the range at every corner, temperature and supply: cmr_low, the bottom of the range, at most 1.0 V, and cmr_high_below_vdd, VDD less the top of the range, at most 0.1 V, at 100 nA, and their twins cmr_low_10n and cmr_high_below_vdd_10n at 10 nA, 45 conditions each. All four hold everywhere and are binding. Gm stays within 10% of its value at VDD/2 all the way up to VDD at every condition, so cmr_high_below_vdd and cmr_high_below_vdd_10n read 0 V throughout.
 
 | Corner | Bottom at 100 nA | Bottom at 10 nA | Top |
 |---|---|---|---|
@@ -169,36 +171,36 @@ In every cell the lower figure is at 125 C and 2.2 V and the higher one at -40 C
 
 The bottom is set by the tail. As the inputs fall, the pair's common source CS follows them with a slope of kappa, and when CS comes down to the tail's knee the tail current falls, and Gm with it. At tt, 27 C, 2.2 V and 100 nA the tail bench puts the knee, where the current is 1% down, at 0.186 V. With the exponential knee of weak inversion the current is 10% down ln(10) UT lower, at 0.127 V. The gm bench puts CS at 0.493 V with the inputs at VDD/2, and the dc bench gives kappa_tanh = 0.773, so the estimate is 1.1 V - (0.493 V - 0.127 V) / 0.773 = 0.626 V. The cmr bench gives 0.625 V there, on the schematic and on the extracted netlist alike. tests/test_cmr.py repeats the estimate from the three benches on the schematic and holds the bench within 30 mV of it. At 10 nA the bottom lies 0.11 V to 0.15 V lower at the same condition, because the pair needs less gate-source voltage and the tail's knee is lower. It is lower when hot too, where the thresholds fall.
 
-With the six gate contacts of the tail's top array taken out of the built GDS, the tail does not conduct, Gm at VDD/2 falls to 2 pS, and the cmr bench's post script fails the run, so both rows go unmeasured and fail. tests/test_cmr.py makes that change and runs the bench at tt, 27 C, 2.2 V.
+With the six gate contacts of the tail's top array taken out of the built GDS, the tail does not conduct, Gm at VDD/2 falls to 2 pS, and the cmr bench's post script fails the run, so the four common-mode rows go unmeasured and fail. tests/test_cmr.py makes that change and runs the bench at tt, 27 C, 2.2 V.
 
 The top is set by the pair's drains. D1 and D2 sit one PMOS source-gate voltage under VDD, and Gm falls once CS rises to within a few UT of them. The pair's source is more than 1 V above its bulk there, and the body effect raises its gate-source voltage above the PMOS diode's. At ff, -40 C, 2.2 V on the schematic with the inputs at VDD, CS is at 1.375 V (Vgs of 0.825 V) and D1 at 1.543 V (a source-gate voltage of 0.657 V on Q3), so the pair still keeps 168 mV across it. A probe that swept the inputs 1 V past VDD on the schematic (tt, ss and ff at -40 C and 125 C, 2.2 V, 100 nA) found Gm leaving the band 0.12 V to 0.21 V above VDD. Between VDD/2 and VDD, Gm rises by 3.2% to 5.6% on the schematic, because kappa grows with the body effect as well.
 
 ## Corner crossings
 
-The specification's corners pair slow MOS with slow passives, and the sign-off runs each of them at every temperature and supply. The study studies/ota_crossings.toml adds the crossings that a die can show: ss at -40 C, sf and fs at -40 C and at 125 C, ss MOS with res and cap at bcs, and ff MOS with res and cap at wcs at both temperatures. Each runs at 2.2 V and 3.6 V and at Ib = 10 nA and 100 nA, with tt at 27 C beside them for reference. It runs the shortest benches (ac, gm, offset without mismatch, swing, supply, dc and cmr) on the extracted netlist, by hand and never in CI: `signoff run studies/ota_crossings.toml --only spec -v` took 39.5 s of wall time and 4.7 core-minutes at 8712494. The table below is printed from that run's spec/values.csv by `build/venv/bin/python -m rocksalt.sizing.crossings`, and each cell is the worst of the two supplies. The gm rows set their own bias, so both lines of a crossing show the same gm_ratio and tail_headroom.
+The specification's corners pair slow MOS with slow passives, and the sign-off runs each of them at every temperature and supply. The study studies/ota_crossings.toml adds the crossings that a die can show: ss at -40 C, sf and fs at -40 C and at 125 C, ss MOS with res and cap at bcs, and ff MOS with res and cap at wcs at both temperatures. Each runs at 2.2 V and 3.6 V and at Ib = 10 nA and 100 nA, with tt at 27 C beside them for reference. It runs the shortest benches (ac, gm, offset without mismatch, swing, supply, dc and cmr) on the extracted netlist, by hand and never in CI. Each row at 10 nA is a twin of its row at 100 nA, named with `_10n` and judging the bench's 10 nA figure, but for gm_agreement, whose dc bench still takes ib from the row. `signoff run studies/ota_crossings.toml --only spec -v -j 4` took 54.9 s of wall time and 3.3 core-minutes on the tree of 3ab38cf, against 4.7 core-minutes at 8712494 before the benches solved both biases in one run. The table below is printed from that run's spec/values.csv by `build/venv/bin/python -m rocksalt.sizing.crossings`, which shows each twin on its bias's line, and each cell is the worst of the two supplies. The gm rows set their own bias, so both lines of a crossing show the same gm_ratio and tail_headroom.
 
 | Crossing | Ib | gain_db | gain_stretch_db | psrr_db | gm_ratio | tail_headroom | offset_systematic | swing | supply_current | gm_agreement | cmr_low | cmr_high_below_vdd | Holds |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10nA | 70.32 | 70.32 | 72.86 | 1.018 | 0.4933 | 0.3943 | 0.9988 | 2.008 | 0.1043 | 0.5127 | 0 | every row |
-| tt | 100nA | 67.96 | 67.96 | 83.69 | 1.018 | 0.4933 | 0.4931 | 0.9949 | 2.005 | 0.4552 | 0.6429 | 0 | every row |
-| ss_cold | 10nA | 70.33 | 70.33 | 77.86 | 1.026 | 0.3962 | 0.3471 | 0.9959 | 2.006 | 0.1431 | 0.6239 | 0 | every row |
+| tt | 10nA | 70.32 | 70.32 | 72.86 | 1.018 | 0.4933 | 0.3947 | 0.9988 | 2.008 | 0.1042 | 0.5127 | 0 | every row |
+| tt | 100nA | 67.96 | 67.96 | 83.69 | 1.018 | 0.4933 | 0.493 | 0.9949 | 2.005 | 0.4552 | 0.6429 | 0 | every row |
+| ss_cold | 10nA | 70.33 | 70.33 | 77.86 | 1.026 | 0.3962 | 0.3489 | 0.9959 | 2.006 | 0.1431 | 0.6239 | 0 | every row |
 | ss_cold | 100nA | 67.36 | 67.36 | 91.05 | 1.026 | 0.3962 | 0.4659 | 0.9884 | 2.004 | 0.6653 | 0.7415 | 0 | every row |
-| sf_cold | 10nA | 70.36 | 70.36 | 77.49 | 1.025 | 0.415 | 0.3543 | 0.9967 | 2.007 | 0.141 | 0.6006 | 0 | every row |
-| sf_cold | 100nA | 67.4 | 67.4 | 90.03 | 1.025 | 0.415 | 0.4765 | 0.9893 | 2.004 | 0.6486 | 0.7178 | 0 | every row |
+| sf_cold | 10nA | 70.36 | 70.36 | 77.49 | 1.025 | 0.415 | 0.3562 | 0.9967 | 2.007 | 0.1408 | 0.6006 | 0 | every row |
+| sf_cold | 100nA | 67.4 | 67.4 | 90.03 | 1.025 | 0.415 | 0.4766 | 0.9893 | 2.004 | 0.6486 | 0.7178 | 0 | every row |
 | sf_hot | 10nA | 63.21 | 63.21 | 62.02 | 1.014 | 0.5757 | 1.128 | 0.977 | 2.036 | 0.282 | 0.4599 | 0 | every row |
-| sf_hot | 100nA | 67.4 | 67.4 | 75.61 | 1.014 | 0.5757 | 0.5882 | 0.9955 | 2.009 | 0.3257 | 0.5894 | 0 | every row |
-| fs_cold | 10nA | 70.42 | 70.42 | 77.07 | 1.024 | 0.4534 | 0.3681 | 0.9975 | 2.007 | 0.1363 | 0.5567 | 0 | every row |
-| fs_cold | 100nA | 67.49 | 67.49 | 88.23 | 1.024 | 0.4534 | 0.499 | 0.9905 | 2.005 | 0.6359 | 0.6711 | 0 | every row |
-| fs_hot | 10nA | 63.62 | 63.62 | 65.79 | 1.014 | 0.613 | 0.9434 | 0.9808 | 2.03 | 0.2449 | 0.43 | 0 | every row |
-| fs_hot | 100nA | 67.55 | 67.55 | 75.62 | 1.014 | 0.613 | 0.5974 | 0.9955 | 2.008 | 0.3165 | 0.5477 | 0 | every row |
-| ss_bcs_cold | 10nA | 70.33 | 70.33 | 77.86 | 1.026 | 0.3962 | 0.3471 | 0.9959 | 2.006 | 0.1431 | 0.6239 | 0 | every row |
+| sf_hot | 100nA | 67.4 | 67.4 | 75.61 | 1.014 | 0.5757 | 0.5881 | 0.9955 | 2.009 | 0.3257 | 0.5894 | 0 | every row |
+| fs_cold | 10nA | 70.42 | 70.42 | 77.07 | 1.024 | 0.4534 | 0.3704 | 0.9975 | 2.007 | 0.1363 | 0.5567 | 0 | every row |
+| fs_cold | 100nA | 67.49 | 67.49 | 88.23 | 1.024 | 0.4534 | 0.4991 | 0.9905 | 2.005 | 0.6359 | 0.6711 | 0 | every row |
+| fs_hot | 10nA | 63.62 | 63.62 | 65.79 | 1.014 | 0.613 | 0.9439 | 0.9808 | 2.03 | 0.2448 | 0.43 | 0 | every row |
+| fs_hot | 100nA | 67.55 | 67.55 | 75.62 | 1.014 | 0.613 | 0.5973 | 0.9955 | 2.008 | 0.3165 | 0.5477 | 0 | every row |
+| ss_bcs_cold | 10nA | 70.33 | 70.33 | 77.86 | 1.026 | 0.3962 | 0.3489 | 0.9959 | 2.006 | 0.1431 | 0.6239 | 0 | every row |
 | ss_bcs_cold | 100nA | 67.36 | 67.36 | 91.05 | 1.026 | 0.3962 | 0.4659 | 0.9884 | 2.004 | 0.6653 | 0.7415 | 0 | every row |
-| ss_bcs_hot | 10nA | 63.65 | 63.65 | 67.6 | 1.015 | 0.5574 | 0.8561 | 0.9841 | 2.028 | 0.1684 | 0.4829 | 0 | every row |
-| ss_bcs_hot | 100nA | 67.43 | 67.43 | 77.93 | 1.015 | 0.5574 | 0.558 | 0.9952 | 2.008 | 0.3245 | 0.6118 | 0 | every row |
-| ff_wcs_cold | 10nA | 70.45 | 70.45 | 75.91 | 1.024 | 0.4735 | 0.3803 | 0.9983 | 2.008 | 0.1345 | 0.5327 | 0 | every row |
-| ff_wcs_cold | 100nA | 67.53 | 67.53 | 87.04 | 1.024 | 0.4735 | 0.5105 | 0.9915 | 2.005 | 0.6188 | 0.6464 | 0 | every row |
-| ff_wcs_hot | 10nA | 63.13 | 63.13 | 58.3 | 1.013 | 0.6325 | 1.522 | 0.967 | 2.044 | 0.4145 | 0.4063 | 0 | misses psrr_db (stretch) |
-| ff_wcs_hot | 100nA | 67.52 | 67.52 | 72.53 | 1.013 | 0.6325 | 0.6531 | 0.9955 | 2.01 | 0.3266 | 0.5241 | 0 | every row |
+| ss_bcs_hot | 10nA | 63.65 | 63.65 | 67.6 | 1.015 | 0.5574 | 0.8566 | 0.9841 | 2.027 | 0.1683 | 0.4829 | 0 | every row |
+| ss_bcs_hot | 100nA | 67.43 | 67.43 | 77.93 | 1.015 | 0.5574 | 0.5578 | 0.9952 | 2.008 | 0.3245 | 0.6118 | 0 | every row |
+| ff_wcs_cold | 10nA | 70.45 | 70.45 | 75.91 | 1.024 | 0.4735 | 0.3832 | 0.9983 | 2.008 | 0.1345 | 0.5327 | 0 | every row |
+| ff_wcs_cold | 100nA | 67.53 | 67.53 | 87.04 | 1.024 | 0.4735 | 0.5112 | 0.9915 | 2.005 | 0.6188 | 0.6464 | 0 | every row |
+| ff_wcs_hot | 10nA | 63.13 | 63.13 | 58.3 | 1.013 | 0.6325 | 1.523 | 0.967 | 2.044 | 0.4145 | 0.4063 | 0 | misses psrr_db (stretch) |
+| ff_wcs_hot | 100nA | 67.52 | 67.52 | 72.53 | 1.013 | 0.6325 | 0.6529 | 0.9955 | 2.01 | 0.3266 | 0.5241 | 0 | every row |
 
 Every binding row holds at every crossing and at both biases. The passives change nothing. The block holds no resistor or capacitor device, and the extraction gives wiring only, so ss with res and cap at bcs gives the figures of ss with wcs to the last digit. The MOS crossings at 100 nA are conditions that the sign-off already runs, and they give its figures.
 
@@ -229,8 +231,29 @@ With the gate contacts left out, each Q8 unit's gate is a poly island of its own
 
 ## Cost
 
-`signoff run signoff/ota.toml -v` at 8712494 took 666 s of wall time and 81.4 core-minutes (4787.2 s user and 96.4 s system on 8 cores). Run in turn with it on the same machine, the configuration of 1cf50f0 (the rows and faults of build order step 7, on the same benches) took 367 s and 42.6 core-minutes (2502.4 s user and 55.2 s system). Both were timed as whole processes, one run each. The 10 nA and common-mode rows therefore add 38.8 core-minutes, and the ota run is now 2.7 times the ota budget of 30 core-minutes in the design review table (R6), a miss.
+The design budget gives the ota configuration 45 core-minutes of simulation (design review, R6). `signoff run signoff/ota.toml -v -j 8` at 3ab38cf took 243.9 s of wall time and 26.9 core-minutes (1549.9 s user and 63.0 s system on 8 cores), against 758.4 s and 91.9 core-minutes (5407.1 s user and 109.9 s system) for the configuration of 5c712a5 run the same way on the same machine. Both were timed as whole processes with /usr/bin/time, one run each. The two figures include drc, lvs, pex and the six fault entries, which took 53 s of wall time of the run at 3ab38cf.
 
-Most of the addition is the Monte Carlo of offset_sigma_10n, 1800 more operating points of the extracted netlist, like the 1800 of offset_sigma. The extracted netlist holds 1645 resistors, and an operating point of it takes about 1.34 s of CPU against 0.62 s on the schematic (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 300`, 402.5 s and 186.6 s of user time for 301 runs, at build order step 6). Each such run spends about 960 Newton iterations, nearly all in gmin stepping, and without the offset bench's servo the same operating point takes 268. The other new rows add 360 runs of the ac, swing and supply benches at 10 nA and 90 runs of the cmr bench, each two DC sweeps. The six fault entries take 68 s of wall time of the run.
+Two changes make the difference. The benches that rows judge at 10 nA and at 100 nA (offset, ac, swing, supply and cmr) solve both biases in one run, so the 10 nA rows share the runs of those at 100 nA, and the runs fall from 4149 to 2169. The other lever is `noopiter`, on every bench whose operating point fell back to gmin stepping after a failed direct Newton iteration. The offset bench is also a follower now, in place of the servo of 1e10 V/A that held the output at VDD/2.
+
+Each bench's cost was measured with `/usr/bin/time signoff sim signoff/ota.toml BENCH -j 8` at 5c712a5 and at 3ab38cf, one run each, the offset bench with `--samples 10` (945 and 495 runs). A run's cost is the user and system time less 3.6 s, which is what signoff sim spends on extraction and set-up (a sim of one noise run took 4.1 s, and that run alone 0.5 s in ngspice), divided by the runs. The core-minutes of the whole bench are that cost times the runs of a sign-off. Repeated timings on this machine scatter by about 10%.
+
+| Bench | Runs before | Core-seconds a run before | Core-minutes before | Runs after | Core-seconds a run after | Core-minutes after |
+|---|---|---|---|---|---|---|
+| offset | 3645 | 1.24 | 75.1 | 1845 | 0.50 | 15.4 |
+| ac | 90 | 1.50 | 2.2 | 45 | 0.92 | 0.7 |
+| swing | 90 | 1.36 | 2.0 | 45 | 2.21 | 1.7 |
+| supply | 90 | 0.88 | 1.3 | 45 | 1.23 | 0.9 |
+| cmr | 90 | 1.61 | 2.4 | 45 | 2.97 | 2.2 |
+| dc | 45 | 1.52 | 1.1 | 45 | 1.31 | 1.0 |
+| gm | 45 | 1.19 | 0.9 | 45 | 0.80 | 0.6 |
+| noise | 45 | 0.50 | 0.4 | 45 | 0.50 | 0.4 |
+| model | 9 | 1.02 | 0.2 | 9 | 0.90 | 0.1 |
+| all | 4149 | | 85.7 | 2169 | | 23.0 |
+
+The Monte Carlo is still most of the cost. Before, the offset bench's servo made the direct iteration fail, and 3597 of its 3645 runs fell back to gmin stepping. At 694 of them dynamic gmin stepping failed as well, and 688 went on to source stepping, all at -40 C or at ff, 27 C, 3.6 V (`grep -l "source stepping" build/signoff/ota/spec/offset/*/run.log` on the run at 5c712a5). The follower with `noopiter` goes straight to gmin stepping, and in the run at 3ab38cf all 1845 runs finished there, none went on to true gmin or source stepping, and none failed (the same grep, and `grep -l "gmin stepping failed"`). An offset run now takes 0.50 s for both biases, about 0.3 s of it reading the models and the netlist. The swing and cmr benches gain least. Their DC sweeps of 201 and up to 361 points dominate, and each bias still needs its own sweeps. The cmr bench keeps the direct iteration, because its sweeps start at 0 V, where the direct iteration converges at every sweep of 34 of its 45 runs (the other 11 fell back to gmin stepping and finished there), and noopiter gave it no measurable saving.
+
+The follower agrees with the servo within 1 uV at tt, 27 C, 3.3 V. tests/test_offset.py runs both forms (the servo form as tests/cases/benches/ota_offset_servo.sp) at two extracted samples there and holds each pair within 1 uV at both biases. Its four pairs differed by 0.09 uV to 0.34 uV in its run on the tree of 3cfbd5f. The servo itself was the less accurate of the two where it needed source stepping. At ff, -40 C, 3.6 V without mismatch the follower gives 0.511211 mV at 100 nA and 0.38323 mV at 10 nA, and the same with reltol=1e-6, abstol=1e-16 and vntol=1e-10, while the servo gave 0.510469 mV and 0.380297 mV and, with those tolerances, a false operating point of 9.28 V. That is the largest move of offset_systematic at any of the 45 conditions (0.145%), and its worst figure moved from 0.65306 mV to 0.65292 mV (ff, 125 C, 3.6 V). At 10 nA the crossing study's offsets moved by up to 2.9 uV at the cold crossings for the same reason. Every other worst figure of the run is that of 5c712a5 to the digits that the table prints, and no figure of another row moved by more than 0.064% at any condition (gm_agreement at sf, 125 C, 2.2 V, from 0.3139% to 0.3141%).
+
+The Monte Carlo rows now draw both biases from the same dies. The 10 nA runs of 5c712a5 already used the seeds of the 100 nA runs, and a run of 10 nA alone equals one that sets 10 nA after 100 nA in the same run, so the sigmas moved only by the servo's error. offset_sigma went from 1.8815 mV (ss, -40 C, 3.6 V) to 1.8810 mV (fs, -40 C, 3.6 V, with ss, -40 C, 3.6 V at 1.8809 mV), and offset_sigma_10n from 1.8984 mV to 1.8989 mV (ss, -40 C, 3.6 V). The largest change of a sigma at any condition is 0.27% (offset_sigma_10n at sf, -40 C, 3.6 V).
 
 Two ways to cut the cost were tried and are not used. ngspice's KLU solver (`options = "klu"` under [spice]) cut 81 runs of the offset bench from 81.9 s to 62.3 s of CPU with the printed offsets and sigmas equal within 0.4 uV (`signoff sim signoff/ota.toml offset --corner tt --at temp=27 --at vdd=3.3 --samples 40`, 40 samples at each bias and the nominal run). On the whole configuration, though, it found false operating points at -40 C and 3.6 V: a swing of -125.3 at fs, a supply ratio of 154.5 at ff and 1499 at tt with 10 nA, a model error of 3956% at tt, and eight dc sweeps that the tanh fit refused (`signoff run` of a copy of signoff/ota.toml with that option, at d39fbb1). With KLU, `noopiter gminsteps=5` also cut one operating point of the offset bench from 961 to 416 iterations and from 0.66 s to 0.42 s, with the offset 0.8 uV away, but it was not run on the whole configuration.
