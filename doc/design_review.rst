@@ -151,7 +151,10 @@ Findings
        both biases in one run, the offset bench is a follower with
        noopiter, and the runs fall from 4149 to 2169. The ota run then took
        26.9 core-minutes and 244 s of wall time on 8 cores (doc/ota.md,
-       Cost), within its budget of 45. The pierce run is step 10.
+       Cost), within its budget of 45. A clean clone's .ci/run at acad600
+       took 418 s of wall time and 32.3 core-minutes, of which make, pytest,
+       our own checks and the arrays run took the first 177 s, against 877 s
+       and 93.9 core-minutes at 5c712a5. The pierce run is step 10.
    * - R7
      - high
      - An NMOS Pierce core places XI near 0.7 V, and an NMOS rectifier sits
