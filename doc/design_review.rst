@@ -154,7 +154,8 @@ Findings
        Cost), within its budget of 45. A clean clone's .ci/run at acad600
        took 418 s of wall time and 32.3 core-minutes, of which make, pytest,
        our own checks and the arrays run took the first 177 s, against 877 s
-       and 93.9 core-minutes at 5c712a5. The pierce run is step 10.
+       and 93.9 core-minutes recorded for 5c712a5 when it landed. The pierce
+       run is step 10.
    * - R7
      - high
      - An NMOS Pierce core places XI near 0.7 V, and an NMOS rectifier sits

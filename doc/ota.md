@@ -231,7 +231,7 @@ With the gate contacts left out, each Q8 unit's gate is a poly island of its own
 
 ## Cost
 
-The design budget gives the ota configuration 45 core-minutes of simulation (design review, R6). `signoff run signoff/ota.toml -v -j 8` at 3ab38cf took 243.9 s of wall time and 26.9 core-minutes (1549.9 s user and 63.0 s system on 8 cores), against 758.4 s and 91.9 core-minutes (5407.1 s user and 109.9 s system) for the configuration of 5c712a5 run the same way on the same machine. Both were timed as whole processes with /usr/bin/time, one run each. The two figures include drc, lvs, pex and the six fault entries, which took 53 s of wall time of the run at 3ab38cf. A clean clone's .ci/run at acad600 (`git clone . /tmp/clean && cd /tmp/clean && CI=true bash .ci/run`) took 418 s of wall time and 32.3 core-minutes (1842.9 s user and 97.6 s system), against 877 s and 93.9 core-minutes at 5c712a5 by the closing note of build order step 8.
+The design budget gives the ota configuration 45 core-minutes of simulation (design review, R6). `signoff run signoff/ota.toml -v -j 8` at 3ab38cf took 243.9 s of wall time and 26.9 core-minutes (1549.9 s user and 63.0 s system on 8 cores), against 758.4 s and 91.9 core-minutes (5407.1 s user and 109.9 s system) for the configuration of 5c712a5 run the same way on the same machine. Both were timed as whole processes with /usr/bin/time, one run each. The two figures include drc, lvs, pex and the six fault entries, which took 53 s of wall time of the run at 3ab38cf. A clean clone's .ci/run at acad600 (`git clone . /tmp/clean && cd /tmp/clean && CI=true bash .ci/run`) took 418 s of wall time and 32.3 core-minutes (1842.9 s user and 97.6 s system), against 877 s and 93.9 core-minutes recorded for 5c712a5 when it landed.
 
 Two changes make the difference. The benches that rows judge at 10 nA and at 100 nA (offset, ac, swing, supply and cmr) solve both biases in one run, so the 10 nA rows share the runs of those at 100 nA, and the runs fall from 4149 to 2169. The other lever is `noopiter`, on every bench whose operating point fell back to gmin stepping after a failed direct Newton iteration. The offset bench is also a follower now, in place of the servo of 1e10 V/A that held the output at VDD/2.
 
