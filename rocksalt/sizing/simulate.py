@@ -10,27 +10,29 @@ class SimulateError(RuntimeError):
     pass
 
 
-def signoff_sim(config, bench, *extra, root="."):
-    """[(row, where, value)] of a schematic run of bench; extra goes to signoff sim as it is."""
+def run(config, bench, *args, root="."):
+    """The finished signoff sim of bench and the spec folder it leaves; args go to signoff sim as they are."""
     if not shutil.which("signoff"):
         raise SimulateError("signoff is not on PATH")
-    done = subprocess.run(["signoff", "sim", str(config), bench, "--schematic", *extra],
-                          cwd=root, capture_output=True, text=True)
-    table = Path(root) / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / "values.csv"
-    if done.returncode or not table.exists():
+    done = subprocess.run(["signoff", "sim", str(config), bench, *args], cwd=root, capture_output=True, text=True)
+    if done.returncode:
         raise SimulateError(f"signoff sim {config} {bench} failed: {(done.stdout + done.stderr)[-800:]}")
+    return done, Path(root) / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec"
+
+
+def signoff_sim(config, bench, *extra, root="."):
+    """[(row, where, value)] of a schematic run of bench; extra goes to signoff sim as it is."""
+    _, folder = run(config, bench, "--schematic", *extra, root=root)
+    table = folder / "values.csv"
+    if not table.exists():
+        raise SimulateError(f"signoff sim {config} {bench} left no {table}")
     with open(table) as handle:
         return [(entry["row"], entry["where"], float(entry["value"])) for entry in csv.DictReader(handle)]
 
 
 def printed(config, bench, *extra, root="."):
     """{where: {name: value}} of every figure that a schematic run of bench prints."""
-    if not shutil.which("signoff"):
-        raise SimulateError("signoff is not on PATH")
-    done = subprocess.run(["signoff", "sim", str(config), bench, "--schematic", *extra],
-                          cwd=root, capture_output=True, text=True)
-    if done.returncode:
-        raise SimulateError(f"signoff sim {config} {bench} failed: {(done.stdout + done.stderr)[-800:]}")
+    done, _ = run(config, bench, "--schematic", *extra, root=root)
     return parse_printed(done.stdout, bench)
 
 
@@ -57,15 +59,10 @@ def parse_printed(text, bench):
 
 def sample_runs(config, bench, *extra, root="."):
     """{run folder name: folder} of an extracted run of bench with samples; extra goes to signoff sim as it is."""
-    if not shutil.which("signoff"):
-        raise SimulateError("signoff is not on PATH")
-    done = subprocess.run(["signoff", "sim", str(config), bench, *extra], cwd=root, capture_output=True, text=True)
-    if done.returncode:
-        raise SimulateError(f"signoff sim {config} {bench} failed: {(done.stdout + done.stderr)[-800:]}")
-    folder = Path(root) / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
-    runs = {path.name: path for path in sorted(folder.glob("*_sample_*"))}
+    _, folder = run(config, bench, *extra, root=root)
+    runs = {path.name: path for path in sorted((folder / bench).glob("*_sample_*"))}
     if not runs:
-        raise SimulateError(f"signoff sim {config} {bench} left no sample folders in {folder}")
+        raise SimulateError(f"signoff sim {config} {bench} left no sample folders in {folder / bench}")
     return runs
 
 
