@@ -30,8 +30,8 @@ amplifier has its four views (Views, below), and the configuration ends in
 SIGNOFF OPEN for the listed miss of the half-length fault alone. Step 8 is
 built. The amplifier has rows of our own at 10 nA and over its input
 common-mode range, and was run at the corner crossings (Corner crossings,
-below). Of step 9, the sign-off cost is back within its budget (R6), and the
-cap_cmim and rppd arrays are not built yet. Where a covering test belongs to a later step, the row says that it is not built yet
+below). Of step 9, the sign-off cost is back within its budget (R6), the
+cap_cmim arrays are built with load_caps, and the rppd arrays are not built yet. Where a covering test belongs to a later step, the row says that it is not built yet
 and names the step.
 
 Findings
@@ -258,8 +258,12 @@ Findings
 
 The first plan also had the cap_cmim plates wrong. The plan now puts the
 bottom plate on Metal5 and reaches the top plate through Vmim on TopMetal1,
-with the per-label straps on those two layers. This is covered when the
-cap_cmim arrays are built in build order step 9, and it is not built yet.
+with the per-label straps on those two layers. The capacitor tiler draws it
+so, with each plate's track in a Metal4 channel between rows. The centroid
+checker traces every top plate through Vmim and TopMetal1 and every bottom
+plate on Metal5 to its label, and tests/test_cap_centroid.py fails a unit with
+its Vmim removed, a cut track and two swapped units. LVS and DRC of load_caps
+and the three capacitor cases pass in signoff/arrays.toml.
 
 Views
 -----
@@ -635,7 +639,11 @@ the other five concern the Pierce oscillator of build order steps 9 and 10.
        space is kept beside every plate, and the LEF writer puts each pin on
        the layer of its strap.
      - DRC and LVS of the pierce block in its sign-off. Not built yet, build
-       order steps 9 and 10. It stands in signoff/pending under ``pierce:*``.
+       order steps 10 and 11. It stands in signoff/pending under ``pierce:*``.
+       The capacitor arrays already put their pins on the straps' own layers
+       (TopMetal1 for top plates, Metal5 for the rest), list Metal4, Metal5
+       and TopMetal1 as blockages in their metadata, and keep 1 um between
+       Metal5 plates, 0.4 um over the M5.f space (make check-wide).
    * - T6
      - medium
      - At 125 C, 300 nA gives at most 5.35 uS even in deep weak inversion,

@@ -13,6 +13,7 @@ KEYS = {"pattern", "ratio", "series", "device", "w", "l", "nets"}
 BLOCK_KEYS = {"ports", "supplies", "place"}
 PLACE_KEYS = {"name", "cell", "nets"}
 TERMINALS = ("d", "g", "s")
+PLATES = ("p", "m")  # top and bottom plate of a capacitor unit
 
 
 class CaseError(ValueError):
@@ -33,7 +34,11 @@ def read_case(path, what, keys, required):
 
 
 def load(path):
-    """A Primitive from one case file; by default device X has drain DX, gate GX and source S."""
+    """A Primitive from one case file.
+
+    By default MOS device X has drain DX, gate GX and source S, and capacitor X has its top
+    plate on PX and its bottom plate on MX.
+    """
     path = Path(path)
     data = read_case(path, "case", KEYS, ("pattern", "device", "w", "l"))
 
@@ -51,14 +56,20 @@ def load(path):
     nets = data.get("nets", {})
     if not isinstance(nets, dict):
         raise CaseError(f"case {path}: nets must be a table of devices, not {nets!r}")
+    if unit.is_capacitor and pattern.series != 1:
+        raise CaseError(f"case {path}: series = {pattern.series}, but {unit.device} units are joined "
+                        "in parallel only")
+    terminal_names = PLATES if unit.is_capacitor else TERMINALS
     devices = {}
     for label in pattern.labels:
         terminals = nets.get(label, {})
-        if not isinstance(terminals, dict) or set(terminals) - set(TERMINALS) \
+        if not isinstance(terminals, dict) or set(terminals) - set(terminal_names) \
                 or not all(isinstance(net, str) and net for net in terminals.values()):
-            raise CaseError(f"case {path}: nets of device {label} must map d, g and s to net names, "
-                            f"not {terminals!r}")
-        devices[label] = {"d": f"D{label}", "g": f"G{label}", "s": "S", **terminals}
+            raise CaseError(f"case {path}: nets of device {label} must map {' and '.join(terminal_names)} "
+                            f"to net names, not {terminals!r}")
+        defaults = {"p": f"P{label}", "m": f"M{label}"} if unit.is_capacitor \
+            else {"d": f"D{label}", "g": f"G{label}", "s": "S"}
+        devices[label] = {**defaults, **terminals}
     strangers = sorted(set(nets) - set(pattern.labels))
     if strangers:
         raise CaseError(f"case {path}: nets name {', '.join(strangers)}, which the pattern "
@@ -66,10 +77,12 @@ def load(path):
 
     ports = []
     for label in pattern.labels:
-        for terminal in TERMINALS:
+        for terminal in terminal_names:
             if devices[label][terminal] not in ports and devices[label][terminal] != unit.rail:
                 ports.append(devices[label][terminal])
-    ports.append(unit.rail)
+    on_rail = "D" in pattern.text or any(unit.rail in devices[label].values() for label in pattern.labels)
+    if unit.rail not in ports and (on_rail or not unit.is_capacitor):
+        ports.append(unit.rail)
     return Primitive(name=path.stem, pattern=pattern.text, ratio=data.get("ratio", "1:1"), unit=unit,
                      devices=devices, ports=tuple(ports), series=pattern.series)
 

@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from .compiler.netlist import subckt
+from .compiler.captiler import tile_caps
+from .compiler.netlist import cap_subckt, subckt
 from .compiler.pattern import parse
 from .compiler.tiler import tile
 from .compiler.units import Unit
@@ -26,10 +27,12 @@ class Primitive:
         return parse(self.pattern, self.ratio, self.series)
 
     def netlist(self):
-        return subckt(self.name, self.parsed(), self.unit, self.devices, list(self.ports))
+        write = cap_subckt if self.unit.is_capacitor else subckt
+        return write(self.name, self.parsed(), self.unit, self.devices, list(self.ports))
 
     def draw(self, unit_path):
-        return tile(self.name, self.parsed(), self.unit, unit_path, self.devices, list(self.ports))
+        draw = tile_caps if self.unit.is_capacitor else tile
+        return draw(self.name, self.parsed(), self.unit, unit_path, self.devices, list(self.ports))
 
 
 def mirror_n(pattern="DABBAD/DBAABD", w="4u", l="10u"):
@@ -82,4 +85,15 @@ def tail_top(pattern="DABBAD", w="10u", l="1u"):
         ports=("IBIAS", "OUT", "XREF", "XOUT", "VSS"))
 
 
-CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "pair_n": pair_n, "mirror_1to4_n": mirror_1to4_n}
+# CAPACITORS
+
+def load_caps(pattern="ABBAABBA/BAABBAAB/ABBAABBA/BAABBAAB", w="22.31u", l="22.31u"):
+    """The Pierce oscillator's 12 pF load capacitors, A as C1 and B as C2, bottom plates on VSS."""
+    return Primitive(
+        name="load_caps", pattern=pattern, ratio="1:1", unit=Unit("cmim", w, l),
+        devices={"A": {"p": "C1", "m": "VSS"}, "B": {"p": "C2", "m": "VSS"}},
+        ports=("C1", "C2", "VSS"))
+
+
+CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "pair_n": pair_n, "mirror_1to4_n": mirror_1to4_n,
+         "load_caps": load_caps}

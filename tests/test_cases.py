@@ -21,13 +21,18 @@ def test_every_case_is_a_cell_of_the_arrays_signoff():
 def test_cases_cover_the_pattern_kinds():
     found = all_cases()
     assert len(found) >= 8
-    assert {case.unit.device for case in found.values()} == {"nmosHV", "pmosHV"}
+    assert {case.unit.device for case in found.values()} == {"nmosHV", "pmosHV", "cmim"}
     assert {case.series for case in found.values()} >= {1, 2, 3}
     parsed = [case.parsed() for case in found.values()]
     assert any(p.common_centroid_groups() for p in parsed)
     assert any(p.nrows == 1 and not p.common_centroid_groups() for p in parsed)
     assert any(max(p.ratio) > 1 for p in parsed)
     assert any(set(p.rows[0]) == {"D"} for p in parsed)
+
+    # capacitor cases: 1:1, 1:4 and a dummy frame
+    capacitors = [case.parsed() for case in found.values() if case.unit.is_capacitor]
+    assert {p.ratio for p in capacitors} >= {(1, 1), (1, 4)}
+    assert any(set(p.rows[0]) == {"D"} for p in capacitors)
 
 
 @pytest.mark.parametrize("name", ["cross_nmos", "cross_pmos"])

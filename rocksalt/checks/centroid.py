@@ -12,16 +12,21 @@ import klayout.db as db
 import numpy as np
 
 from ..compiler import gds
-from ..compiler.layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_TEXT, NWELL, PSD, VIA1, VIA2
+from ..compiler.layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_TEXT, METAL4, METAL5, METAL5_TEXT,
+                               MIM, NWELL, PSD, TOPMETAL1, TOPMETAL1_TEXT, TOPVIA1, VIA1, VIA2, VIA4, VMIM)
 from ..compiler.pattern import DUMMY, PatternError, parse
+from ..compiler.units import UnitError, microns
 
 TOLERANCE_UM = 0.01
 TIE_GAP_UM = 1.0  # longest stretch of a ring side without a tie contact
 SHOWN = 12  # placement faults printed per cell
+AREA_TOLERANCE_UM2 = 0.001  # below the 0.0057 um2 of one 5 nm grid step on a 1.14 um MIM side
+CAPACITOR = "cmim"
 
 # metadata key: type the checker needs
 NEEDED = {"cell": str, "pattern": str, "ratio": str, "series": int, "labels": list, "devices": dict,
           "rail": str, "ring": dict, "unit": dict, "units": list}
+CAP_NEEDED = {key: kind for key, kind in NEEDED.items() if key != "ring"}
 
 
 class CheckError(Exception):
@@ -35,6 +40,15 @@ class Element:
     centre: tuple
     kind: str
     inner: tuple = ()  # ids of unlabelled source/drain nets
+
+
+@dataclass
+class Capacitor:
+    top: str  # net of the MIM, empty where unlabelled
+    bottom: str  # net of the Metal5 under the MIM, empty where unlabelled, None where there is none
+    centre: tuple
+    area: float  # um2 of MIM
+    sides: tuple = ()  # width and height of its box, in um
 
 
 @dataclass
@@ -70,14 +84,19 @@ def load_meta(path):
         raise CheckError(f"metadata {path} is not JSON: {error}") from None
 
 
+def is_capacitor(meta):
+    return isinstance(meta.get("unit"), dict) and meta["unit"].get("device") == CAPACITOR
+
+
 def array_meta(meta, source):
     """meta itself once it holds every key an array check needs; source names it in errors."""
     if not isinstance(meta, dict):
         raise CheckError(f"metadata {source} lacks {', '.join(sorted(NEEDED))}")
-    missing = sorted(set(NEEDED) - set(meta))
+    needed = CAP_NEEDED if is_capacitor(meta) else NEEDED
+    missing = sorted(set(needed) - set(meta))
     if missing:
         raise CheckError(f"metadata {source} lacks {', '.join(missing)}")
-    for key, kind in NEEDED.items():
+    for key, kind in needed.items():
         if not isinstance(meta[key], kind) or isinstance(meta[key], bool):
             raise CheckError(f"metadata {source}: {key} is not of type {kind.__name__}")
     return meta
@@ -91,30 +110,38 @@ def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def check_entries(meta, pattern, path):
+def check_devices(meta, pattern, path, terminals):
     for label in pattern.labels:
         nets = meta["devices"].get(label)
         if not isinstance(nets, dict):
             raise CheckError(f"metadata {path} lacks devices.{label}")
-        for terminal in "dgs":
+        for terminal in terminals:
             if not isinstance(nets.get(terminal), str) or not nets[terminal]:
                 raise CheckError(f"metadata {path} lacks devices.{label}.{terminal}")
+
+
+def check_entries(meta, pattern, path):
+    check_devices(meta, pattern, path, "dgs")
     if not isinstance(meta["ring"].get("kind"), str):
         raise CheckError(f"metadata {path} lacks ring.kind")
 
 
-def read_positions(meta, pattern, tolerance, path):
-    """Gate centres of every pattern position, keyed by (row from top, column), from the unit list."""
+def read_positions(meta, pattern, tolerance, path, key="gate_centres_um"):
+    """Centres of every pattern position, keyed by (row from top, column), from the key of each unit.
+
+    The key is gate_centres_um for MOS arrays and plate_centres_um for capacitor arrays.
+    """
     wanted = {(r, c) for r, c, _ in pattern.units()}
+    centres = key.removesuffix("_um").replace("_", " ")
     positions = {}
     for index, unit in enumerate(meta["units"]):
         where = f"units[{index}]"
         if not isinstance(unit, dict):
             raise CheckError(f"metadata {path}: {where} is not an object")
-        for key in ("row", "column", "gate_centres_um"):
-            if key not in unit:
-                raise CheckError(f"metadata {path} lacks {where}.{key}")
-        row, column, points = unit["row"], unit["column"], unit["gate_centres_um"]
+        for entry in ("row", "column", key):
+            if entry not in unit:
+                raise CheckError(f"metadata {path} lacks {where}.{entry}")
+        row, column, points = unit["row"], unit["column"], unit[key]
         if not all(isinstance(v, int) and not isinstance(v, bool) for v in (row, column)):
             raise CheckError(f"metadata {path}: {where} has no whole row and column")
         if (row, column) not in wanted:
@@ -125,17 +152,17 @@ def read_positions(meta, pattern, tolerance, path):
         good = (isinstance(points, list) and points
                 and all(isinstance(p, list) and len(p) == 2 and all(map(is_number, p)) for p in points))
         if not good:
-            raise CheckError(f"metadata {path}: {where}.gate_centres_um must hold (x, y) points")
+            raise CheckError(f"metadata {path}: {where}.{key} must hold (x, y) points")
         positions[row, column] = [(float(x), float(y)) for x, y in points]
     for row, column in sorted(wanted - set(positions)):
         raise CheckError(f"metadata {path} lacks units at row {row + 1}, column {column + 1}")
 
     # Positions too close together, or out of grid order, would let a unit match the wrong position.
-    points = np.array([p for key in sorted(positions) for p in positions[key]])
+    points = np.array([p for spot in sorted(positions) for p in positions[spot]])
     apart = np.hypot(*(points[:, None, :] - points[None, :, :]).transpose(2, 0, 1))
     np.fill_diagonal(apart, np.inf)
     if apart.min() <= 2 * tolerance:
-        raise CheckError(f"metadata {path}: two gate centres of units lie within {2 * tolerance} um")
+        raise CheckError(f"metadata {path}: two {centres} of units lie within {2 * tolerance} um")
     centre = {key: np.mean(value, axis=0) for key, value in positions.items()}
     for (row, column), (x, y) in centre.items():
         if (row, column + 1) in centre and centre[row, column + 1][0] <= x:
@@ -155,14 +182,21 @@ def read_layout(path):
 
 # EXTRACTION
 
-def extract(layout):
-    """MOS elements of the flattened top cell, each with its nets and gate centre."""
+def flat_netlist(layout):
+    """The flattened top cell, a LayoutToNetlist over it, and a maker of its layers."""
     top = layout.top_cell()
     top.flatten(True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def make(spec, name):
         return l2n.make_layer(layout.layer(*spec), name)
+
+    return top, l2n, make
+
+
+def extract(layout):
+    """MOS elements of the flattened top cell, each with its nets and gate centre."""
+    top, l2n, make = flat_netlist(layout)
 
     activ, implant, well = make(ACTIV, "activ"), make(PSD, "psd"), make(NWELL, "nwell")
     poly, cont = make(GATPOLY, "poly"), make(CONT, "cont")
@@ -214,6 +248,49 @@ def extract(layout):
                                 kind=device.device_class().name.lower(), inner=tuple(inner)))
     return Extraction(elements=elements, l2n=l2n, circuit=circuit,
                       layers={"cont": cont, "metal1": metal1, **taps})
+
+
+def inside_point(polygon):
+    """A point inside polygon: the mean corner of its largest trapezoid, which is convex."""
+    pieces = polygon.decompose_trapezoids()
+    largest = max(pieces, key=lambda piece: piece.area())
+    corners = list(largest.each_point())
+    return db.Point(round(sum(p.x for p in corners) / len(corners)), round(sum(p.y for p in corners) / len(corners)))
+
+
+def extract_caps(layout):
+    """cmim units of the flattened top cell, one for each merged MIM polygon, with their plate nets."""
+    top, l2n, make = flat_netlist(layout)
+
+    mim, vmim, topmetal1 = make(MIM, "mim"), make(VMIM, "vmim"), make(TOPMETAL1, "topmetal1")
+    topvia1, metal5 = make(TOPVIA1, "topvia1"), make(METAL5, "metal5")
+    via4, metal4 = make(VIA4, "via4"), make(METAL4, "metal4")
+    metal5_labels = l2n.make_text_layer(layout.layer(*METAL5_TEXT), "metal5_labels")
+    topmetal1_labels = l2n.make_text_layer(layout.layer(*TOPMETAL1_TEXT), "topmetal1_labels")
+
+    # MIM and Metal5 stay unconnected because the MIM dielectric lies between them.
+    stack = (mim, vmim, topmetal1, topvia1, metal5, via4, metal4)
+    for layer in stack:
+        l2n.connect(layer)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(metal5, metal5_labels)
+    l2n.connect(topmetal1, topmetal1_labels)
+    l2n.extract_netlist()
+
+    dbu = layout.dbu
+    units = []
+    for polygon in db.Region(top.begin_shapes_rec(layout.layer(*MIM))).merged().each():
+        point = inside_point(polygon)
+        plate = l2n.probe_net(mim, point)
+        under = l2n.probe_net(metal5, point)
+        centre = polygon.bbox().center()
+        units.append(Capacitor(top="" if plate is None else plate.name or "",
+                               bottom=None if under is None else under.name or "",
+                               centre=(centre.x * dbu, centre.y * dbu), area=polygon.area() * dbu * dbu,
+                               sides=(polygon.bbox().width() * dbu, polygon.bbox().height() * dbu)))
+    units.sort(key=lambda unit: (-unit.centre[1], unit.centre[0]))
+    return units
 
 
 def chains(elements):
@@ -426,8 +503,44 @@ def check(gds, meta_path, tolerance=TOLERANCE_UM):
     return check_array(layout, meta, meta_path, tolerance)
 
 
+def pattern_faults(report, pattern, positions, by_label, dummies, owners, tolerance):
+    """Unit counts, placement and common centroids of the chains sorted by label into by_label."""
+    series = pattern.series
+    for label, found in by_label.items():
+        wanted = pattern.count(label)
+        if len(found) != wanted:
+            report.faults.append(f"device {label}: {len(found)} units in the layout, {wanted} in the pattern")
+        short = [len(chain) for chain in found if len(chain) != series]
+        if short:
+            report.faults.append(f"device {label}: chains of {short} elements where series is {series}")
+    if len(dummies) != pattern.count(DUMMY) * series:
+        report.faults.append(f"dummies: {len(dummies)} elements in the layout, "
+                             f"{pattern.count(DUMMY) * series} in the pattern")
+    report.faults += placement_faults(pattern, positions, owners, tolerance)
+
+    for label, found in by_label.items():
+        centres = [element.centre for chain in found for element in chain]
+        if centres:
+            report.centroids[label] = (sum(c[0] for c in centres) / len(centres), sum(c[1] for c in centres) / len(centres))
+
+    for group in pattern.common_centroid_groups():
+        for first, second in itertools.combinations(group, 2):
+            if first not in report.centroids or second not in report.centroids:
+                continue
+            (x1, y1), (x2, y2) = report.centroids[first], report.centroids[second]
+            distance = math.hypot(x1 - x2, y1 - y2)
+            if report.worst is None or distance > report.worst[0]:
+                report.worst = (distance, first, second)
+    if report.worst and report.worst[0] > tolerance:
+        distance, first, second = report.worst
+        report.faults.append(f"centroids of {first} and {second} are {distance:.4f} um apart "
+                             f"(at most {tolerance} um)")
+
+
 def check_array(layout, meta, meta_path, tolerance=TOLERANCE_UM):
     """The array in the top cell of layout against its metadata; meta_path names the metadata in errors."""
+    if is_capacitor(meta):
+        return check_caps(layout, meta, meta_path, tolerance)
     report = Report(cell=meta["cell"])
     try:
         pattern = parse(meta["pattern"], meta["ratio"], meta["series"])
@@ -477,37 +590,82 @@ def check_array(layout, meta, meta_path, tolerance=TOLERANCE_UM):
         by_label[matches[0]].append(chain)
         owners.append((chain, matches[0]))
 
-    for label, found in by_label.items():
-        wanted = pattern.count(label)
-        if len(found) != wanted:
-            report.faults.append(f"device {label}: {len(found)} units in the layout, {wanted} in the pattern")
-        short = [len(chain) for chain in found if len(chain) != series]
-        if short:
-            report.faults.append(f"device {label}: chains of {short} elements where series is {series}")
-    if len(dummies) != pattern.count(DUMMY) * series:
-        report.faults.append(f"dummies: {len(dummies)} elements in the layout, "
-                             f"{pattern.count(DUMMY) * series} in the pattern")
-    report.faults += placement_faults(pattern, positions, owners, tolerance)
-
-    for label, found in by_label.items():
-        centres = [element.centre for chain in found for element in chain]
-        if centres:
-            report.centroids[label] = (sum(c[0] for c in centres) / len(centres), sum(c[1] for c in centres) / len(centres))
-
-    for group in pattern.common_centroid_groups():
-        for first, second in itertools.combinations(group, 2):
-            if first not in report.centroids or second not in report.centroids:
-                continue
-            (x1, y1), (x2, y2) = report.centroids[first], report.centroids[second]
-            distance = math.hypot(x1 - x2, y1 - y2)
-            if report.worst is None or distance > report.worst[0]:
-                report.worst = (distance, first, second)
-    if report.worst and report.worst[0] > tolerance:
-        distance, first, second = report.worst
-        report.faults.append(f"centroids of {first} and {second} are {distance:.4f} um apart "
-                             f"(at most {tolerance} um)")
-
+    pattern_faults(report, pattern, positions, by_label, dummies, owners, tolerance)
     report.faults += ring_faults(layout, meta, [e.centre for e in elements], extraction, report)
+    return report
+
+
+def unit_sides(meta, meta_path):
+    """w and l of the metadata's unit, in um."""
+    try:
+        return microns(meta["unit"].get("w"), "w"), microns(meta["unit"].get("l"), "l")
+    except UnitError as error:
+        raise CheckError(f"metadata {meta_path}: {error}") from None
+
+
+def check_caps(layout, meta, meta_path, tolerance=TOLERANCE_UM):
+    """A cmim array: every MIM of the unit's area, its plates on a device's nets, placed as the pattern says.
+
+    A capacitor array has no guard ring, so the ring faults of the MOS path are skipped.
+    """
+    report = Report(cell=meta["cell"])
+    try:
+        pattern = parse(meta["pattern"], meta["ratio"], meta["series"])
+    except PatternError as error:
+        raise CheckError(f"metadata {meta_path}: {error}") from None
+    check_devices(meta, pattern, meta_path, "pm")
+    positions = read_positions(meta, pattern, tolerance, meta_path, "plate_centres_um")
+    sides = unit_sides(meta, meta_path)
+    area = sides[0] * sides[1]
+    rail = meta["rail"]
+    devices = meta["devices"]
+    counts = sorted({len(points) for points in positions.values()})
+    if counts != [pattern.series]:
+        report.faults.append(f"the unit list has {counts} plate centres per position "
+                             f"where series is {pattern.series}")
+
+    units = extract_caps(layout)
+    if not units:
+        report.faults.append("no MIM capacitor found in the layout")
+        return report
+
+    # UNITS BY PLATE NETS
+    by_label = {label: [] for label in pattern.labels}
+    dummies = []
+    owners = []
+    for unit in units:
+        where = "(%.3f, %.3f)" % unit.centre
+        if abs(unit.area - area) > AREA_TOLERANCE_UM2:
+            report.faults.append(f"unit at {where} has {unit.area:.4f} um2 of MIM where the unit has {area:.4f} um2")
+        elif any(abs(got - wanted) > 0.001 for got, wanted in zip(unit.sides, sides)):
+            report.faults.append(f"unit at {where} is {unit.sides[0]:.3f} by {unit.sides[1]:.3f} um "
+                                 f"where the unit is {sides[0]:.3f} by {sides[1]:.3f} um")
+        open_plates = []
+        if not unit.top:
+            open_plates.append(f"unit at {where}: top plate on no named net")
+        if unit.bottom is None:
+            open_plates.append(f"unit at {where}: no Metal5 under the MIM")
+        elif not unit.bottom:
+            open_plates.append(f"unit at {where}: bottom plate on no named net")
+        if open_plates:
+            report.faults += open_plates
+            owners.append(([unit], None))
+            continue
+        if unit.top == rail and unit.bottom == rail:
+            dummies.append([unit])
+            owners.append(([unit], DUMMY))
+            continue
+        matches = [label for label in pattern.labels
+                   if (devices[label]["p"], devices[label]["m"]) == (unit.top, unit.bottom)]
+        if len(matches) != 1:
+            report.faults.append(f"unit at {where} with top plate {unit.top} and bottom plate {unit.bottom} "
+                                 f"matches {len(matches)} devices of the pattern")
+            owners.append(([unit], None))
+            continue
+        by_label[matches[0]].append([unit])
+        owners.append(([unit], matches[0]))
+
+    pattern_faults(report, pattern, positions, by_label, dummies, owners, tolerance)
     return report
 
 

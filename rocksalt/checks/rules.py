@@ -26,6 +26,7 @@ RULES = {
 }
 RAILS = {"lu_b": "VSS", "lu_a": "VDD"}  # net a tie must reach
 EXPECTED = {"nmosHV": "lu_b", "pmosHV": "lu_a"}  # unit device, figure its array must give
+PASSIVE = {"cmim"}  # unit devices with no diffusion, whose arrays need no tie
 
 
 class RuleError(Exception):
@@ -260,8 +261,9 @@ def _load_meta(path):
 def _device_of(meta, source):
     unit = meta.get("unit") if isinstance(meta, dict) else None
     device = unit.get("device") if isinstance(unit, dict) else unit
-    if not isinstance(device, str) or device not in EXPECTED:
-        raise RuleError(f"metadata {source} names unit device {device!r}, not one of {', '.join(EXPECTED)}")
+    if not isinstance(device, str) or device not in (*EXPECTED, *PASSIVE):
+        raise RuleError(f"metadata {source} names unit device {device!r}, not one of "
+                        f"{', '.join([*EXPECTED, *PASSIVE])}")
     return device
 
 
@@ -303,6 +305,9 @@ def check(path, meta_path=None):
     nwell = _region(layout, top, layers.NWELL)
     poly = _region(layout, top, layers.GATPOLY)
     if activ.is_empty():
+        if devices and set(devices) <= PASSIVE:
+            reason = f"no Activ, as an array of {', '.join(sorted(devices))} units holds no diffusion"
+            return Report(path, top.name, {"lu_b": Figure("lu_b", "not applicable", reason=reason)})
         raise RuleError(f"{path}: no Activ ({layers.ACTIV[0]}/{layers.ACTIV[1]}) in top cell {top.name}")
 
     # Diffusion that touches a gate is a source or drain, never a tie.
@@ -332,6 +337,8 @@ def check(path, meta_path=None):
         figures[label] = _figure("lu_a", label, sources, ties, loose, dbu, subject)
 
     for device, names in sorted(devices.items()):
+        if device in PASSIVE:
+            continue
         wanted = EXPECTED[device]
         owner = f"instances {', '.join(names)} of {device} units" if names else f"an array of {device} units"
         if wanted not in figures or figures[wanted].status == "not applicable":

@@ -5,6 +5,14 @@ class NetlistError(ValueError):
     pass
 
 
+def check_ports(name, pattern, ports, used):
+    unknown = [port for port in ports if port not in used]
+    if unknown:
+        raise NetlistError(f"array {name}: ports {' '.join(unknown)} are on no unit of {pattern.text!r}")
+    if len(set(ports)) != len(ports):
+        raise NetlistError(f"array {name}: ports {' '.join(ports)} name a net twice")
+
+
 def subckt(name, pattern, unit, devices, ports):
     """SPICE text of one array; dummies have every terminal on the rail.
 
@@ -17,12 +25,7 @@ def subckt(name, pattern, unit, devices, ports):
     missing = [label for label in pattern.labels if label not in devices]
     if missing:
         raise NetlistError(f"array {name}: labels {', '.join(missing)} of {pattern.text!r} have no nets")
-    used = {rail} | {net for label in pattern.labels for net in devices[label].values()}
-    unknown = [port for port in ports if port not in used]
-    if unknown:
-        raise NetlistError(f"array {name}: ports {' '.join(unknown)} are on no unit of {pattern.text!r}")
-    if len(set(ports)) != len(ports):
-        raise NetlistError(f"array {name}: ports {' '.join(ports)} name a net twice")
+    check_ports(name, pattern, ports, {rail} | {net for label in pattern.labels for net in devices[label].values()})
 
     series = pattern.series
     lines = [f"* {name}: pattern {pattern.text}, ratio {':'.join(map(str, pattern.ratio))}, series {series}, "
@@ -41,5 +44,26 @@ def subckt(name, pattern, unit, devices, ports):
         for j in range(series):
             suffix = f"_{j}" if series > 1 else ""
             lines.append(f"x{position}{suffix} {nodes[j + 1]} {terminals['g']} {nodes[j]} {rail} {size}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def cap_subckt(name, pattern, unit, devices, ports):
+    """SPICE text of one capacitor array, top plate first; dummies have both plates on the rail."""
+    rail = unit.rail
+    if "D" in pattern.text and rail not in ports:
+        raise NetlistError(f"array {name}: the dummies' rail {rail} must be a port, got {' '.join(ports)}")
+    for label in pattern.labels:
+        nets = devices.get(label)
+        if not isinstance(nets, dict) or set(nets) != {"p", "m"}:
+            raise NetlistError(f"array {name}: device {label} of {pattern.text!r} needs nets p and m, not {nets!r}")
+    check_ports(name, pattern, ports, {rail} | {net for label in pattern.labels for net in devices[label].values()})
+
+    lines = [f"* {name}: pattern {pattern.text}, ratio {':'.join(map(str, pattern.ratio))}, "
+             f"unit {unit.model} w={unit.w} l={unit.l}",
+             f".subckt {name} {' '.join(ports)}"]
+    for r, c, char in pattern.units():
+        plus, minus = (rail, rail) if char == "D" else (devices[char]["p"], devices[char]["m"])
+        lines.append(f"x{char.lower()}_r{r}c{c} {plus} {minus} {unit.model} w={unit.w} l={unit.l}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

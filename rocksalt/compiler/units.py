@@ -21,6 +21,14 @@ MAX_L_UM = 10.0  # HV models stop here
 MIN_W_UM = 0.3
 MAX_W_UM = 10.0
 
+# CAPACITOR UNITS
+CAPACITORS = {"cmim": ("cap_cmim", "VSS")}
+CMIM_MIN_UM = 1.14  # cmim_minLW of the PCell, MIM.a
+CMIM_MAX_UM2 = 5625.0  # MIM.g, largest MIM of one device
+CMIM_MAX_PF = 8.0  # cmim_maxC of the PCell
+CMIM_AREA_FF = 1.5  # per um2, cap_carea of cornerCAP.lib, typical section
+CMIM_EDGE_FF = 0.04  # per um of perimeter, CJSW of cmim_core in capacitors_mod.lib
+
 SCRIPT = Path(__file__).with_name("pcells.py")
 
 
@@ -55,8 +63,11 @@ class Unit:
     def __post_init__(self):
         if self.kit != KIT:
             raise UnitError(f"unit kit {self.kit!r} is not available; units are drawn on {KIT} only")
+        if self.device in CAPACITORS:
+            self._check_capacitor()
+            return
         if self.device not in DEVICES:
-            raise UnitError(f"unit device {self.device!r} is not one of {', '.join(DEVICES)}")
+            raise UnitError(f"unit device {self.device!r} is not one of {', '.join([*DEVICES, *CAPACITORS])}")
         if str(self.ng) != "1":
             raise UnitError(f"unit ng={self.ng!r}: units are single-finger, so ng must be '1'")
         width, length = microns(self.w, "w"), microns(self.l, "l")
@@ -66,6 +77,31 @@ class Unit:
         if not (least <= length <= MAX_L_UM) or not on_grid(length):
             raise UnitError(f"unit l={self.l!r}: {self.device} takes {least} um to {MAX_L_UM} um on the 10 nm grid; "
                             "draw a longer device as units in series")
+
+    def _check_capacitor(self):
+        if str(self.ng) != "1":
+            raise UnitError(f"unit ng={self.ng!r}: a {self.device} unit has no fingers, so ng must be '1'")
+        width, length = microns(self.w, "w"), microns(self.l, "l")
+        for name, text, value in (("w", self.w, width), ("l", self.l, length)):
+            if value < CMIM_MIN_UM or not on_grid(value):
+                raise UnitError(f"unit {name}={text!r}: a {self.device} side must be at least {CMIM_MIN_UM} um "
+                                "and on the 10 nm grid")
+        if width * length > CMIM_MAX_UM2:
+            raise UnitError(f"unit w={self.w!r} l={self.l!r}: {width * length:g} um2 of MIM is over the "
+                            f"{CMIM_MAX_UM2:g} um2 of one {self.device} device")
+        if self.capacitance_ff > CMIM_MAX_PF * 1000:
+            raise UnitError(f"unit w={self.w!r} l={self.l!r}: {self.capacitance_ff / 1000:.3f} pF is over the "
+                            f"{CMIM_MAX_PF:g} pF of one {self.device} device")
+
+    @property
+    def is_capacitor(self):
+        return self.device in CAPACITORS
+
+    @property
+    def capacitance_ff(self):
+        """Typical capacitance from the kit's area and perimeter figures."""
+        width, length = microns(self.w, "w"), microns(self.l, "l")
+        return CMIM_AREA_FF * width * length + CMIM_EDGE_FF * 2 * (width + length)
 
     @property
     def w_um(self):
@@ -77,17 +113,21 @@ class Unit:
 
     @property
     def model(self):
-        return DEVICES[self.device][0]
+        return (CAPACITORS if self.is_capacitor else DEVICES)[self.device][0]
 
     @property
     def rail(self):
-        return DEVICES[self.device][1]
+        return (CAPACITORS if self.is_capacitor else DEVICES)[self.device][1]
 
     @property
     def key(self):
+        if self.is_capacitor:
+            return f"{self.device}_w{self.w}_l{self.l}".replace(".", "p")
         return f"{self.device}_w{self.w}_l{self.l}_ng{self.ng}".replace(".", "p")
 
     def params(self):
+        if self.is_capacitor:
+            return {"w": self.w, "l": self.l}
         return {"w": self.w, "l": self.l, "ng": self.ng}
 
 

@@ -30,9 +30,9 @@ def signoff_sim(config, bench, *extra, root="."):
         return [(entry["row"], entry["where"], float(entry["value"])) for entry in csv.DictReader(handle)]
 
 
-def printed(config, bench, *extra, root="."):
-    """{where: {name: value}} of every figure that a schematic run of bench prints."""
-    done, _ = run(config, bench, "--schematic", *extra, root=root)
+def printed(config, bench, *extra, root=".", schematic=True):
+    """{where: {name: value}} of every figure that a run of bench prints, on the schematic by default."""
+    done, _ = run(config, bench, *(["--schematic"] if schematic else []), *extra, root=root)
     return parse_printed(done.stdout, bench)
 
 

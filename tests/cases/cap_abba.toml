@@ -1,0 +1,4 @@
+pattern = "ABBA/BAAB"
+device = "cmim"
+w = "5u"
+l = "5u"

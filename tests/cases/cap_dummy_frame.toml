@@ -1,0 +1,4 @@
+pattern = "DDDDDD/DABBAD/DBAABD/DDDDDD"
+device = "cmim"
+w = "8u"
+l = "8u"

@@ -51,16 +51,19 @@ configuration yet, and signoff/pending lists every item of the plan that is not 
 | pair_n | D1, D2, G1, G2, S, VSS | DABBAD/DBAABD | sg13_hv_nmos, W = 5 um, L = 2 um |
 | mirror_1to4_n | IN, OUT, VSS | DBBABBD/DBBABBD, A the diode, N = 4 | sg13_hv_nmos, W = 2 um, L = 10 um |
 | tail_n (block) | IBIAS, OUT, VSS | tail_n_bottom DABD/DBAD with series = 2, tail_n_top DABBAD | bottom sg13_hv_nmos, W = 1 um, L = 10 um; top sg13_hv_nmos, W = 10 um, L = 1 um |
+| load_caps | C1, C2, VSS | ABBAABBA/BAABBAAB/ABBAABBA/BAABBAAB, A on C1 and B on C2, 12 pF each | cap_cmim, W = L = 22.31 um, bottom plates on VSS |
 
 Every file in tests/cases/*.toml is a pattern case (pattern, ratio, series, device, W and
 L), drawn as a cell of its own name and signed off with the primitives. By default device X
-of a case has drain DX, gate GX and source S. A case is parsed when it is loaded, so a bad
+of a case has drain DX, gate GX and source S, or with device = "cmim" its top plate on PX and
+its bottom plate on MX. The capacitor cases are cap_abba (ABBA/BAAB), cap_ratio_1to4
+(BBABB/BBABB) and cap_dummy_frame (a ring of dummy units around DABBAD/DBAABD). A case is parsed when it is loaded, so a bad
 pattern, ratio, series, device or net stops the build with one line that names the file.
 The files in tests/cases/malformed must fail in this way and are not cells.
 
 The build writes build/gds/CELL.gds, build/spice/CELL.spice, build/lef/CELL.lef and
 build/meta/CELL.json, the last holding the pattern, the grid centroids and each unit's gate
-centre. Units are cached in build/units/ by device and parameters. After a change to the
+centre (its MIM centre for a capacitor). Units are cached in build/units/ by device and parameters. After a change to the
 drawing, `make views` copies the LEFs to views/lef/, which sign-off compares with fresh
 builds.
 
@@ -81,6 +84,21 @@ builds.
 - A pattern with no such gap is still drawn when the array is at most 40 um the other way,
   because the ring along its long sides then keeps every unit within 20 um of a tie. The
   1:4 mirror (79 um wide, 14 um tall) is drawn this way.
+
+### Capacitor arrays
+
+- A cmim unit (SG13_dev PCell, W and L from 1.14 um, at most 5625 um2 and 8 pF) is placed once
+  per pattern position, and every unit of a label is joined in parallel. Units narrower than
+  4 um are refused by the tiler, since both plate stubs must fit on the plate.
+- A channel between rows holds one Metal4 track per plate net. A TopMetal1 stub with TopVia1
+  and Via4 takes each top plate up to its track, and a Metal5 stub with Via4 takes each bottom
+  plate down to its track. Top-plate and bottom-plate tracks alternate, and the rail's track
+  runs through every channel, so the top plates of two labels never lie side by side.
+- Straps stand at both edges, on TopMetal1 for top-plate nets and on Metal5 for the rest, and
+  the ports are the labelled left-hand straps on those layers. Dummies have both plates on the
+  rail (VSS), which is a port only where the pattern holds a dummy.
+- Metal4, Metal5 and TopMetal1 of a capacitor array are listed in its metadata as blockages
+  for a block's router. There is no ring, as a cmim array holds no diffusion.
 
 ## Blocks
 
@@ -199,7 +217,7 @@ holds one twice or holds a current that is not above zero.
 
 | Command | What it measures |
 |---|---|
-| `make check-lu` | LU.b, the largest distance from N+ Activ outside an NWell to a pSD tie contacted to VSS, and LU.a, the same from P+ Activ to an N+ tie on VDD in each NWell, each at most 20 um. The unit device in build/meta says which figure an array must give |
+| `make check-lu` | LU.b, the largest distance from N+ Activ outside an NWell to a pSD tie contacted to VSS, and LU.a, the same from P+ Activ to an N+ tie on VDD in each NWell, each at most 20 um. The unit device in build/meta says which figure an array must give, and a cmim array, which holds no Activ, gives LU.b as not applicable |
 | `make check-wide` | the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, M2.e to M5.f, TM2.bR), as the least margin per layer within 2 um of the line (10 um on TopMetal2) |
 | `python3 -m rocksalt.score --seed N --count M` | a score that gates nothing. M random patterns are built, every fourth one large enough for inner tap columns and rows, and counted LVS-clean and DRC-clean by `signoff run --only drc,lvs` and checker-clean by the centroid checker |
 
@@ -212,7 +230,7 @@ the whole flattened block with each tie traced up to the block's own Metal5 rail
 
 | Folder or module | Contents |
 |---|---|
-| rocksalt/compiler | pattern parser, unit PCells, tiler, guard rings, netlister, LEF writer, GDS and layer helpers |
+| rocksalt/compiler | pattern parser, unit PCells, MOS and capacitor tilers, guard rings, netlister, LEF writer, GDS and layer helpers |
 | rocksalt/sizing | device sweeps and their tables, sizing equations, tanh-intercept kappa, the dc bench's tanh fit, the sizing report |
 | rocksalt/checks | the centroid checker, LU and the wide-line space |
 | rocksalt/primitives.py | the primitive arrays |

@@ -78,6 +78,29 @@ Each array is drawn by the tiler with its unit and pattern, guard ring included.
 
 The arrays take 34% of the 20000 um2 area row, which leaves 13159 um2 for placement and routing of the block. The tail arrays are the two arrays of the tail_n block, which places them side by side and routes them above.
 
+## Capacitor arrays
+
+A cmim unit is 1.5 fF/um2 of MIM area (cap_carea of cornerCAP.lib, typical section) and 0.04 fF/um of perimeter (CJSW of cmim_core in capacitors_mod.lib). The cap corners scale the area term alone by 0.9 (bcs) and 1.1 (wcs). load_caps holds C1 and C2 as 16 units each, interleaved so that both share one centroid, and its unit is the square whose 16 units give 12 pF.
+
+| Array | Pattern | Unit | Unit C, hand (fF) | Width x height (um) | Area (um2) | MIM share |
+|---|---|---|---|---|---|---|
+| load_caps | ABBAABBA/BAABBAAB/ABBAABBA/BAABBAAB | cap_cmim 22.31u x 22.31u | 750.17 | 212.7 x 113.4 | 24109 | 66% |
+| cap_abba | ABBA/BAAB | cap_cmim 5u x 5u | 38.30 | 47.8 x 24.0 | 1149 | 17% |
+| cap_ratio_1to4 | BBABB/BBABB | cap_cmim 5u x 5u | 38.30 | 52.6 x 24.0 | 1265 | 20% |
+| cap_dummy_frame | DDDDDD/DABBAD/DBAABD/DDDDDD | cap_cmim 8u x 8u | 97.28 | 87.8 x 66.6 | 5849 | 26% |
+
+The caps bench drives both top plates of load_caps with the same AC voltage at 32.768 kHz and reads each capacitance to VSS from its current.
+
+| Corner | Cap corner, temperature | C1 by hand (pF) | C1, C2 schematic (pF) | C1, C2 extracted (pF) | C1/C2 - 1, extracted |
+|---|---|---|---|---|---|
+| tt | typ, 27 C | 12.003 | 12.003, 12.003 | 12.218, 12.211 | +0.061% |
+| ss | wcs, 125 C | 13.202 | 13.202, 13.202 | 13.417, 13.410 | +0.055% |
+| ff | bcs, -40 C | 10.806 | 10.806, 10.806 | 11.021, 11.014 | +0.067% |
+| sf | typ, -40 C | 12.000 | 12.000, 12.000 | 12.215, 12.208 | +0.061% |
+| fs | typ, 125 C | 12.007 | 12.007, 12.007 | 12.222, 12.215 | +0.061% |
+
+The runs are `signoff sim signoff/arrays.toml caps --samples 0`, on the extracted netlist and with --schematic. The wiring adds 215 fF to C1 and 208 fF to C2 at tt. The rows hold C1 and C2 within 15% of 12 pF and their ratio within 0.5% at every corner.
+
 ## Half-length output fault
 
 With Q8's unit at L = 5 um and W unchanged, the gain falls from 69.2 dB to 63.0 dB at tt, 27 C, 3.3 V, and to 61.3 dB at its worst (ff, 125 C, 2.2 V). That is still above the 40 dB row, so this fault is a listed miss of gain_db, as the plan expects. The same patch makes Q7:Q8 a 1:2 mirror in weak inversion, and the pair must then split its current 2:1, which takes UT ln 2 / kappa = 24.6 mV of input at tt, 27 C. That fails offset_systematic (within 3 mV).
