@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CASES := $(basename $(notdir $(wildcard tests/cases/*.toml)))
 BLOCK_CASES := $(basename $(notdir $(wildcard tests/cases/blocks/*.toml)))
-CELLS := mirror_n mirror_p pair_n mirror_1to4_n tail_n ota load_caps $(CASES) $(BLOCK_CASES)
+CELLS := mirror_n mirror_p pair_n mirror_1to4_n tail_n ota load_caps res_pair $(CASES) $(BLOCK_CASES)
 OPEN_CONFIGS := signoff/ota.toml  # still being built, so SIGNOFF OPEN passes make test
 OSDI := build/osdi/ota_tanh.osdi
 

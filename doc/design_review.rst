@@ -30,8 +30,8 @@ amplifier has its four views (Views, below), and the configuration ends in
 SIGNOFF OPEN for the listed miss of the half-length fault alone. Step 8 is
 built. The amplifier has rows of our own at 10 nA and over its input
 common-mode range, and was run at the corner crossings (Corner crossings,
-below). Of step 9, the sign-off cost is back within its budget (R6), the
-cap_cmim arrays are built with load_caps, and the rppd arrays are not built yet. Where a covering test belongs to a later step, the row says that it is not built yet
+below). Step 9 is built. The sign-off cost is back within its budget (R6),
+and the cap_cmim and rppd arrays are built with load_caps and res_pair. Where a covering test belongs to a later step, the row says that it is not built yet
 and names the step.
 
 Findings

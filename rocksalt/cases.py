@@ -13,7 +13,7 @@ KEYS = {"pattern", "ratio", "series", "device", "w", "l", "nets"}
 BLOCK_KEYS = {"ports", "supplies", "place"}
 PLACE_KEYS = {"name", "cell", "nets"}
 TERMINALS = ("d", "g", "s")
-PLATES = ("p", "m")  # top and bottom plate of a capacitor unit
+PLATES = ("p", "m")  # top and bottom plate of a capacitor unit, first and last end of a resistor
 
 
 class CaseError(ValueError):
@@ -36,8 +36,8 @@ def read_case(path, what, keys, required):
 def load(path):
     """A Primitive from one case file.
 
-    By default MOS device X has drain DX, gate GX and source S, and capacitor X has its top
-    plate on PX and its bottom plate on MX.
+    By default MOS device X has drain DX, gate GX and source S, capacitor X has its top plate
+    on PX and its bottom plate on MX, and resistor X runs from PX to MX.
     """
     path = Path(path)
     data = read_case(path, "case", KEYS, ("pattern", "device", "w", "l"))
@@ -59,7 +59,7 @@ def load(path):
     if unit.is_capacitor and pattern.series != 1:
         raise CaseError(f"case {path}: series = {pattern.series}, but {unit.device} units are joined "
                         "in parallel only")
-    terminal_names = PLATES if unit.is_capacitor else TERMINALS
+    terminal_names = PLATES if unit.is_capacitor or unit.is_resistor else TERMINALS
     devices = {}
     for label in pattern.labels:
         terminals = nets.get(label, {})
@@ -67,7 +67,7 @@ def load(path):
                 or not all(isinstance(net, str) and net for net in terminals.values()):
             raise CaseError(f"case {path}: nets of device {label} must map {' and '.join(terminal_names)} "
                             f"to net names, not {terminals!r}")
-        defaults = {"p": f"P{label}", "m": f"M{label}"} if unit.is_capacitor \
+        defaults = {"p": f"P{label}", "m": f"M{label}"} if terminal_names == PLATES \
             else {"d": f"D{label}", "g": f"G{label}", "s": "S"}
         devices[label] = {**defaults, **terminals}
     strangers = sorted(set(nets) - set(pattern.labels))

@@ -3,8 +3,9 @@
 from dataclasses import dataclass
 
 from .compiler.captiler import tile_caps
-from .compiler.netlist import cap_subckt, subckt
+from .compiler.netlist import cap_subckt, res_subckt, subckt
 from .compiler.pattern import parse
+from .compiler.restiler import tile_resistors
 from .compiler.tiler import tile
 from .compiler.units import Unit
 
@@ -27,11 +28,11 @@ class Primitive:
         return parse(self.pattern, self.ratio, self.series)
 
     def netlist(self):
-        write = cap_subckt if self.unit.is_capacitor else subckt
+        write = cap_subckt if self.unit.is_capacitor else res_subckt if self.unit.is_resistor else subckt
         return write(self.name, self.parsed(), self.unit, self.devices, list(self.ports))
 
     def draw(self, unit_path):
-        draw = tile_caps if self.unit.is_capacitor else tile
+        draw = tile_caps if self.unit.is_capacitor else tile_resistors if self.unit.is_resistor else tile
         return draw(self.name, self.parsed(), self.unit, unit_path, self.devices, list(self.ports))
 
 
@@ -95,5 +96,15 @@ def load_caps(pattern="ABBAABBA/BAABBAAB/ABBAABBA/BAABBAAB", w="22.31u", l="22.3
         ports=("C1", "C2", "VSS"))
 
 
+# RESISTORS
+
+def res_pair(pattern="ABBA", w="0.5u", l="48u", series=8):
+    """A matched pair of about 100 kOhm, A from A1 to A2 and B from B1 to B2, in a ptap ring on VSS."""
+    return Primitive(
+        name="res_pair", pattern=pattern, ratio="1:1", unit=Unit("rppd", w, l), series=series,
+        devices={"A": {"p": "A1", "m": "A2"}, "B": {"p": "B1", "m": "B2"}},
+        ports=("A1", "A2", "B1", "B2", "VSS"))
+
+
 CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "pair_n": pair_n, "mirror_1to4_n": mirror_1to4_n,
-         "load_caps": load_caps}
+         "load_caps": load_caps, "res_pair": res_pair}

@@ -21,7 +21,7 @@ def test_every_case_is_a_cell_of_the_arrays_signoff():
 def test_cases_cover_the_pattern_kinds():
     found = all_cases()
     assert len(found) >= 8
-    assert {case.unit.device for case in found.values()} == {"nmosHV", "pmosHV", "cmim"}
+    assert {case.unit.device for case in found.values()} == {"nmosHV", "pmosHV", "cmim", "rppd"}
     assert {case.series for case in found.values()} >= {1, 2, 3}
     parsed = [case.parsed() for case in found.values()]
     assert any(p.common_centroid_groups() for p in parsed)
@@ -33,6 +33,12 @@ def test_cases_cover_the_pattern_kinds():
     capacitors = [case.parsed() for case in found.values() if case.unit.is_capacitor]
     assert {p.ratio for p in capacitors} >= {(1, 1), (1, 4)}
     assert any(set(p.rows[0]) == {"D"} for p in capacitors)
+
+    # resistor cases: 1:4, a series stack and an interdigitated row
+    resistors = [case.parsed() for case in found.values() if case.unit.is_resistor]
+    assert any(p.ratio == (1, 4) for p in resistors)
+    assert any(p.series > 1 for p in resistors)
+    assert any(p.nrows == 1 and "ABAB" in p.rows[0] for p in resistors)
 
 
 @pytest.mark.parametrize("name", ["cross_nmos", "cross_pmos"])

@@ -332,7 +332,7 @@ def no_unit(path):
 
 
 def wrong_device(path):
-    meta_of(path).write_text(json.dumps({"cell": "case", "unit": {"device": "rppd"}}))
+    meta_of(path).write_text(json.dumps({"cell": "case", "unit": {"device": "nodevice"}}))
 
 
 @pytest.mark.parametrize("spoil", [no_meta, not_json, no_unit, wrong_device])

@@ -13,7 +13,7 @@ import numpy as np
 
 from ..compiler import gds
 from ..compiler.layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_TEXT, METAL4, METAL5, METAL5_TEXT,
-                               MIM, NWELL, PSD, TOPMETAL1, TOPMETAL1_TEXT, TOPVIA1, VIA1, VIA2, VIA4, VMIM)
+                               MIM, NWELL, POLYRES, PSD, TOPMETAL1, TOPMETAL1_TEXT, TOPVIA1, VIA1, VIA2, VIA4, VMIM)
 from ..compiler.pattern import DUMMY, PatternError, parse
 from ..compiler.units import UnitError, microns
 
@@ -22,11 +22,15 @@ TIE_GAP_UM = 1.0  # longest stretch of a ring side without a tie contact
 SHOWN = 12  # placement faults printed per cell
 AREA_TOLERANCE_UM2 = 0.001  # below the 0.0057 um2 of one 5 nm grid step on a 1.14 um MIM side
 CAPACITOR = "cmim"
+RESISTOR = "rppd"
+SIDE_TOLERANCE_UM = 0.001  # one database unit
+PROBE_UM = 0.005  # past a body edge, into the head poly
 
 # metadata key: type the checker needs
 NEEDED = {"cell": str, "pattern": str, "ratio": str, "series": int, "labels": list, "devices": dict,
           "rail": str, "ring": dict, "unit": dict, "units": list}
 CAP_NEEDED = {key: kind for key, kind in NEEDED.items() if key != "ring"}
+RES_NEEDED = {**NEEDED, "end_dummies": list}
 
 
 class CheckError(Exception):
@@ -49,6 +53,22 @@ class Capacitor:
     centre: tuple
     area: float  # um2 of MIM
     sides: tuple = ()  # width and height of its box, in um
+
+
+@dataclass
+class Resistor:
+    centre: tuple
+    sides: tuple  # width and length of the PolyRes body, in um
+    heads: dict  # bottom and top: net name, id of an unlabelled net, or None where no head poly lies past the body
+    rectangle: bool = True
+
+    @property
+    def ends(self):
+        return tuple(head if isinstance(head, str) else None for head in self.heads.values())
+
+    @property
+    def inner(self):
+        return tuple(head for head in self.heads.values() if isinstance(head, int))
 
 
 @dataclass
@@ -88,11 +108,15 @@ def is_capacitor(meta):
     return isinstance(meta.get("unit"), dict) and meta["unit"].get("device") == CAPACITOR
 
 
+def is_resistor(meta):
+    return isinstance(meta.get("unit"), dict) and meta["unit"].get("device") == RESISTOR
+
+
 def array_meta(meta, source):
     """meta itself once it holds every key an array check needs; source names it in errors."""
     if not isinstance(meta, dict):
         raise CheckError(f"metadata {source} lacks {', '.join(sorted(NEEDED))}")
-    needed = CAP_NEEDED if is_capacitor(meta) else NEEDED
+    needed = CAP_NEEDED if is_capacitor(meta) else RES_NEEDED if is_resistor(meta) else NEEDED
     missing = sorted(set(needed) - set(meta))
     if missing:
         raise CheckError(f"metadata {source} lacks {', '.join(missing)}")
@@ -120,8 +144,8 @@ def check_devices(meta, pattern, path, terminals):
                 raise CheckError(f"metadata {path} lacks devices.{label}.{terminal}")
 
 
-def check_entries(meta, pattern, path):
-    check_devices(meta, pattern, path, "dgs")
+def check_entries(meta, pattern, path, terminals="dgs"):
+    check_devices(meta, pattern, path, terminals)
     if not isinstance(meta["ring"].get("kind"), str):
         raise CheckError(f"metadata {path} lacks ring.kind")
 
@@ -129,7 +153,8 @@ def check_entries(meta, pattern, path):
 def read_positions(meta, pattern, tolerance, path, key="gate_centres_um"):
     """Centres of every pattern position, keyed by (row from top, column), from the key of each unit.
 
-    The key is gate_centres_um for MOS arrays and plate_centres_um for capacitor arrays.
+    The key is gate_centres_um for MOS arrays, plate_centres_um for capacitor arrays and
+    body_centres_um for resistor arrays.
     """
     wanted = {(r, c) for r, c, _ in pattern.units()}
     centres = key.removesuffix("_um").replace("_", " ")
@@ -172,6 +197,39 @@ def read_positions(meta, pattern, tolerance, path, key="gate_centres_um"):
             raise CheckError(f"metadata {path}: units at row {row + 2}, column {column + 1} "
                              f"are not below row {row + 1}")
     return positions
+
+
+def read_end_dummies(meta, pattern, positions, tolerance, path):
+    """Body centres of the dummies that close the rows, keyed by (row from top, side)."""
+    ends = {}
+    for index, entry in enumerate(meta["end_dummies"]):
+        where = f"end_dummies[{index}]"
+        if not isinstance(entry, dict):
+            raise CheckError(f"metadata {path}: {where} is not an object")
+        for key in ("row", "side", "body_centre_um"):
+            if key not in entry:
+                raise CheckError(f"metadata {path} lacks {where}.{key}")
+        row, side, point = entry["row"], entry["side"], entry["body_centre_um"]
+        if not (isinstance(row, int) and not isinstance(row, bool) and 0 <= row < pattern.nrows):
+            raise CheckError(f"metadata {path}: {where} is in no row of pattern {pattern.text!r}")
+        if side not in ("left", "right"):
+            raise CheckError(f"metadata {path}: {where}.side is neither left nor right")
+        if not (isinstance(point, list) and len(point) == 2 and all(map(is_number, point))):
+            raise CheckError(f"metadata {path}: {where}.body_centre_um must be an (x, y) point")
+        if (row, side) in ends:
+            raise CheckError(f"metadata {path}: end_dummies holds the {side} end of row {row + 1} twice")
+        ends[row, side] = (float(point[0]), float(point[1]))
+
+    for (row, side), (x, y) in ends.items():
+        xs = [px for (r, _), points in positions.items() if r == row for px, _ in points]
+        if (side == "left" and x >= min(xs)) or (side == "right" and x <= max(xs)):
+            raise CheckError(f"metadata {path}: the {side} end dummy of row {row + 1} is not {side} of its row")
+        others = [p for points in positions.values() for p in points] + [p for key, p in ends.items()
+                                                                          if key != (row, side)]
+        if any(math.hypot(x - px, y - py) <= 2 * tolerance for px, py in others):
+            raise CheckError(f"metadata {path}: the {side} end dummy of row {row + 1} lies within "
+                             f"{2 * tolerance} um of another body centre")
+    return ends
 
 
 def read_layout(path):
@@ -293,6 +351,50 @@ def extract_caps(layout):
     return units
 
 
+def extract_resistors(layout):
+    """rppd units of the flattened top cell, one for each merged PolyRes polygon, with the nets of its heads."""
+    top, l2n, make = flat_netlist(layout)
+
+    activ, implant, well = make(ACTIV, "activ"), make(PSD, "psd"), make(NWELL, "nwell")
+    poly, body, cont = make(GATPOLY, "poly"), make(POLYRES, "polyres"), make(CONT, "cont")
+    metal1, via1, metal2 = make(METAL1, "metal1"), make(VIA1, "via1"), make(METAL2, "metal2")
+    via2, metal3 = make(VIA2, "via2"), make(METAL3, "metal3")
+    labels = l2n.make_text_layer(layout.layer(*METAL3_TEXT), "labels")
+
+    # The body is cut out of the poly, so that a unit does not join its own two heads.
+    heads = poly - body
+    l2n.register(heads, "heads")
+    taps = {"ptap": (activ - well) & implant, "ntap": (activ & well) - implant}
+    for name, tap in taps.items():
+        l2n.register(tap, name)
+
+    stack = (heads, cont, metal1, via1, metal2, via2, metal3)
+    for layer in (*stack, *taps.values()):
+        l2n.connect(layer)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    for tap in taps.values():
+        l2n.connect(tap, cont)
+    l2n.connect(metal3, labels)
+    l2n.extract_netlist()
+
+    dbu = layout.dbu
+    step = round(PROBE_UM / dbu)
+    units = []
+    for polygon in db.Region(top.begin_shapes_rec(layout.layer(*POLYRES))).merged().each():
+        box = polygon.bbox()
+        middle = box.center()
+        found = {}
+        for side, y in (("bottom", box.bottom - step), ("top", box.top + step)):
+            net = l2n.probe_net(heads, db.Point(middle.x, y))
+            found[side] = None if net is None else net.name or net.cluster_id
+        units.append(Resistor(centre=(middle.x * dbu, middle.y * dbu), sides=(box.width() * dbu, box.height() * dbu),
+                              heads=found, rectangle=polygon.is_box()))
+    units.sort(key=lambda unit: (-unit.centre[1], unit.centre[0]))
+    return Extraction(elements=units, l2n=l2n, circuit=l2n.netlist().top_circuit(),
+                      layers={"cont": cont, "metal1": metal1, **taps})
+
+
 def chains(elements):
     """Join elements that meet at an unlabelled node shared by exactly two of them."""
     sharing = {}
@@ -369,6 +471,34 @@ def placement_faults(pattern, positions, owners, tolerance):
     if len(faults) > SHOWN:
         faults = faults[:SHOWN] + [f"{len(faults) - SHOWN} more placement faults"]
     return faults
+
+
+def end_faults(row_ends, owners, tolerance):
+    """Owners less the units at the row ends, and the faults of those ends.
+
+    A unit on no device at a row end is already reported where it failed to match, so it only takes the end.
+    """
+    taken, faults, rest = set(), [], []
+    for chain, label in owners:
+        kept = []
+        for unit in chain:
+            x, y = unit.centre
+            spot = next((key for key, (ex, ey) in row_ends.items() if math.hypot(x - ex, y - ey) <= tolerance),
+                        None)
+            if spot is None:
+                kept.append(unit)
+                continue
+            row, side = spot
+            if spot in taken:
+                faults.append(f"the {side} end of row {row + 1} holds a second unit at ({x:.3f}, {y:.3f})")
+            elif label not in (DUMMY, None):
+                faults.append(f"the {side} end of row {row + 1} holds {label} where the metadata has a dummy")
+            taken.add(spot)
+        if kept:
+            rest.append((kept, label))
+    for row, side in sorted(set(row_ends) - taken):
+        faults.append(f"the {side} end of row {row + 1}: dummy missing")
+    return rest, faults
 
 
 # GUARD RING
@@ -503,8 +633,11 @@ def check(gds, meta_path, tolerance=TOLERANCE_UM):
     return check_array(layout, meta, meta_path, tolerance)
 
 
-def pattern_faults(report, pattern, positions, by_label, dummies, owners, tolerance):
-    """Unit counts, placement and common centroids of the chains sorted by label into by_label."""
+def pattern_faults(report, pattern, positions, by_label, dummies, owners, tolerance, spare=0):
+    """Unit counts, placement and common centroids of the chains sorted by label into by_label.
+
+    spare counts the dummies that the array adds outside the pattern, at its row ends.
+    """
     series = pattern.series
     for label, found in by_label.items():
         wanted = pattern.count(label)
@@ -513,9 +646,10 @@ def pattern_faults(report, pattern, positions, by_label, dummies, owners, tolera
         short = [len(chain) for chain in found if len(chain) != series]
         if short:
             report.faults.append(f"device {label}: chains of {short} elements where series is {series}")
-    if len(dummies) != pattern.count(DUMMY) * series:
-        report.faults.append(f"dummies: {len(dummies)} elements in the layout, "
-                             f"{pattern.count(DUMMY) * series} in the pattern")
+    wanted = pattern.count(DUMMY) * series + spare
+    if len(dummies) != wanted:
+        beyond = " and at its row ends" if spare else ""
+        report.faults.append(f"dummies: {len(dummies)} elements in the layout, {wanted} in the pattern{beyond}")
     report.faults += placement_faults(pattern, positions, owners, tolerance)
 
     for label, found in by_label.items():
@@ -541,6 +675,8 @@ def check_array(layout, meta, meta_path, tolerance=TOLERANCE_UM):
     """The array in the top cell of layout against its metadata; meta_path names the metadata in errors."""
     if is_capacitor(meta):
         return check_caps(layout, meta, meta_path, tolerance)
+    if is_resistor(meta):
+        return check_resistors(layout, meta, meta_path, tolerance)
     report = Report(cell=meta["cell"])
     try:
         pattern = parse(meta["pattern"], meta["ratio"], meta["series"])
@@ -666,6 +802,83 @@ def check_caps(layout, meta, meta_path, tolerance=TOLERANCE_UM):
         owners.append(([unit], matches[0]))
 
     pattern_faults(report, pattern, positions, by_label, dummies, owners, tolerance)
+    return report
+
+
+def check_resistors(layout, meta, meta_path, tolerance=TOLERANCE_UM):
+    """An rppd array: stacks of series units between a device's two nets, placed as the pattern says,
+    a dummy at each open row end, all inside a closed ring."""
+    report = Report(cell=meta["cell"])
+    try:
+        pattern = parse(meta["pattern"], meta["ratio"], meta["series"])
+    except PatternError as error:
+        raise CheckError(f"metadata {meta_path}: {error}") from None
+    check_entries(meta, pattern, meta_path, "pm")
+    positions = read_positions(meta, pattern, tolerance, meta_path, "body_centres_um")
+    row_ends = read_end_dummies(meta, pattern, positions, tolerance, meta_path)
+    sides = unit_sides(meta, meta_path)
+    rail = meta["rail"]
+    devices = meta["devices"]
+    series = pattern.series
+    counts = sorted({len(points) for points in positions.values()})
+    if counts != [series]:
+        report.faults.append(f"the unit list has {counts} body centres per position where series is {series}")
+
+    extraction = extract_resistors(layout)
+    units = extraction.elements
+    if not units:
+        report.faults.append("no rppd body found in the layout")
+        return report
+
+    # BODIES AND HEADS
+    for unit in units:
+        where = "(%.3f, %.3f)" % unit.centre
+        if not unit.rectangle:
+            report.faults.append(f"unit at {where}: the PolyRes body is no rectangle")
+        elif any(abs(got - wanted) > SIDE_TOLERANCE_UM for got, wanted in zip(unit.sides, sides)):
+            report.faults.append(f"unit at {where} is {unit.sides[0]:.3f} by {unit.sides[1]:.3f} um "
+                                 f"where the unit is {sides[0]:.3f} by {sides[1]:.3f} um")
+        for side, head in unit.heads.items():
+            if head is None:
+                report.faults.append(f"unit at {where}: no head poly past the {side} edge of the body")
+        if unit.heads["bottom"] == unit.heads["top"] and unit.inner:
+            report.faults.append(f"unit at {where}: both heads on one unlabelled node")
+
+    # STACKS BY END NETS
+    groups, loose = chains(units)
+    for node, members in loose:
+        if len(members) > 1:
+            report.faults.append(f"an unlabelled node joins {len(members)} units, so no chain can be formed")
+            continue
+        unit = units[members[0]]
+        side = next(side for side, head in unit.heads.items() if head == node)
+        if unit.heads["bottom"] != unit.heads["top"]:
+            report.faults.append(f"unit at ({unit.centre[0]:.3f}, {unit.centre[1]:.3f}): the {side} head "
+                                 f"reaches no named net and no other unit")
+
+    by_label = {label: [] for label in pattern.labels}
+    dummies = []
+    owners = []
+    for chain in groups:
+        named = [end for unit in chain for end in unit.ends if end is not None]
+        where = "(%.3f, %.3f)" % chain[0].centre
+        if len(chain) == 1 and chain[0].ends == (rail, rail):
+            dummies.append(chain)
+            owners.append((chain, DUMMY))
+            continue
+        matches = [label for label in pattern.labels
+                   if sorted(named) == sorted([devices[label]["p"], devices[label]["m"]])]
+        if len(matches) != 1:
+            report.faults.append(f"chain at {where} with ends {named} matches {len(matches)} devices of the pattern")
+            owners.append((chain, None))
+            continue
+        by_label[matches[0]].append(chain)
+        owners.append((chain, matches[0]))
+
+    owners, faults = end_faults(row_ends, owners, tolerance)
+    report.faults += faults
+    pattern_faults(report, pattern, positions, by_label, dummies, owners, tolerance, spare=len(row_ends))
+    report.faults += ring_faults(layout, meta, [unit.centre for unit in units], extraction, report)
     return report
 
 

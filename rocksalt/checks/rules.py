@@ -26,7 +26,7 @@ RULES = {
 }
 RAILS = {"lu_b": "VSS", "lu_a": "VDD"}  # net a tie must reach
 EXPECTED = {"nmosHV": "lu_b", "pmosHV": "lu_a"}  # unit device, figure its array must give
-PASSIVE = {"cmim"}  # unit devices with no diffusion, whose arrays need no tie
+PASSIVE = {"cmim", "rppd"}  # unit devices with no N+ or P+ diffusion of their own
 
 
 class RuleError(Exception):

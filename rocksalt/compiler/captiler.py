@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import layers
-from .tiler import DBU, Array, TilerError, box, read_unit, square, um
+from .tiler import DBU, Array, TilerError, box, read_unit, square, to_origin, um
 
 # CHANNEL TRACKS
 TRACK_W = 0.50  # Metal4
@@ -244,14 +244,7 @@ def tile_caps(name, pattern, unit, unit_path, devices, port_order):
         raise TilerError(f"array {name}: ports {' '.join(missing)} have no track")
 
     # METADATA, WITH THE LOWER LEFT CORNER MOVED TO THE ORIGIN
-    corner = top.dbbox().p1
-    top.transform(db.Trans(db.Vector(-um(corner.x), -um(corner.y))))
-
-    def at(x, y):
-        return [round(x - corner.x, 4), round(y - corner.y, 4)]
-
-    def span(b):
-        return at(b.left, b.bottom) + at(b.right, b.top)
+    corner, at, span = to_origin(top)
 
     for position in placed:
         position["plate_centres_um"] = [at(x, y) for x, y in position["plate_centres_um"]]

@@ -444,6 +444,21 @@ def draw_straps(drawing, nets, tracks, enclosure, port_order):
     return ports, straps
 
 
+def to_origin(cell):
+    """Move the cell's lower left corner to the origin; returns that corner and maps of a point and a box
+    into the moved um."""
+    corner = cell.dbbox().p1
+    cell.transform(db.Trans(db.Vector(-um(corner.x), -um(corner.y))))
+
+    def at(x, y):
+        return [round(x - corner.x, 4), round(y - corner.y, 4)]
+
+    def span(b):
+        return at(b.left, b.bottom) + at(b.right, b.top)
+
+    return corner, at, span
+
+
 def metadata(drawing, nets, grid, placed, enclosure, ports, straps):
     """Move the cell's lower left corner to the origin and describe what was drawn, in the moved um."""
     pattern, unit, top = drawing.pattern, drawing.unit, drawing.top

@@ -29,6 +29,15 @@ CMIM_MAX_PF = 8.0  # cmim_maxC of the PCell
 CMIM_AREA_FF = 1.5  # per um2, cap_carea of cornerCAP.lib, typical section
 CMIM_EDGE_FF = 0.04  # per um of perimeter, CJSW of cmim_core in capacitors_mod.lib
 
+# RESISTOR UNITS
+RESISTORS = {"rppd": ("rppd", "VSS")}
+RPPD_MIN_UM = 0.5  # rppd_minW and rppd_minL of the PCell
+RPPD_MAX_UM = 1000.0  # rppd_maxW and rppd_maxL
+RPPD_MAX_BENDS = 100  # rppd_maxB
+RPPD_SHEET_OHM = 260.0  # rsh_rppd of cornerRES.lib, typical section
+RPPD_HEAD_OHM_UM = 35.0  # rzspec of the rppd subcircuit in resistors_mod.lib, 35e-6 Ohm m, at each head
+RPPD_WIDTH_OFFSET_UM = 0.006  # weff = w + 0.006 um in the rppd subcircuit
+
 SCRIPT = Path(__file__).with_name("pcells.py")
 
 
@@ -59,6 +68,7 @@ class Unit:
     l: str
     ng: str = "1"
     kit: str = KIT
+    b: str = "0"  # bends of an rppd unit
 
     def __post_init__(self):
         if self.kit != KIT:
@@ -66,8 +76,12 @@ class Unit:
         if self.device in CAPACITORS:
             self._check_capacitor()
             return
+        if self.device in RESISTORS:
+            self._check_resistor()
+            return
         if self.device not in DEVICES:
-            raise UnitError(f"unit device {self.device!r} is not one of {', '.join([*DEVICES, *CAPACITORS])}")
+            raise UnitError(f"unit device {self.device!r} is not one of "
+                            f"{', '.join([*DEVICES, *CAPACITORS, *RESISTORS])}")
         if str(self.ng) != "1":
             raise UnitError(f"unit ng={self.ng!r}: units are single-finger, so ng must be '1'")
         width, length = microns(self.w, "w"), microns(self.l, "l")
@@ -93,6 +107,27 @@ class Unit:
             raise UnitError(f"unit w={self.w!r} l={self.l!r}: {self.capacitance_ff / 1000:.3f} pF is over the "
                             f"{CMIM_MAX_PF:g} pF of one {self.device} device")
 
+    def _check_resistor(self):
+        if str(self.ng) != "1":
+            raise UnitError(f"unit ng={self.ng!r}: a {self.device} unit has no fingers, so ng must be '1'")
+        for name, text in (("w", self.w), ("l", self.l)):
+            value = microns(text, name)
+            if not (RPPD_MIN_UM <= value <= RPPD_MAX_UM) or not on_grid(value):
+                raise UnitError(f"unit {name}={text!r}: a {self.device} unit takes {RPPD_MIN_UM} um to "
+                                f"{RPPD_MAX_UM:g} um on the 10 nm grid")
+        if not str(self.b).isdigit() or int(self.b) > RPPD_MAX_BENDS:
+            raise UnitError(f"unit b={self.b!r}: bends must be a whole number from 0 to {RPPD_MAX_BENDS}")
+
+    @property
+    def is_resistor(self):
+        return self.device in RESISTORS
+
+    @property
+    def resistance_ohm(self):
+        """Typical resistance of a straight unit from the kit's sheet and head figures."""
+        width, length = microns(self.w, "w"), microns(self.l, "l")
+        return RPPD_SHEET_OHM * length / (width + RPPD_WIDTH_OFFSET_UM) + 2 * RPPD_HEAD_OHM_UM / width
+
     @property
     def is_capacitor(self):
         return self.device in CAPACITORS
@@ -113,19 +148,23 @@ class Unit:
 
     @property
     def model(self):
-        return (CAPACITORS if self.is_capacitor else DEVICES)[self.device][0]
+        return {**DEVICES, **CAPACITORS, **RESISTORS}[self.device][0]
 
     @property
     def rail(self):
-        return (CAPACITORS if self.is_capacitor else DEVICES)[self.device][1]
+        return {**DEVICES, **CAPACITORS, **RESISTORS}[self.device][1]
 
     @property
     def key(self):
+        if self.is_resistor:
+            return f"{self.device}_w{self.w}_l{self.l}_b{self.b}".replace(".", "p")
         if self.is_capacitor:
             return f"{self.device}_w{self.w}_l{self.l}".replace(".", "p")
         return f"{self.device}_w{self.w}_l{self.l}_ng{self.ng}".replace(".", "p")
 
     def params(self):
+        if self.is_resistor:
+            return {"w": self.w, "l": self.l, "b": str(self.b)}
         if self.is_capacitor:
             return {"w": self.w, "l": self.l}
         return {"w": self.w, "l": self.l, "ng": self.ng}

@@ -1,0 +1,4 @@
+pattern = "ABABBABA"
+device = "rppd"
+w = "1u"
+l = "10u"

@@ -52,18 +52,21 @@ configuration yet, and signoff/pending lists every item of the plan that is not 
 | mirror_1to4_n | IN, OUT, VSS | DBBABBD/DBBABBD, A the diode, N = 4 | sg13_hv_nmos, W = 2 um, L = 10 um |
 | tail_n (block) | IBIAS, OUT, VSS | tail_n_bottom DABD/DBAD with series = 2, tail_n_top DABBAD | bottom sg13_hv_nmos, W = 1 um, L = 10 um; top sg13_hv_nmos, W = 10 um, L = 1 um |
 | load_caps | C1, C2, VSS | ABBAABBA/BAABBAAB/ABBAABBA/BAABBAAB, A on C1 and B on C2, 12 pF each | cap_cmim, W = L = 22.31 um, bottom plates on VSS |
+| res_pair | A1, A2, B1, B2, VSS | ABBA with series = 8, A from A1 to A2 and B from B1 to B2, about 100 kOhm each | rppd, W = 0.5 um, L = 48 um, in a ptap ring on VSS |
 
 Every file in tests/cases/*.toml is a pattern case (pattern, ratio, series, device, W and
 L), drawn as a cell of its own name and signed off with the primitives. By default device X
-of a case has drain DX, gate GX and source S, or with device = "cmim" its top plate on PX and
-its bottom plate on MX. The capacitor cases are cap_abba (ABBA/BAAB), cap_ratio_1to4
-(BBABB/BBABB) and cap_dummy_frame (a ring of dummy units around DABBAD/DBAABD). A case is parsed when it is loaded, so a bad
+of a case has drain DX, gate GX and source S, with device = "cmim" its top plate on PX and
+its bottom plate on MX, and with device = "rppd" it runs from PX to MX. The capacitor cases
+are cap_abba (ABBA/BAAB), cap_ratio_1to4 (BBABB/BBABB) and cap_dummy_frame (a ring of dummy
+units around DABBAD/DBAABD). The resistor cases are res_ratio_1to4 (BBABB), res_series3
+(ABBA/BAAB with series = 3) and res_interdigitated (ABABBABA). A case is parsed when it is loaded, so a bad
 pattern, ratio, series, device or net stops the build with one line that names the file.
 The files in tests/cases/malformed must fail in this way and are not cells.
 
 The build writes build/gds/CELL.gds, build/spice/CELL.spice, build/lef/CELL.lef and
 build/meta/CELL.json, the last holding the pattern, the grid centroids and each unit's gate
-centre (its MIM centre for a capacitor). Units are cached in build/units/ by device and parameters. After a change to the
+centre (its MIM centre for a capacitor, its body centre for a resistor). Units are cached in build/units/ by device and parameters. After a change to the
 drawing, `make views` copies the LEFs to views/lef/, which sign-off compares with fresh
 builds.
 
@@ -99,6 +102,19 @@ builds.
   rail (VSS), which is a port only where the pattern holds a dummy.
 - Metal4, Metal5 and TopMetal1 of a capacitor array are listed in its metadata as blockages
   for a block's router. There is no ring, as a cmim array holds no diffusion.
+
+### Resistor arrays
+
+- An rppd unit (SG13_dev PCell, W and L from 0.5 um to 1 mm, up to 100 bends) is drawn straight,
+  with a head at each end, and the tiler refuses a unit with bends. Units stand side by side
+  with 1 um between bodies. `series = k` joins k units of a position head to head on Metal1,
+  and the positions of a label are joined in parallel, as for MOS.
+- Each row has Metal2 tracks below it for the nets on the units' lower heads and above it for
+  those on the upper heads, and Metal3 straps at both edges, as the MOS arrays have. A dummy unit
+  with both heads on VSS stands at each end of a row that does not end in D, so that every unit
+  of a label has the same neighbours. The netlister writes those dummies too.
+- A ptap ring on VSS closes the array and ties the resistors' body terminal. LU.b runs on the
+  array and is not applicable, since it holds no N+ Activ.
 
 ## Blocks
 
@@ -217,7 +233,7 @@ holds one twice or holds a current that is not above zero.
 
 | Command | What it measures |
 |---|---|
-| `make check-lu` | LU.b, the largest distance from N+ Activ outside an NWell to a pSD tie contacted to VSS, and LU.a, the same from P+ Activ to an N+ tie on VDD in each NWell, each at most 20 um. The unit device in build/meta says which figure an array must give, and a cmim array, which holds no Activ, gives LU.b as not applicable |
+| `make check-lu` | LU.b, the largest distance from N+ Activ outside an NWell to a pSD tie contacted to VSS, and LU.a, the same from P+ Activ to an N+ tie on VDD in each NWell, each at most 20 um. The unit device in build/meta says which figure an array must give, and a cmim or rppd array, which holds no N+ Activ, gives LU.b as not applicable |
 | `make check-wide` | the space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, M2.e to M5.f, TM2.bR), as the least margin per layer within 2 um of the line (10 um on TopMetal2) |
 | `python3 -m rocksalt.score --seed N --count M` | a score that gates nothing. M random patterns are built, every fourth one large enough for inner tap columns and rows, and counted LVS-clean and DRC-clean by `signoff run --only drc,lvs` and checker-clean by the centroid checker |
 
@@ -230,7 +246,7 @@ the whole flattened block with each tie traced up to the block's own Metal5 rail
 
 | Folder or module | Contents |
 |---|---|
-| rocksalt/compiler | pattern parser, unit PCells, MOS and capacitor tilers, guard rings, netlister, LEF writer, GDS and layer helpers |
+| rocksalt/compiler | pattern parser, unit PCells, MOS, capacitor and resistor tilers, guard rings, netlister, LEF writer, GDS and layer helpers |
 | rocksalt/sizing | device sweeps and their tables, sizing equations, tanh-intercept kappa, the dc bench's tanh fit, the sizing report |
 | rocksalt/checks | the centroid checker, LU and the wide-line space |
 | rocksalt/primitives.py | the primitive arrays |

@@ -101,6 +101,29 @@ The caps bench drives both top plates of load_caps with the same AC voltage at 3
 
 The runs are `signoff sim signoff/arrays.toml caps --samples 0`, on the extracted netlist and with --schematic. The wiring adds 215 fF to C1 and 208 fF to C2 at tt. The rows hold C1 and C2 within 15% of 12 pF and their ratio within 0.5% at every corner.
 
+## Resistor arrays
+
+An rppd unit is 260 Ohm/sq (rsh_rppd of cornerRES.lib, typical section) over l/(w + 0.006 um) squares, and 35 Ohm um / w at each head (rzspec of the rppd subcircuit in resistors_mod.lib). The res corners set the sheet to 234 (bcs) and 286 Ohm/sq (wcs) and leave the heads alone. The body changes with temperature by tc1 = 170 ppm/K and tc2 = 0.4 ppm/K2 (res_rppd in resistors_mod.lib, as the PCell states them), and the heads by tc1rc = -950 ppm/K, all from 27 C. res_pair holds RA and RB as 2 stacks of 8 units each, placed ABBA with a dummy unit at each row end.
+
+| Array | Pattern | Series | Unit | Unit R, hand (kOhm) | Width x height (um) | Area (um2) |
+|---|---|---|---|---|---|---|
+| res_pair | ABBA | 8 | rppd 0.5u x 48u | 24.804 | 59.2 x 55.4 | 3281 |
+| res_ratio_1to4 | BBABB | 1 | rppd 0.5u x 10u | 5.278 | 18.7 x 17.4 | 326 |
+| res_series3 | ABBA/BAAB | 3 | rppd 1u x 8u | 2.138 | 36.2 x 28.7 | 1040 |
+| res_interdigitated | ABABBABA | 1 | rppd 1u x 10u | 2.654 | 28.2 x 17.4 | 491 |
+
+The res_pair bench puts 1 V across RA and across RB, with both far ends and VSS at ground, and reads each resistance from its current.
+
+| Corner | Res corner, temperature | RA by hand (kOhm) | RA, RB schematic (kOhm) | RA, RB extracted (kOhm) | RA/RB - 1, extracted |
+|---|---|---|---|---|---|
+| tt | typ, 27 C | 99.22 | 98.06, 98.06 | 98.149, 98.154 | -0.0048% |
+| ss | wcs, 125 C | 111.25 | 109.96, 109.96 | 110.05, 110.06 | -0.0043% |
+| ff | bcs, -40 C | 88.53 | 87.504, 87.504 | 87.588, 87.593 | -0.0053% |
+| sf | typ, -40 C | 98.31 | 97.16, 97.16 | 97.245, 97.249 | -0.0048% |
+| fs | typ, 125 C | 101.19 | 100.01, 100.01 | 100.1, 100.11 | -0.0047% |
+
+The runs are `signoff sim signoff/arrays.toml res_pair --samples 0`, on the extracted netlist and with --schematic. The schematic reads 1.2% under the hand value at tt. The rppd subcircuit hands r3_cmc a width of w + 0.006 um, and the model's own xw widens it by 0.006 um again. The wiring adds 89 Ohm to RA and 94 Ohm to RB at tt. Over every extracted run the ratio error is at most 0.0053% (ff temp=-40), and the rows hold it within 1%.
+
 ## Half-length output fault
 
 With Q8's unit at L = 5 um and W unchanged, the gain falls from 69.2 dB to 63.0 dB at tt, 27 C, 3.3 V, and to 61.3 dB at its worst (ff, 125 C, 2.2 V). That is still above the 40 dB row, so this fault is a listed miss of gain_db, as the plan expects. The same patch makes Q7:Q8 a 1:2 mirror in weak inversion, and the pair must then split its current 2:1, which takes UT ln 2 / kappa = 24.6 mV of input at tt, 27 C. That fails offset_systematic (within 3 mV).
