@@ -1,6 +1,11 @@
+import json
+import subprocess
+import tempfile
+from pathlib import Path
+
 import pytest
 
-from rocksalt.compiler.units import Unit, UnitError
+from rocksalt.compiler.units import Unit, UnitError, make_units
 
 
 def test_unit_key_and_model():
@@ -42,3 +47,22 @@ def test_unknown_device_and_fingers_fail():
         Unit("nfet", "5u", "2u")
     with pytest.raises(UnitError, match="ng"):
         Unit("nmosHV", "5u", "2u", ng="2")
+
+
+def test_each_klayout_run_has_its_own_temporary_folder(tmp_path, monkeypatch):
+    """Two builds at once must not share the folder where the kit's PCell library writes its modules."""
+    from rocksalt.compiler import units
+
+    seen = []
+
+    def fake_run(command, env, **_):
+        seen.append(env["TMPDIR"])
+        for entry in json.loads(Path(command[command.index("-rd") + 1].split("=", 1)[1]).read_text()):
+            Path(entry["path"]).write_text("")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(units.subprocess, "run", fake_run)
+    make_units([Unit("nmosHV", "5u", "2u")], tmp_path / "one")
+    make_units([Unit("nmosHV", "5u", "2u")], tmp_path / "two")
+    assert len(seen) == 2 and seen[0] != seen[1]
+    assert all(folder != tempfile.gettempdir() for folder in seen)

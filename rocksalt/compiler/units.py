@@ -4,6 +4,7 @@ import json
 import os
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -191,9 +192,12 @@ def make_units(units, folder):
         pdk = os.environ.get("PDK_ROOT")
         if not pdk:
             raise UnitError("PDK_ROOT is not set; the SG13_dev PCells live under $PDK_ROOT/ihp-sg13g2")
-        env = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout")
-        done = subprocess.run([klayout_command(), "-zz", "-rd", f"request={request}", "-r", str(SCRIPT)],
-                              env=env, capture_output=True, text=True)
+        # The kit's PCell library writes its preprocessed modules into the temporary folder under fixed
+        # names and removes them again, so two builds at once break each other. Each run gets its own.
+        with tempfile.TemporaryDirectory(prefix="units_") as scratch:
+            env = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout", TMPDIR=scratch)
+            done = subprocess.run([klayout_command(), "-zz", "-rd", f"request={request}", "-r", str(SCRIPT)],
+                                  env=env, capture_output=True, text=True)
         lost = [key for key in missing if not paths[key].exists()]
         if done.returncode or lost:
             raise UnitError(f"klayout did not make the units {', '.join(lost) or '(all made)'} "
