@@ -2,6 +2,7 @@ import json
 
 import klayout.db as db
 import pytest
+from block_wrap import in_block
 
 from rocksalt.build import build, write_gds
 from rocksalt.cases import CASES, load
@@ -303,14 +304,7 @@ def test_cap_array_in_a_block(caps, tmp_path, swapped):
     layout, cell, meta = open_cell(caps, "cap_abba")
     if swapped:
         swap_plates(cell, meta, position(meta, 0, 0), position(meta, 0, 1), ("top", "bottom"))
-    block = layout.create_cell("capblock")
-    block.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(5.0, 3.0))))
-    options = db.SaveLayoutOptions()
-    options.select_cell(block.cell_index())
-    gds, path = tmp_path / "capblock.gds", tmp_path / "capblock.json"
-    layout.write(str(gds), options)
-    path.write_text(json.dumps({"kind": "block", "cell": "capblock", "instances": [
-        {"name": "xcap", "cell": "cap_abba", "displacement_um": [5.0, 3.0], "meta": meta}]}))
+    gds, path = in_block(layout, cell, meta, tmp_path, "capblock")
     report = check_cell(gds, path)
     assert isinstance(report, BlockReport)
     instance = report.instances[0]

@@ -1,17 +1,11 @@
-import math
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
+from kit_ngspice import MODELS, SimulationError, printed, run_deck
 
 from rocksalt import build
 from rocksalt.compiler.units import CMIM_AREA_FF, CMIM_EDGE_FF, Unit
 
-KIT = "ihp-sg13g2"
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT / "libs.tech" / "ngspice" / "models"
 UNITS_PER_CAPACITOR = 16
 
 DECK = """cap_cmim capacitance at 32.768 kHz
@@ -30,10 +24,6 @@ ac lin 1 32.768k 32.768k
 """
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 # HAND CALCULATION
 
 def hand_ff(w_um, l_um):
@@ -45,38 +35,17 @@ def hand_ff(w_um, l_um):
 def read_capacitance(output, node):
     """The capacitance in fF that the deck printed for one driven node."""
     name = f"c_{node}_ff"
-    found = re.findall(rf"^{name} = (.*)$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise SimulationError(f"ngspice printed {name} {len(found)} times, not once:\n{output[-2000:]}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise SimulationError(f"ngspice printed {name} = {found[0]!r}, not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise SimulationError(f"ngspice printed {name} = {found[0]}, not a capacitance")
-    return value
+    return printed(output, name, "a capacitance")
 
 
 def simulate_ff(folder, nodes, devices, include=""):
     """Capacitance in fF to ground of each node, every node driven with the same 1 V AC."""
-    spiceinit = MODELS.parent / ".spiceinit"
-    if not spiceinit.exists() or not shutil.which("ngspice"):
-        pytest.fail(f"ngspice or its kit set-up at {spiceinit} is missing")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-
     sources = "\n".join(f"Vdrive_{node} {node} 0 dc 0 ac 1" for node in nodes)
     measures = "\n".join(
         f"let c_{node}_ff = -imag(i(vdrive_{node})) / (2 * pi * 32.768k) / 1f\n"
         f'echo "c_{node}_ff = $&c_{node}_ff"' for node in nodes)
-    (folder / "deck.sp").write_text(DECK.format(models=MODELS, include=include, sources=sources,
-                                                devices="\n".join(devices), measures=measures))
-
-    env = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    if done.returncode:
-        raise SimulationError(f"ngspice exited with {done.returncode}:\n{output[-2000:]}")
+    output = run_deck(folder, DECK.format(models=MODELS, include=include, sources=sources,
+                                          devices="\n".join(devices), measures=measures))
     return {node: read_capacitance(output, node) for node in nodes}
 
 

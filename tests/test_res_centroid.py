@@ -2,6 +2,7 @@ import json
 
 import klayout.db as db
 import pytest
+from block_wrap import in_block
 
 from rocksalt.build import build, write_gds
 from rocksalt.cases import CASES, load
@@ -280,14 +281,7 @@ def test_res_array_in_a_block(resistors, tmp_path, swapped):
     layout, cell, meta, shape = open_cell(resistors, "res_interdigitated")
     if swapped:
         swap_stacks(cell, meta, shape, position(meta, 0, 0), position(meta, 0, 1))
-    block = layout.create_cell("resblock")
-    block.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(5.0, 3.0))))
-    options = db.SaveLayoutOptions()
-    options.select_cell(block.cell_index())
-    gds, path = tmp_path / "resblock.gds", tmp_path / "resblock.json"
-    layout.write(str(gds), options)
-    path.write_text(json.dumps({"kind": "block", "cell": "resblock", "instances": [
-        {"name": "xres", "cell": "res_interdigitated", "displacement_um": [5.0, 3.0], "meta": meta}]}))
+    gds, path = in_block(layout, cell, meta, tmp_path, "resblock")
     report = check_cell(gds, path)
     assert isinstance(report, BlockReport)
     instance = report.instances[0]

@@ -1,18 +1,12 @@
-import math
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
+from kit_ngspice import MODELS, SimulationError, printed, run_deck
 
 from rocksalt import build
 from rocksalt.compiler.units import RPPD_HEAD_OHM_UM, RPPD_SHEET_OHM, RPPD_WIDTH_OFFSET_UM, Unit
 from rocksalt.primitives import res_pair
 
-KIT = "ihp-sg13g2"
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT / "libs.tech" / "ngspice" / "models"
 AGREEMENT = 0.10
 
 DECK = """rppd resistance at 1 V
@@ -29,10 +23,6 @@ op
 .endc
 .end
 """
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 # HAND CALCULATION
@@ -54,37 +44,16 @@ def pair_by_hand():
 def read_resistance(output, node):
     """The resistance in Ohm from the current that the deck printed for one node driven at 1 V."""
     name = f"i_{node}_a"
-    found = re.findall(rf"^{name} = (.*)$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise SimulationError(f"ngspice printed {name} {len(found)} times, not once:\n{output[-2000:]}")
-    try:
-        current = float(found[0])
-    except ValueError:
-        raise SimulationError(f"ngspice printed {name} = {found[0]!r}, not a number") from None
-    if not math.isfinite(current) or current <= 0:
-        raise SimulationError(f"ngspice printed {name} = {found[0]}, not a resistance's current")
-    return 1 / current
+    return 1 / printed(output, name, "a resistance's current")
 
 
 def simulate_ohm(folder, nodes, devices, include=""):
     """Resistance in Ohm from each node to ground, every node driven at 1 V DC."""
-    spiceinit = MODELS.parent / ".spiceinit"
-    if not spiceinit.exists() or not shutil.which("ngspice"):
-        pytest.fail(f"ngspice or its kit set-up at {spiceinit} is missing")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-
     sources = "\n".join(f"Vdrive_{node} {node} 0 dc 1" for node in nodes)
     measures = "\n".join(f"let i_{node}_a = -i(vdrive_{node})\n"
                          f'echo "i_{node}_a = $&i_{node}_a"' for node in nodes)
-    (folder / "deck.sp").write_text(DECK.format(models=MODELS, include=include, sources=sources,
-                                                devices="\n".join(devices), measures=measures))
-
-    env = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    if done.returncode:
-        raise SimulationError(f"ngspice exited with {done.returncode}:\n{output[-2000:]}")
+    output = run_deck(folder, DECK.format(models=MODELS, include=include, sources=sources,
+                                          devices="\n".join(devices), measures=measures))
     return {node: read_resistance(output, node) for node in nodes}
 
 
