@@ -3,8 +3,10 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CASES := $(basename $(notdir $(wildcard tests/cases/*.toml)))
 BLOCK_CASES := $(basename $(notdir $(wildcard tests/cases/blocks/*.toml)))
-CELLS := mirror_n mirror_p pair_n mirror_1to4_n tail_n ota load_caps res_pair $(CASES) $(BLOCK_CASES)
-OPEN_CONFIGS := signoff/ota.toml  # still being built, so SIGNOFF OPEN passes make test
+PIERCE_ARRAYS := pierce_core pierce_sink pierce_rect pierce_caps pierce_nbias pierce_pbias pierce_pfeed \
+  pierce_nrep pierce_nrep_out pierce_pseudo
+CELLS := mirror_n mirror_p pair_n mirror_1to4_n tail_n ota load_caps res_pair $(PIERCE_ARRAYS) $(CASES) $(BLOCK_CASES)
+OPEN_CONFIGS := signoff/ota.toml signoff/pierce.toml  # still being built, so SIGNOFF OPEN passes make test
 OSDI := build/osdi/ota_tanh.osdi
 
 .PHONY: all cells osdi model views sizing datasheet checks check-centroid check-lu check-wide test signoff verdict clean

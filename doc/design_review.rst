@@ -367,7 +367,11 @@ steps 9 and 10. Each row gives the rule that the design will follow.
        1:N mirror, so that the crystal's envelope pole dominates the
        amplitude loop. The build fails when the phase margin of the
        amplitude loop is below 45 degrees at any corner.
-     - Not built yet, build order steps 9 and 10.
+     - The netlist (rocksalt.pierce) feeds the regulator's output current
+       straight into the diode NS of the 1:32 sink mirror, with no capacitor
+       on NS. The S1 fault and phase_margin_deg belong to the amplitude bench
+       of build order step 10, second part, which stands in signoff/pending
+       as pierce:spec:phase_margin_deg.
    * - S2
      - The amplitude bench holds the control node, drives XI and looks for
        zero regulator current. The held voltage fixes the sink and with it
@@ -383,7 +387,10 @@ steps 9 and 10. Each row gives the rule that the design will follow.
        equals Rm. It reports the amplitude and the supply current at that
        voltage, and it fails when no such voltage lies within the
        regulator's output range.
-     - Not built yet, build order steps 9 and 10.
+     - The netlist has no held control node, and the benches reach the block
+       only at its ports. The amplitude bench of build order step 10, second
+       part, will solve for -R = Rm and report the supply there. It stands in
+       signoff/pending as pierce:spec:supply_na.
    * - S3
      - The sink fixes the core's mean current I. As the amplitude grows, the
        mean of XI rises by (UT/kappa) ln I0(x), about 120 mV at x = 5. A
@@ -397,7 +404,11 @@ steps 9 and 10. Each row gives the rule that the design will follow.
      - The gate of the reference rectifier takes the low-pass-filtered mean
        of XI. The amplitude bench couples its sine into XI through a
        capacitor, so that XI keeps its self-bias.
-     - Not built yet, build order steps 9 and 10.
+     - The reference rectifier's gate is XF, the output of the second
+       amplifier wired as a follower from XI onto 16.5 pF of cap_cmim, so it
+       takes the low-pass-filtered mean of XI. The amplitude bench and the
+       two S3 fault entries belong to build order step 10, second part
+       (pierce:spec:amplitude_mv in signoff/pending).
 
 Review of the built arrays
 --------------------------
@@ -582,9 +593,12 @@ the other five concern the Pierce oscillator of build order steps 9 and 10.
        amplitude bench measures tau_f and the hold pole with a small step,
        and the overshoot of the closed-loop transient is compared with the
        computed margin.
-     - Locked pierce row phase_margin_deg (at least 45 degrees at every
-       corner) and the outside-CI transient record. Not built yet, build
-       order steps 9 and 10. It stands in signoff/pending under ``pierce:*``.
+     - The follower's tau_f is 0.26 ms to 0.60 ms by hand over the corners
+       (rocksalt.sizing.pierce), far under 4 ms. The three-pole margin, the
+       fitted poles and the closed-loop overshoot belong to the amplitude
+       bench of build order step 10, second part
+       (pierce:spec:phase_margin_deg). One closed-loop transient at tt is in
+       doc/pierce.md.
    * - T2
      - high
      - With the sink off, only leakage flows in the core, and XI and XO rise
@@ -596,8 +610,10 @@ the other five concern the Pierce oscillator of build order steps 9 and 10.
        mirror, so the core always carries at least about 30 nA. The new
        locked row startup_off_ms starts from XI = XO = VDD with the
        regulator's offset at -3 sigma.
-     - Pierce row startup_off_ms. Not built yet, build order steps 9 and 10.
-       It stands in signoff/pending under ``pierce:*``.
+     - A floor of 1 nA from pierce_pbias flows into NS, so the core carries
+       at least about 32 nA. The startup_off bench belongs to build order
+       step 10, second part, and stands in signoff/pending as
+       pierce:spec:startup_off_ms.
    * - T3
      - medium
      - The plan asked for our own measurement of the space beside wide
@@ -654,8 +670,10 @@ the other five concern the Pierce oscillator of build order steps 9 and 10.
        (for example ten 10u x 2u units), which gives a margin of 6.7 at ss
        and 125 C with the capacitors at wcs, and the plan's table of the
        oscillator gives that figure.
-     - Pierce margin row. Not built yet, build order steps 9 and 10. It
-       stands in signoff/pending under ``pierce:*``.
+     - The core is pierce_core, ten 10u x 2u units. The margin row holds on
+       the schematic at all 45 conditions, 6.73 at ss, 125 C, 2.2 V (signoff
+       run signoff/pierce.toml). It stands in signoff/pending as
+       pierce:spec:margin until the layout of build order step 11 exists.
    * - T7
      - medium
      - At the settled 200 mV the core's mean source-gate voltage is only
@@ -666,8 +684,10 @@ the other five concern the Pierce oscillator of build order steps 9 and 10.
      - The plan gives these levels, with the regulator inputs near VDD less
        0.1 V to 0.3 V. At the hot corners the sizing takes the figures that
        the amplitude bench measures instead of the Bessel relation alone.
-     - Pierce amplitude bench. Not built yet, build order steps 9 and 10.
-       It stands in signoff/pending under ``pierce:*``.
+     - At start-up the bench reads XI 0.34 V to 0.71 V below VDD and the
+       rectifier sources 0.09 V to 0.15 V (VSIG) and 0.16 V to 0.26 V (VREF)
+       below VDD. The settled levels belong to the amplitude bench of build
+       order step 10, second part (pierce:spec:amplitude_mv).
 
 The same simulation agreed with the plan's other figures for the oscillator.
 The critical gm was 0.65 uS (0.76 uS with the capacitors at wcs), including the
@@ -675,3 +695,69 @@ core's own capacitance. The settled core current at 200 mV was 60 nA to 92 nA
 over every corner. A proportional loop gain of 10 to 30 spread the amplitude
 from 159 mV to 268 mV, and at a margin of 6.7 the oscillator started from
 noise in about 0.5 s.
+
+Fourth review
+-------------
+
+A fourth review of the plan worked the oscillator's benches through by
+calculation, once they were to reach the block only at its ports. Its cases
+U1 to U5 concern the amplitude, phase-margin and startup benches of build order
+step 10, second part. The netlist of the first part already answers U4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 27 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - U1
+     - high
+     - The large-signal resistance is steep only within about 10% of the
+       solution in Im and flat outside it, so a secant from the ends of the
+       regulator's range never settles.
+     - A bracketing solve on log Im that fails when the bracket is not within
+       1% after a fixed count of points.
+     - The amplitude bench and its solver tests, build order step 10, second
+       part (pierce:spec:amplitude_mv).
+   * - U2
+     - high
+     - Settling windows shorter than the lowered filter pole agree while a
+       point is still far off, and long filters make the benches too slow for
+       CI.
+     - Windows at least as long as the lowered pole, one run per condition,
+       and tau_f near 0.3 ms.
+     - The netlist's tau_f is 0.26 ms to 0.60 ms by hand. The margin bench
+       alone costs 3.9 core-minutes (signoff run signoff/pierce.toml -v -j
+       4). The amplitude bench's share is measured with it in build order
+       step 10, second part.
+   * - U3
+     - high
+     - With the reference rectifier on a replica bias, the amplitude still
+       lands inside its row, and only the loop gain shows the fault.
+     - A row of our own on the loop gain, at 5 or more, with a second S3
+       fault entry that must fail it.
+     - The amplitude bench and the S3 faults, build order step 10, second
+       part (pierce:spec:amplitude_mv).
+   * - U4
+     - high
+     - A pseudo-resistor with its gate at zero drive conducts by leakage,
+       which rises by 10^4 to 10^5 from -40 C to 125 C.
+     - Both bias elements follow UT/I from a replica of the block's own bias,
+       and tau_f stays near 0.2 ms to 0.5 ms.
+     - The XI pseudo-resistor's gate sits on a replica diode at 50 pA, and it
+       measures 0.38 GOhm at ff, -40 C and 0.78 GOhm to 0.82 GOhm at ss, 125
+       C. The filter is the amplifier as a follower at 3 nA, whose tau_f
+       follows UT/I. The margin row at 125 C holds (doc/pierce.md). The omega
+       tau_f row belongs to the amplitude bench.
+   * - U5
+     - medium
+     - A step applied at the ports already shows the lowered filter pole, and
+       a sine switched at a current zero shifts the mean of XI.
+     - The fitted pole is used as it is, Im changes at a current peak, and
+       the bench fails when the mean of XI moves by more than 1 mV in the
+       first cycle after a change.
+     - The phase-margin fit of the amplitude bench, build order step 10,
+       second part (pierce:spec:phase_margin_deg).

@@ -59,6 +59,7 @@ class Block:
     east: tuple = ()  # ports pinned at the right edge; the rest at the left
     sensitive: tuple = ()  # nets that no loud net may run beside for long
     loud: tuple = ()  # supplies and inputs
+    drawn: bool = True  # False while a block has its netlist only
 
     def check(self):
         names = [placement.name for placement in self.placements]

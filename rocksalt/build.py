@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .blocks import BLOCKS
+from .pierce import ARRAYS as PIERCE_ARRAYS, pierce
 from .cases import CASES, CaseError, all_blocks, all_cases
 from .compiler.lef import write_lef
 from .primitives import CELLS, Primitive
@@ -28,7 +29,7 @@ BLOCK_CASES = CASES / "blocks"
 
 
 def every_cell(cases=CASES, blocks=BLOCK_CASES):
-    cells = {name: make() for name, make in {**CELLS, **BLOCKS}.items()}
+    cells = {name: make() for name, make in {**CELLS, **PIERCE_ARRAYS, **BLOCKS, "pierce": pierce}.items()}
     for name, case in all_cases(cases).items():
         if name in cells:
             raise SystemExit(f"case {name} has the name of a primitive")
@@ -51,6 +52,10 @@ def build(cells, out):
 
     for cell in cells:
         began = time.time()
+        if not getattr(cell, "drawn", True):
+            (out / "spice" / f"{cell.name}.spice").write_text(cell.netlist())
+            print(f"{cell.name}: netlist only, {round(time.time() - began, 3)} s")
+            continue
         array = cell.draw(paths[cell.unit.key]) if isinstance(cell, Primitive) else cell.draw(paths)
         write_gds(array, out / "gds" / f"{cell.name}.gds")
         (out / "spice" / f"{cell.name}.spice").write_text(cell.netlist())

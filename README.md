@@ -34,13 +34,14 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 |---|---|---|
 | signoff/arrays.toml | the primitives, tail_n and every case under tests/cases | signed off |
 | signoff/ota.toml | ota | open for the listed miss of the half_length_output fault |
+| signoff/pierce.toml | pierce, on the schematic | open: the margin row holds on the schematic, and the layout and the other benches are listed in signoff/pending |
 
 `make test` fails on any last line other than `SIGNOFF PASS`, with one exception. A
-configuration listed in the Makefile's OPEN_CONFIGS (now signoff/ota.toml alone) may also
+configuration listed in the Makefile's OPEN_CONFIGS (signoff/ota.toml and signoff/pierce.toml) may also
 end in `SIGNOFF OPEN`, which exits 0. `make test` then prints `not signed off:` with the
 configuration and its rows of signoff/pending, and passes. FAIL, ERROR, PARTIAL, an empty
-log or any other last line fails for every configuration. The oscillator has no
-configuration yet, and signoff/pending lists every item of the plan that is not met.
+log or any other last line fails for every configuration. signoff/pending lists every item
+of the plan that is not met.
 
 ## Cells
 
@@ -241,6 +242,16 @@ A block such as tail_n is checked array instance by array instance. The centroid
 the flattened block to each instance's box, moves it back into the array's own coordinates and
 checks it against the array's own metadata, while LU and the wide-line space are measured on
 the whole flattened block with each tie traced up to the block's own Metal5 rail label.
+
+## Pierce oscillator
+
+pierce (rocksalt/pierce.py) is a Pierce core for a 32.768 kHz watch crystal with the wide-range
+amplifier as its amplitude regulator, netlisted from ten arrays of its own (pierce_core,
+pierce_sink, pierce_rect, pierce_caps, pierce_nbias, pierce_pbias, pierce_pfeed, pierce_nrep,
+pierce_nrep_out and pierce_pseudo), load_caps and two instances of ota. The arrays are signed
+off in signoff/arrays.toml. The block has no layout yet, so `python3 -m rocksalt.build` writes
+its netlist only, and signoff/pierce.toml holds the margin row on the schematic. doc/pierce.md
+gives the circuit and the hand sizing of `python3 -m rocksalt.sizing.pierce` beside the bench.
 
 ## Package
 
