@@ -9,7 +9,7 @@ CELLS := mirror_n mirror_p pair_n mirror_1to4_n tail_n ota load_caps res_pair $(
 OPEN_CONFIGS := signoff/ota.toml signoff/pierce.toml  # still being built, so SIGNOFF OPEN passes make test
 OSDI := build/osdi/ota_tanh.osdi
 
-.PHONY: all cells osdi model views sizing datasheet checks check-centroid check-lu check-wide test signoff verdict clean
+.PHONY: all cells osdi model views sizing datasheet closed-loop checks check-centroid check-lu check-wide test signoff verdict clean
 
 all: cells osdi
 
@@ -53,6 +53,14 @@ datasheet: all
 	$(MAKE) --no-print-directory --silent verdict CONFIG=signoff/ota.toml LOG=build/signoff-ota.txt
 	$(PYTHON) -m rocksalt.views.datasheet --run build/signoff/ota \
 	  --commit "$$(paste -sd ' ' build/signoff-ota.commit)" --command "signoff run signoff/ota.toml -v"
+
+# One closed-loop transient of the oscillator at tt, 27 C, 3.3 V, about 40 minutes on one thread
+closed-loop: cells
+	mkdir -p build/closed_loop
+	sed "s|@PDK_ROOT@|$(PDK_ROOT)|" studies/pierce_closed_loop.sp > build/closed_loop/run.sp
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/closed_loop/
+	cd build/closed_loop && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) -m rocksalt.sizing.closed_loop build/closed_loop/pierce_tt.raw --plot doc/pierce_closed_loop.png
 
 # Commands run from the project root, so its rocksalt/ comes before the installed copy.
 check-centroid:

@@ -63,3 +63,11 @@ def test_follower_filter_time_constant():
     # 16.5 pF x 2 x 25.865 mV / (0.65 x 3 nA) = 0.4377 ms
     assert pierce.follower_tau(16.5e-12, 3e-9, 0.65, 27) == pytest.approx(0.4377e-3, rel=1e-3)
     assert pierce.follower_tau(16.5e-12, 3e-9, 0.65, 125) > pierce.follower_tau(16.5e-12, 3e-9, 0.65, -40)
+
+
+def test_settled_core_current_by_hand():
+    assert pierce.bessel_i1(1.0) == pytest.approx(0.5651591)
+    # I0(x) = 44 at x = 5.53, where x I0 / (2 I1) = 3.06, so the core needs 3.06 times the
+    # critical gm: 0.6327 uS x 3.06 x 25.865 mV / 0.65 = 77.0 nA
+    assert pierce.settled_core_na(44.0, 0.65, 27) == pytest.approx(77.0, rel=0.01)
+    assert pierce.settled_supply_na(73.0, pierce.DESIGN) == pytest.approx(73.0 * (1 + 1 / 32) + 38.0)  # 20 + 6 + 10 + 1 + 1

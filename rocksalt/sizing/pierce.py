@@ -90,6 +90,26 @@ def amplitude_mv(ratio, kappa, temp_c):
     return (low + high) / 2 * thermal_voltage(temp_c) / kappa * 1e3
 
 
+def bessel_i1(x, terms=40):
+    return sum((x / 2) ** (2 * k + 1) / (math.factorial(k) * math.factorial(k + 1)) for k in range(terms))
+
+
+def settled_core_na(ratio, kappa, temp_c, cap="typ"):
+    """Core current at which the large-signal gm, gm 2 I1(x) / (x I0(x)), equals the critical gm."""
+    load = load_at(cap)
+    x = kappa * amplitude_mv(ratio, kappa, temp_c) * 1e-3 / thermal_voltage(temp_c)
+    gm = critical_gm(load, load) * x * bessel_i0(x) / (2 * bessel_i1(x))
+    return gm * thermal_voltage(temp_c) / kappa * 1e9
+
+
+def settled_supply_na(core_na, design):
+    """Core, the sink's diode and the fixed branches: each amplifier draws twice its bias, and the
+    PMOS bias diode, floor, replica feed and rectifier feeds their own currents."""
+    fixed = 2 * design["regulator_na"] + 2 * design["filter_bias_a"] * 1e9 + design["pb_na"] \
+        + design["replica_feed_na"] + 2 * design["rectifier_feed_na"]
+    return core_na * (1 + 1 / SINK_RATIO) + fixed
+
+
 def pseudo_resistance(replica_a, temp_c):
     """A pseudo-resistor at small drain-source voltage with the gate of a replica carrying replica_a: UT / I."""
     if replica_a <= 0:
@@ -128,6 +148,9 @@ def rows(tables, design):
                 "bias_gohm": pseudo_resistance(design["bias_replica_a"], temp_c) / 1e9,
                 "filter_tau_ms": follower_tau(filter_f, design["filter_bias_a"], pair, temp_c) * 1e3,
             }
+            core = settled_core_na(design["rectifier_ratio"], kappa, temp_c, cap)
+            found[corner, temp_c]["settled_core_na"] = core
+            found[corner, temp_c]["settled_supply_na"] = settled_supply_na(core, design)
     return found
 
 
@@ -153,6 +176,10 @@ DESIGN = {
     "bias_replica_a": 50e-12,  # pierce_nrep_out, a twentieth of 1 nA
     "filter_bias_a": 3e-9,  # three units of pierce_pbias
     "filter_units": 22,  # cap_cmim units of pierce_caps on XF
+    "regulator_na": REGULATOR_NA,
+    "pb_na": 10.0,  # the PMOS bias diode
+    "replica_feed_na": 1.0,
+    "rectifier_feed_na": 0.5,
 }
 
 

@@ -251,7 +251,8 @@ pierce_sink, pierce_rect, pierce_caps, pierce_nbias, pierce_pbias, pierce_pfeed,
 pierce_nrep_out and pierce_pseudo), load_caps and two instances of ota. The arrays are signed
 off in signoff/arrays.toml. The block has no layout yet, so `python3 -m rocksalt.build` writes
 its netlist only, and signoff/pierce.toml holds the margin row on the schematic. doc/pierce.md
-gives the circuit and the hand sizing of `python3 -m rocksalt.sizing.pierce` beside the bench.
+gives the circuit, the hand sizing of `python3 -m rocksalt.sizing.pierce` beside the bench, and
+one closed-loop transient (`make closed-loop`, outside CI).
 
 ## Package
 

@@ -55,6 +55,11 @@ Every array is signed off in signoff/arrays.toml (DRC, LVS, extraction, the cent
 | pseudo-resistor, UT / 50 pA | 0.40 GOhm | 0.387 and 0.375 GOhm | ff, -40 C, 2.2 V and 3.6 V |
 | pseudo-resistor, UT / 50 pA | 0.69 GOhm | 0.820 and 0.776 GOhm | ss, 125 C, 2.2 V and 3.6 V |
 | tau_f of the follower on XF | 0.26 ms to 0.60 ms | | omega tau_f 54 to 123 |
+| settled core current, Bessel relation at I0(x) = 44 | 77 nA | 86.9 nA | tt, 27 C, 3.3 V |
+| settled core current | 49 nA to 128 nA | | over the corners |
+| settled supply current | 118 nA | 138 nA | tt, 27 C, 3.3 V |
+| settled supply current | 88 nA to 170 nA | | over the corners, at most 500 nA |
+| settled amplitude at XI | 221 mV | 202 mV | tt, 27 C, 3.3 V |
 
 The bench figures of the margin come from `signoff run signoff/pierce.toml -v`. The pseudo-resistor's figures are 1/gds of its unit at the operating point, from a deck with rshunt = 1e15 (the 1e13 of the margin bench loads the 50 pA node GB). At 125 C junction leakage into GB takes part of the replica's current, so the resistance reads 19% above UT/I.
 
@@ -67,4 +72,24 @@ benches/pierce_margin.sp replaces the motional branch with an AC current that le
 The loop has a second, slow state, with XI near VSS and the core fully on, which XI leaves only through the pseudo-resistor's 50 pA. Where ngspice's gmin and source stepping give up, its transient fallback starts from the nodeset, and the bench runs that fallback for 1 s in 1 ms steps so that XI settles (`optran 1 1 1 1m 1 0`). With the default 10 us, three conditions ended on that slow state and read a margin of zero.
 
 The row holds at all 45 conditions on the schematic: 6.73 at its worst (ss, 125 C, 2.2 V) and 15.23 at its best (ff, -40 C, 3.6 V). The run took 68 s of wall time at -j 4 and 3.9 core-minutes (`signoff run signoff/pierce.toml -v -j 4`).
+
+## Closed loop
+
+One closed-loop transient at tt, 27 C, 3.3 V was run with ngspice on one thread from studies/pierce_closed_loop.sp, on build/spice/pierce.spice of 993aec1 (the netlist that `make closed-loop` builds and runs again, in about 40 minutes). The deck adds the crystal's motional branch and C0, starts from the operating point, and releases a 300 V, 10 ns step in series with Cm, which leaves XI swinging by 57 mV. It runs 300 ms in trapezoidal integration at 0.5 us steps. `python3 -m rocksalt.sizing.closed_loop` reads its raw file, takes the peak amplitude and mean of every cycle, averages the last 10% of the run as the settled state, and plots the envelope.
+
+![XI envelope](pierce_closed_loop.png)
+
+| Figure | Value |
+|---|---|
+| settled peak amplitude at XI | 201.9 mV |
+| time to 90% of it, from the kicked start | 70.4 ms |
+| overshoot of the envelope | 0.04% |
+| spread of the envelope over the last 30 ms | 0.13% |
+| settled current from VDD | 138.0 nA |
+| settled core current | 86.9 nA |
+| mean of XI, of VSIG and of VREF | 2.930 V, 3.224 V and 3.215 V |
+
+The core current is not a saved vector of the run. It is the mean over the last 30 ms of the sink's output current at the simulated voltage of NS, read from a DC sweep of pierce_sink with its output at 2.7 V. The amplitude settles without overshoot, as a loop dominated by the crystal's envelope pole should.
+
+The time to 90% is counted from a kicked start, so it is no start-up figure. The start-up from a supply step is the startup bench's, in the next step. There XI first rises through the pseudo-resistor's 50 pA into C1. By hand, 50 pA brings 12.4 pF up by 2.9 V in about 0.7 s, which counts against the 1000 ms row.
 
