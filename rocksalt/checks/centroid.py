@@ -633,6 +633,22 @@ def check(gds, meta_path, tolerance=TOLERANCE_UM):
     return check_array(layout, meta, meta_path, tolerance)
 
 
+def read_array(report, meta, meta_path, tolerance, terminals, key):
+    """The pattern and unit positions of an array's metadata, its devices' terminals checked, and a fault
+    in report where a position lists other than series centres."""
+    try:
+        pattern = parse(meta["pattern"], meta["ratio"], meta["series"])
+    except PatternError as error:
+        raise CheckError(f"metadata {meta_path}: {error}") from None
+    check_devices(meta, pattern, meta_path, terminals)
+    positions = read_positions(meta, pattern, tolerance, meta_path, key)
+    counts = sorted({len(points) for points in positions.values()})
+    if counts != [pattern.series]:
+        centres = key.removesuffix("_um").replace("_", " ")
+        report.faults.append(f"the unit list has {counts} {centres} per position where series is {pattern.series}")
+    return pattern, positions
+
+
 def pattern_faults(report, pattern, positions, by_label, dummies, owners, tolerance, spare=0):
     """Unit counts, placement and common centroids of the chains sorted by label into by_label.
 
@@ -678,18 +694,10 @@ def check_array(layout, meta, meta_path, tolerance=TOLERANCE_UM):
     if is_resistor(meta):
         return check_resistors(layout, meta, meta_path, tolerance)
     report = Report(cell=meta["cell"])
-    try:
-        pattern = parse(meta["pattern"], meta["ratio"], meta["series"])
-    except PatternError as error:
-        raise CheckError(f"metadata {meta_path}: {error}") from None
+    pattern, positions = read_array(report, meta, meta_path, tolerance, "dgs", "gate_centres_um")
     check_entries(meta, pattern, meta_path)
-    positions = read_positions(meta, pattern, tolerance, meta_path)
     rail = meta["rail"]
     devices = meta["devices"]
-    series = pattern.series
-    counts = sorted({len(points) for points in positions.values()})
-    if counts != [series]:
-        report.faults.append(f"the unit list has {counts} gate centres per position where series is {series}")
 
     extraction = extract(layout)
     elements = extraction.elements
@@ -745,20 +753,11 @@ def check_caps(layout, meta, meta_path, tolerance=TOLERANCE_UM):
     A capacitor array has no guard ring, so the ring faults of the MOS path are skipped.
     """
     report = Report(cell=meta["cell"])
-    try:
-        pattern = parse(meta["pattern"], meta["ratio"], meta["series"])
-    except PatternError as error:
-        raise CheckError(f"metadata {meta_path}: {error}") from None
-    check_devices(meta, pattern, meta_path, "pm")
-    positions = read_positions(meta, pattern, tolerance, meta_path, "plate_centres_um")
+    pattern, positions = read_array(report, meta, meta_path, tolerance, "pm", "plate_centres_um")
     sides = unit_sides(meta, meta_path)
     area = sides[0] * sides[1]
     rail = meta["rail"]
     devices = meta["devices"]
-    counts = sorted({len(points) for points in positions.values()})
-    if counts != [pattern.series]:
-        report.faults.append(f"the unit list has {counts} plate centres per position "
-                             f"where series is {pattern.series}")
 
     units = extract_caps(layout)
     if not units:
@@ -809,20 +808,12 @@ def check_resistors(layout, meta, meta_path, tolerance=TOLERANCE_UM):
     """An rppd array: stacks of series units between a device's two nets, placed as the pattern says,
     a dummy at each open row end, all inside a closed ring."""
     report = Report(cell=meta["cell"])
-    try:
-        pattern = parse(meta["pattern"], meta["ratio"], meta["series"])
-    except PatternError as error:
-        raise CheckError(f"metadata {meta_path}: {error}") from None
+    pattern, positions = read_array(report, meta, meta_path, tolerance, "pm", "body_centres_um")
     check_entries(meta, pattern, meta_path, "pm")
-    positions = read_positions(meta, pattern, tolerance, meta_path, "body_centres_um")
     row_ends = read_end_dummies(meta, pattern, positions, tolerance, meta_path)
     sides = unit_sides(meta, meta_path)
     rail = meta["rail"]
     devices = meta["devices"]
-    series = pattern.series
-    counts = sorted({len(points) for points in positions.values()})
-    if counts != [series]:
-        report.faults.append(f"the unit list has {counts} body centres per position where series is {series}")
 
     extraction = extract_resistors(layout)
     units = extraction.elements

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import layers
-from .tiler import DBU, Array, TilerError, box, read_unit, square, to_origin, um
+from .tiler import DBU, Array, TilerError, box, open_cell, square, to_origin, um, unit_boxes
 
 # CHANNEL TRACKS
 TRACK_W = 0.50  # Metal4
@@ -48,9 +48,7 @@ class CapShape:
     @classmethod
     def of(cls, layout, cell):
         def one(spec, what):
-            index = layout.find_layer(*spec)
-            found = [] if index is None else [item.shape().dbbox().transformed(item.dtrans())
-                                               for item in cell.begin_shapes_rec(index).each()]
+            found = unit_boxes(layout, cell, spec)
             if len(found) != 1:
                 raise TilerError(f"unit {cell.name}: expected one {what} shape, found {len(found)}")
             return found[0]
@@ -135,14 +133,8 @@ def tile_caps(name, pattern, unit, unit_path, devices, port_order):
     ports_wanted = list(port_order)
     check_inputs(name, pattern, unit, devices, ports_wanted)
     rail = unit.rail
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell(name)
-    unit_cell = read_unit(layout, unit, unit_path)
+    layout, top, unit_cell, put = open_cell(name, unit, unit_path)
     shape = CapShape.of(layout, unit_cell)
-
-    def put(spec, item):
-        top.shapes(layout.layer(*spec)).insert(item)
 
     channels = plan_channels(pattern, devices, rail, shape)
     plate_w, plate_h = shape.plate.width(), shape.plate.height()

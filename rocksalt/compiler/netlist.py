@@ -1,5 +1,7 @@
 """Netlister: a .subckt written from the pattern, one instance line per unit."""
 
+from .restiler import end_dummies
+
 
 class NetlistError(ValueError):
     pass
@@ -77,8 +79,6 @@ def cap_subckt(name, pattern, unit, devices, ports):
 def res_subckt(name, pattern, unit, devices, ports):
     """SPICE text of one resistor array, with its series nodes named as a MOS stack's and a dummy unit
     at each row end that the pattern leaves without one."""
-    from .restiler import end_dummies
-
     rail = unit.rail
     if rail not in ports:
         raise NetlistError(f"array {name}: the ring's rail {rail} must be a port, got {' '.join(ports)}")

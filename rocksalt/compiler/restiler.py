@@ -8,8 +8,8 @@ import klayout.db as db
 
 from . import layers
 from .rings import WIDTH, ring
-from .tiler import (BOTTOM_GAP, DBU, LANDING, RING_GAP, ROW_GAP, TRACK_PITCH, TRACK_W, VIA, Array, Enclosure,
-                    TilerError, box, draw_straps, read_unit, square, to_origin, um)
+from .tiler import (BOTTOM_GAP, LANDING, RING_GAP, ROW_GAP, TRACK_PITCH, TRACK_W, VIA, Array, Enclosure,
+                    TilerError, box, draw_straps, open_cell, square, to_origin, unit_boxes, um)
 
 UNIT_GAP = 1.00  # body to body of neighbouring units
 TOP_GAP = BOTTOM_GAP  # unit top to the first track above it
@@ -27,14 +27,8 @@ class ResShape:
 
     @classmethod
     def of(cls, layout, cell):
-        def boxes(spec):
-            index = layout.find_layer(*spec)
-            if index is None:
-                return []
-            return [item.shape().dbbox().transformed(item.dtrans()) for item in cell.begin_shapes_rec(index).each()]
-
-        bodies = boxes(layers.POLYRES)
-        heads = sorted(boxes(layers.METAL1), key=lambda b: b.bottom)
+        bodies = unit_boxes(layout, cell, layers.POLYRES)
+        heads = sorted(unit_boxes(layout, cell, layers.METAL1), key=lambda b: b.bottom)
         if len(bodies) != 1 or len(heads) != 2:
             raise TilerError(f"unit {cell.name}: expected one PolyRes body and two Metal1 heads, "
                              f"found {len(bodies)} and {len(heads)}")
@@ -92,14 +86,8 @@ def tile_resistors(name, pattern, unit, unit_path, devices, port_order):
     ports_wanted = list(port_order)
     check_inputs(name, pattern, unit, devices, ports_wanted)
     rail = unit.rail
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell(name)
-    unit_cell = read_unit(layout, unit, unit_path)
+    layout, top, unit_cell, put = open_cell(name, unit, unit_path)
     shape = ResShape.of(layout, unit_cell)
-
-    def put(spec, item):
-        top.shapes(layout.layer(*spec)).insert(item)
 
     # NETS AND PITCH
     stacks = {char: stack(char, devices, rail, pattern.series) for char in set("".join(pattern.rows)) | {"D"}}

@@ -518,3 +518,27 @@ def tile(name, pattern, unit, unit_path, devices, port_order):
     ports, straps = draw_straps(drawing, nets, tracks, enclosure, port_order)
     ports, meta = metadata(drawing, nets, grid, placed, enclosure, ports, straps)
     return Array(name=name, layout=drawing.layout, cell=drawing.top, ports=ports, units=placed, meta=meta)
+
+
+# SHARED BY THE CAPACITOR AND RESISTOR TILERS
+
+def unit_boxes(layout, cell, spec):
+    """Boxes of every shape on spec below cell, in the cell's own um."""
+    index = layout.find_layer(*spec)
+    if index is None:
+        return []
+    return [item.shape().dbbox().transformed(item.dtrans()) for item in cell.begin_shapes_rec(index).each()]
+
+
+def open_cell(name, unit, unit_path):
+    """A new layout with the top cell name, the unit read in, and a function that puts a shape in the top cell."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(name)
+    unit_cell = read_unit(layout, unit, unit_path)
+
+    def put(spec, item):
+        top.shapes(layout.layer(*spec)).insert(item)
+
+    return layout, top, unit_cell, put
+
