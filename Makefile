@@ -54,7 +54,7 @@ datasheet: all
 	$(PYTHON) -m rocksalt.views.datasheet --run build/signoff/ota \
 	  --commit "$$(paste -sd ' ' build/signoff-ota.commit)" --command "signoff run signoff/ota.toml -v"
 
-# One closed-loop transient of the oscillator at tt, 27 C, 3.3 V, about 40 minutes on one thread
+# One closed-loop transient of the oscillator at tt, 27 C, 3.3 V, about 17 minutes on one thread
 closed-loop: cells
 	mkdir -p build/closed_loop
 	sed "s|@PDK_ROOT@|$(PDK_ROOT)|" studies/pierce_closed_loop.sp > build/closed_loop/run.sp

@@ -369,9 +369,12 @@ steps 9 and 10. Each row gives the rule that the design will follow.
        amplitude loop is below 45 degrees at any corner.
      - The netlist (rocksalt.pierce) feeds the regulator's output current
        straight into the diode NS of the 1:32 sink mirror, with no capacitor
-       on NS. The S1 fault and phase_margin_deg belong to the amplitude bench
-       of build order step 10, second part, which stands in signoff/pending
-       as pierce:spec:phase_margin_deg.
+       on NS. The amplitude bench (rocksalt.benches.amplitude) prints
+       phase_margin_deg from the three poles at all 45 conditions
+       (doc/pierce.md, Results). The fault integrating_regulator
+       (tests/faults/integrating_regulator.patch: the sink's diode off NS
+       and 24 pF of load_caps on it) is an entry of signoff/pierce.toml that
+       runs with --release only, for its cost (doc/pierce.md, Faults).
    * - S2
      - The amplitude bench holds the control node, drives XI and looks for
        zero regulator current. The held voltage fixes the sink and with it
@@ -388,9 +391,10 @@ steps 9 and 10. Each row gives the rule that the design will follow.
        voltage, and it fails when no such voltage lies within the
        regulator's output range.
      - The netlist has no held control node, and the benches reach the block
-       only at its ports. The amplitude bench of build order step 10, second
-       part, will solve for -R = Rm and report the supply there. It stands in
-       signoff/pending as pierce:spec:supply_na.
+       only at its ports. The amplitude bench solves -R(Im) = Rm with the
+       regulator free, and prints the amplitude and the current from VDD at
+       that point (supply_na at all 45 conditions, doc/pierce.md, Results).
+       It fails when -R stays above or below Rm over the whole range.
    * - S3
      - The sink fixes the core's mean current I. As the amplitude grows, the
        mean of XI rises by (UT/kappa) ln I0(x), about 120 mV at x = 5. A
@@ -405,10 +409,14 @@ steps 9 and 10. Each row gives the rule that the design will follow.
        of XI. The amplitude bench couples its sine into XI through a
        capacitor, so that XI keeps its self-bias.
      - The reference rectifier's gate is XF, the output of the second
-       amplifier wired as a follower from XI onto 16.5 pF of cap_cmim, so it
-       takes the low-pass-filtered mean of XI. The amplitude bench and the
-       two S3 fault entries belong to build order step 10, second part
-       (pierce:spec:amplitude_mv in signoff/pending).
+       amplifier wired as a follower from XI onto 3 pF of cap_cmim, so it
+       takes the low-pass-filtered mean of XI. The amplitude bench drives
+       the motional branch's place with a current between XO and XI, so XI
+       keeps its self-bias. The fault replica_reference
+       (tests/faults/replica_reference.patch: the reference rectifier's gate
+       on PB) has two entries in signoff/pierce.toml, on amplitude_mv and on
+       loop_gain, which run with --release only, for their cost
+       (doc/pierce.md, Faults).
 
 Review of the built arrays
 --------------------------
@@ -593,12 +601,13 @@ the other five concern the Pierce oscillator of build order steps 9 and 10.
        amplitude bench measures tau_f and the hold pole with a small step,
        and the overshoot of the closed-loop transient is compared with the
        computed margin.
-     - The follower's tau_f is 0.26 ms to 0.60 ms by hand over the corners
-       (rocksalt.sizing.pierce), far under 4 ms. The three-pole margin, the
-       fitted poles and the closed-loop overshoot belong to the amplitude
-       bench of build order step 10, second part
-       (pierce:spec:phase_margin_deg). One closed-loop transient at tt is in
-       doc/pierce.md.
+     - The amplitude bench fits the hold pole (VSIG less XI's mean) and the
+       lowered filter pole (XF) from steps of 3% in Im and takes the margin
+       from the three poles and the loop gain at all 45 conditions; the
+       lowered pole reads 0.24 ms to 2.7 ms. The closed-loop transient at tt,
+       27 C, 3.3 V (make closed-loop) shows an envelope overshoot of 0.28%
+       beside a computed margin of 96 degrees (doc/pierce.md, Comparison with
+       the closed-loop transient).
    * - T2
      - high
      - With the sink off, only leakage flows in the core, and XI and XO rise
@@ -611,9 +620,11 @@ the other five concern the Pierce oscillator of build order steps 9 and 10.
        locked row startup_off_ms starts from XI = XO = VDD with the
        regulator's offset at -3 sigma.
      - A floor of 1 nA from pierce_pbias flows into NS, so the core carries
-       at least about 32 nA. The startup_off bench belongs to build order
-       step 10, second part, and stands in signoff/pending as
-       pierce:spec:startup_off_ms.
+       at least about 32 nA. The startup_off bench (rocksalt.benches.startup
+       --off) starts from XI = XO = VDD with the sink off and the regulator's
+       INN 5.7 mV (3 sigma) above VREF, at all 45 conditions. The fault
+       floor_removed (tests/faults/floor_removed.patch) is an entry of
+       signoff/pierce.toml that CI runs, on startup_off_ms.
    * - T3
      - medium
      - The plan asked for our own measurement of the space beside wide
@@ -671,8 +682,9 @@ the other five concern the Pierce oscillator of build order steps 9 and 10.
        and 125 C with the capacitors at wcs, and the plan's table of the
        oscillator gives that figure.
      - The core is pierce_core, ten 10u x 2u units. The margin row holds on
-       the schematic at all 45 conditions, 6.73 at ss, 125 C, 2.2 V (signoff
-       run signoff/pierce.toml). It stands in signoff/pending as
+       the schematic at all 45 conditions, 6.555 at ss, 125 C, 2.2 V with the
+       XI pseudo-resistor's replica at 1 nA (signoff run
+       signoff/pierce.toml). It stands in signoff/pending as
        pierce:spec:margin until the layout of build order step 11 exists.
    * - T7
      - medium
@@ -686,8 +698,9 @@ the other five concern the Pierce oscillator of build order steps 9 and 10.
        the amplitude bench measures instead of the Bessel relation alone.
      - At start-up the bench reads XI 0.34 V to 0.71 V below VDD and the
        rectifier sources 0.09 V to 0.15 V (VSIG) and 0.16 V to 0.26 V (VREF)
-       below VDD. The settled levels belong to the amplitude bench of build
-       order step 10, second part (pierce:spec:amplitude_mv).
+       below VDD. The amplitude bench measures the settled amplitude, supply
+       and loop gain at every condition with the block's own levels, and no
+       Bessel figure enters a row (doc/pierce.md, Results).
 
 The same simulation agreed with the plan's other figures for the oscillator.
 The critical gm was 0.65 uS (0.76 uS with the capacitors at wcs), including the
@@ -720,8 +733,15 @@ step 10, second part. The netlist of the first part already answers U4.
        regulator's range never settles.
      - A bracketing solve on log Im that fails when the bracket is not within
        1% after a fixed count of points.
-     - The amplitude bench and its solver tests, build order step 10, second
-       part (pierce:spec:amplitude_mv).
+     - rocksalt.benches.solve brackets on ln Im by Illinois regula falsi from
+       the two ends of the range (0.30 uA and 1.30 uA, about 100 mV and 400 mV
+       at XI), keeps every point inside the bracket and fails when the
+       bracket is not within 1% after 10 points or when the ends give one
+       sign. tests/test_bench_solve.py runs it on step-shaped figures from
+       both ends, rising and falling, with a crossing just inside and just
+       outside the range, and with too few points, which fail. The amplitude
+       bench settles 7 to 19 points a condition at all 45 conditions, its
+       two steps included.
    * - U2
      - high
      - Settling windows shorter than the lowered filter pole agree while a
@@ -729,29 +749,42 @@ step 10, second part. The netlist of the first part already answers U4.
        CI.
      - Windows at least as long as the lowered pole, one run per condition,
        and tau_f near 0.3 ms.
-     - The netlist's tau_f is 0.26 ms to 0.60 ms by hand. The margin bench
-       alone costs 3.9 core-minutes (signoff run signoff/pierce.toml -v -j
-       4). The amplitude bench's share is measured with it in build order
-       step 10, second part.
+     - A point settles when two successive windows agree: R within 1% (of Rm
+       where R is smaller), the amplitude within 1% and XI's mean within 1%
+       of the amplitude or 1 mV. Windows start at 20 cycles (0.61 ms) and
+       widen to the fitted lowered filter pole; the bench prints settled = 0
+       when a point the figures use had windows shorter than that pole, and
+       the row amplitude_settled holds it at 1. The solve and the steps are
+       one uninterrupted transient a condition. At the plan's tau_f the
+       bench measured a lowered pole near 1.5 ms and 50 to 110 core-seconds a
+       condition, so the filter now runs at 12 nA on 3 pF and the XI
+       pseudo-resistor's replica at 1 nA (doc/pierce.md, Circuit); the
+       lowered pole reads 0.24 ms to 2.7 ms, and the windows widened past
+       their 0.61 ms where it was longer. The configuration's core-minutes,
+       over the 40 of its share, are in doc/pierce.md, Cost.
    * - U3
      - high
      - With the reference rectifier on a replica bias, the amplitude still
        lands inside its row, and only the loop gain shows the fault.
      - A row of our own on the loop gain, at 5 or more, with a second S3
        fault entry that must fail it.
-     - The amplitude bench and the S3 faults, build order step 10, second
-       part (pierce:spec:amplitude_mv).
+     - The row loop_gain (at least 5) judges the slope of ln(-R) against
+       ln of the amplitude between steps of +3% and -3% in Im around the
+       root, at all 45 conditions. The fault replica_reference has two
+       entries, on amplitude_mv and on loop_gain, which run with --release
+       only (doc/pierce.md, Faults).
    * - U4
      - high
      - A pseudo-resistor with its gate at zero drive conducts by leakage,
        which rises by 10^4 to 10^5 from -40 C to 125 C.
      - Both bias elements follow UT/I from a replica of the block's own bias,
        and tau_f stays near 0.2 ms to 0.5 ms.
-     - The XI pseudo-resistor's gate sits on a replica diode at 50 pA, and it
-       measures 0.38 GOhm at ff, -40 C and 0.78 GOhm to 0.82 GOhm at ss, 125
-       C. The filter is the amplifier as a follower at 3 nA, whose tau_f
-       follows UT/I. The margin row at 125 C holds (doc/pierce.md). The omega
-       tau_f row belongs to the amplitude bench.
+     - The XI pseudo-resistor's gate sits on a replica diode at 1 nA, so it
+       is UT / 1 nA, 20 MOhm to 34 MOhm by hand. The filter is the amplifier
+       as a follower at 12 nA, whose time constant follows UT/I. The row
+       omega_tau_f (at least 8) judges XI's fundamental over XF's at the
+       solved point, which is what the reference gate carries, at all 45
+       conditions; the margin row holds at 125 C (doc/pierce.md).
    * - U5
      - medium
      - A step applied at the ports already shows the lowered filter pole, and
@@ -759,5 +792,12 @@ step 10, second part. The netlist of the first part already answers U4.
      - The fitted pole is used as it is, Im changes at a current peak, and
        the bench fails when the mean of XI moves by more than 1 mV in the
        first cycle after a change.
-     - The phase-margin fit of the amplitude bench, build order step 10,
-       second part (pierce:spec:phase_margin_deg).
+     - The fitted lowered pole enters the margin as it is. Im changes over
+       one cycle of a raised cosine centred on a current peak, and the row
+       drive_kick (at most 1 mV) judges the shift of XI's mean that the
+       drive's own charge leaves at each change of 10% or less.
+       tests/test_bench_driven.py shows 0.1 mV or less at a peak and 1.6 mV,
+       a third of the step's, at a current zero on a linear stand-in. The
+       block's own response moves XI's mean by 3 mV to 4 mV in the first
+       cycle after a 3% step; the bench prints it as xi_first_cycle_mv and
+       judges the drive's part alone (doc/pierce.md, Benches).

@@ -42,9 +42,9 @@ def pierce_rect(pattern="BBBBBBBBB/BBBBBBBBB/BBBBABBBB/BBBBBBBBB/BBBBBBBBB"):
                      ports=("VSIG", "VREF", "XI", "XF", "VSS", "VDD"))
 
 
-def pierce_caps(pattern="CCCCCC/CABBAC/CCCCCC/CABBAC/CCCCCC"):
+def pierce_caps(pattern="ABCCBA/BACCAB"):
     """Hold capacitors of the rectifiers (A on VSIG, B on VREF) and the filter capacitor C on XF."""
-    return Primitive(name="pierce_caps", pattern=pattern, ratio="2:2:11", unit=Unit("cmim", *CAP_UNIT),
+    return Primitive(name="pierce_caps", pattern=pattern, ratio="1:1:1", unit=Unit("cmim", *CAP_UNIT),
                      devices={"A": {"p": "VSIG", "m": "VSS"}, "B": {"p": "VREF", "m": "VSS"},
                               "C": {"p": "XF", "m": "VSS"}},
                      ports=("VSIG", "VREF", "XF", "VSS"))
@@ -59,10 +59,10 @@ def pierce_nbias(pattern="AAAAABAAAAA"):
                      ports=("IBIAS", "PB", "VSS"))
 
 
-def pierce_pbias(pattern="ABABCBABA/DABECFBAD/ABABCBABA"):
-    """PMOS bias mirror: diode A on PB, the regulator's 10 units B, the filter's 3 units C, the floor E
+def pierce_pbias(pattern="ACBCABBACBCA/DCABECCFBACD/ACBCABBACBCA"):
+    """PMOS bias mirror: diode A on PB, the regulator's 10 units B, the filter's 12 units C, the floor E
     into NS and the replica's feed F into NR."""
-    return Primitive(name="pierce_pbias", pattern=pattern, ratio="10:10:3:1:1", unit=pmos(*BIAS_P_UNIT),
+    return Primitive(name="pierce_pbias", pattern=pattern, ratio="10:10:12:1:1", unit=pmos(*BIAS_P_UNIT),
                      devices={"A": {"d": "PB", "g": "PB", "s": "VDD"}, "B": {"d": "IBREG", "g": "PB", "s": "VDD"},
                               "C": {"d": "IBFILT", "g": "PB", "s": "VDD"}, "E": {"d": "NS", "g": "PB", "s": "VDD"},
                               "F": {"d": "NR", "g": "PB", "s": "VDD"}},
@@ -84,9 +84,9 @@ def pierce_nrep(pattern="DAAAAAAAAAAD"):
                      devices={"A": {"d": "NR", "g": "NR", "s": "VSS"}}, ports=("NR", "VSS"))
 
 
-def pierce_nrep_out(pattern="DAD"):
-    """The replica's sink from GB, two units in series, a twentieth of NR's current."""
-    return Primitive(name="pierce_nrep_out", pattern=pattern, ratio="1", unit=nmos(*BIAS_N_UNIT), series=2,
+def pierce_nrep_out(pattern="DAAAAAAAAAAD"):
+    """The replica's sink from GB, ten units, all of NR's current."""
+    return Primitive(name="pierce_nrep_out", pattern=pattern, ratio="1", unit=nmos(*BIAS_N_UNIT),
                      devices={"A": {"d": "GB", "g": "NR", "s": "VSS"}}, ports=("GB", "NR", "VSS"))
 
 

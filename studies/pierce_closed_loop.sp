@@ -1,7 +1,8 @@
 Pierce oscillator, closed loop from a kicked start at tt, 27 C, 3.3 V
 * make closed-loop fills in @PDK_ROOT@ and runs this deck in build/closed_loop, outside CI.
-* The crystal starts from a 300 V, 10 ns step in series with Cm, which leaves XI swinging by
-* tens of mV, so the run shows the regulation and not the growth from noise.
+* From the operating point, 15 fC put onto Cm at a quarter period leave XI swinging by about 1 mV,
+* the kick of the startup bench, so the run shows the growth at small amplitude, the regulation and
+* the settled state.
 .lib @PDK_ROOT@/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib @PDK_ROOT@/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib @PDK_ROOT@/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -14,7 +15,8 @@ Pierce oscillator, closed loop from a kicked start at tt, 27 C, 3.3 V
 Rm xi m1 70k
 Lm m1 m2 {lm}
 Cm m2 m3 {cm}
-Vkick m3 xo pwl(0 300 10n 0)
+Vmot m3 xo 0
+Ikick m3 m2 pwl(0 0 7.62939453125u 0 8.62939453125u 15n 9.62939453125u 0)
 C0 xi xo 1.3p
 
 Vdd vdd 0 3.3
@@ -22,11 +24,11 @@ Iib 0 ibias 100n
 xdut xi xo ibias vdd 0 pierce
 
 .nodeset v(xi)=2.75 v(xo)=2.75 v(xdut.xf)=2.75 v(xdut.pb)=2.8 v(xdut.gb)=2.0 v(xdut.vsig)=3.2 v(xdut.vref)=3.1 v(xdut.ns)=0.45 v(xdut.nr)=0.3
-.save v(xi) v(xo) i(vdd) v(xdut.vsig) v(xdut.vref) v(xdut.xf) v(xdut.ns)
+.save v(xi) v(xo) i(vdd) i(vmot) v(xdut.vsig) v(xdut.vref) v(xdut.xf) v(xdut.ns)
 .control
 set num_threads=1
 optran 1 1 1 1m 1 0
-tran 0.5u 300m 0 0.5u
+tran 0.95367431640625u 260m 0 0.95367431640625u
 write pierce_tt.raw
 .endc
 .end

@@ -41,6 +41,22 @@ def test_too_few_points_or_cycles_fail():
         closed_loop.figures(time, xi, np.zeros_like(time))
 
 
+def test_growth_rate_and_settling_by_hand():
+    """An envelope that grows at 40 per second from 1 mV and then settles on 200 mV with a time
+    constant of 1 ms reads both within 2%, and XF's fundamental against XI's gives their ratio."""
+    def envelope(t):
+        rise = 1e-3 * np.exp(40 * t)
+        return np.where(rise < 0.18, rise, 0.2 - 0.02 * np.exp(-(t - math.log(180) / 40) / 1e-3))
+    time = np.arange(int(0.16 / PERIOD) * 16) * PERIOD / 16
+    xi = 2.9 + envelope(time) * np.sin(2 * math.pi * time / PERIOD)
+    xf = 2.9 + envelope(time) / 30 * np.sin(2 * math.pi * time / PERIOD - 1.5)
+    found, _ = closed_loop.figures(time, xi, np.full_like(time, 1.5e-7), xf)
+    assert found["growth_per_s"] == pytest.approx(40, rel=0.02)
+    assert found["settling_ms"] == pytest.approx(1.0, rel=0.05)
+    assert found["xi_over_xf"] == pytest.approx(30, rel=0.01)
+    assert found["kick_mv"] == pytest.approx(1e3 * envelope(np.array([8 * PERIOD]))[0], rel=0.02)
+
+
 def test_missing_or_garbled_raw_fails(tmp_path):
     with pytest.raises(closed_loop.ClosedLoopError, match="missing"):
         closed_loop.read_raw(tmp_path / "none.raw")

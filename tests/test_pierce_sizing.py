@@ -70,4 +70,4 @@ def test_settled_core_current_by_hand():
     # I0(x) = 44 at x = 5.53, where x I0 / (2 I1) = 3.06, so the core needs 3.06 times the
     # critical gm: 0.6327 uS x 3.06 x 25.865 mV / 0.65 = 77.0 nA
     assert pierce.settled_core_na(44.0, 0.65, 27) == pytest.approx(77.0, rel=0.01)
-    assert pierce.settled_supply_na(73.0, pierce.DESIGN) == pytest.approx(73.0 * (1 + 1 / 32) + 38.0)  # 20 + 6 + 10 + 1 + 1
+    assert pierce.settled_supply_na(73.0, pierce.DESIGN) == pytest.approx(73.0 * (1 + 1 / 32) + 56.0)  # 20 + 24 + 10 + 1 + 1

@@ -173,9 +173,9 @@ def main(argv=None):
 DESIGN = {
     "startup_na": STARTUP_NA,
     "rectifier_ratio": 44.0,  # pierce_rect, 1:44
-    "bias_replica_a": 50e-12,  # pierce_nrep_out, a twentieth of 1 nA
-    "filter_bias_a": 3e-9,  # three units of pierce_pbias
-    "filter_units": 22,  # cap_cmim units of pierce_caps on XF
+    "bias_replica_a": 1e-9,  # pierce_nrep_out, all of the 1 nA in NR
+    "filter_bias_a": 12e-9,  # 12 units of pierce_pbias
+    "filter_units": 4,  # cap_cmim units of pierce_caps on XF
     "regulator_na": REGULATOR_NA,
     "pb_na": 10.0,  # the PMOS bias diode
     "replica_feed_na": 1.0,

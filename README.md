@@ -34,7 +34,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 |---|---|---|
 | signoff/arrays.toml | the primitives, tail_n and every case under tests/cases | signed off |
 | signoff/ota.toml | ota | open for the listed miss of the half_length_output fault |
-| signoff/pierce.toml | pierce, on the schematic | open: the margin row holds on the schematic, and the layout and the other benches are listed in signoff/pending |
+| signoff/pierce.toml | pierce, on the schematic | open: the rows are held on the schematic until the layout exists, and what is unmet is listed in signoff/pending |
 
 `make test` fails on any last line other than `SIGNOFF PASS`, with one exception. A
 configuration listed in the Makefile's OPEN_CONFIGS (signoff/ota.toml and signoff/pierce.toml) may also
@@ -250,9 +250,15 @@ amplifier as its amplitude regulator, netlisted from ten arrays of its own (pier
 pierce_sink, pierce_rect, pierce_caps, pierce_nbias, pierce_pbias, pierce_pfeed, pierce_nrep,
 pierce_nrep_out and pierce_pseudo), load_caps and two instances of ota. The arrays are signed
 off in signoff/arrays.toml. The block has no layout yet, so `python3 -m rocksalt.build` writes
-its netlist only, and signoff/pierce.toml holds the margin row on the schematic. doc/pierce.md
-gives the circuit, the hand sizing of `python3 -m rocksalt.sizing.pierce` beside the bench, and
-one closed-loop transient (`make closed-loop`, outside CI).
+its netlist only, and signoff/pierce.toml holds its rows on the schematic. The margin row is an
+ngspice deck (benches/pierce_margin.sp). The amplitude, startup and startup_off benches are
+commands in rocksalt/benches, which drive ngspice through its shared library (libngspice.so.0,
+built with ngspice): the amplitude bench replaces the motional branch with a sinusoidal current,
+solves -R(Im) = Rm by bracketing on ln Im in one uninterrupted transient, and fits the loop's poles
+from steps of Im; the start-up benches settle the bias and extrapolate the envelope's measured growth
+from the crystal's thermal amplitude. doc/pierce.md gives the circuit, the hand sizing of
+`python3 -m rocksalt.sizing.pierce` beside the benches, every row's worst figure, the faults, the
+cost and one closed-loop transient (`make closed-loop`, outside CI).
 
 ## Package
 
@@ -261,6 +267,7 @@ one closed-loop transient (`make closed-loop`, outside CI).
 | rocksalt/compiler | pattern parser, unit PCells, MOS, capacitor and resistor tilers, guard rings, netlister, LEF writer, GDS and layer helpers |
 | rocksalt/sizing | device sweeps and their tables, sizing equations, tanh-intercept kappa, the dc bench's tanh fit, the sizing report |
 | rocksalt/checks | the centroid checker, LU and the wide-line space |
+| rocksalt/benches | the Pierce oscillator's command benches: ngspice's shared library, whole-cycle figures, the bracketing solve, the amplitude and start-up benches |
 | rocksalt/primitives.py | the primitive arrays |
 | rocksalt/blocks.py | the block assembler, tail_n and ota |
 | rocksalt/cases.py, rocksalt/build.py, rocksalt/score.py | pattern cases, the build and the score |
@@ -269,5 +276,5 @@ one closed-loop transient (`make closed-loop`, outside CI).
 
 - doc/design_review.rst holds the review table of the plan and what covers each finding.
 - signoff/ holds the configurations, the locked limits and the pending list of unmet items.
-- benches/ holds the ngspice decks that signoff runs on the extracted netlists.
+- benches/ holds the ngspice decks that signoff runs on the extracted netlists; the Pierce oscillator's command benches are in rocksalt/benches.
 - studies/ holds configurations that are run by hand and gate nothing.
