@@ -165,7 +165,6 @@ class Point:
         self.cycles = []
         self.windows = []
         self.settled = False
-        self.change_at = None
 
 
 class AmplitudeBench:
@@ -179,15 +178,13 @@ class AmplitudeBench:
         self.filter_taus = []
 
     def settle(self, im_ua):
-        """Sets Im and runs windows until two successive ones agree within 1% in R and amplitude. When
-        the change moved XF enough to fit the lowered filter pole and that pole is longer than the
-        windows, the windows widen to it and the point settles again in windows of the new length."""
+        """Sets Im and runs windows until two successive ones agree (_windows). When the change moved
+        XF enough to fit the lowered filter pole and that pole is longer than the windows, the windows
+        widen to it and the point settles again in windows of the new length."""
         point = Point(im_ua)
-        previous_time = self.run.reached
         after = self.run.change(im_ua)
-        point.change_at = after
         time, vectors = self._windows(point, cycles.cycle_starts(after, after + 2 * T)[0])
-        self._kick(time, vectors, point, previous_time)
+        self._kick(time, vectors)
         if self._filter_pole(point):
             point.settled = False
             self._windows(point, point.windows[-1]["end"])
@@ -224,7 +221,7 @@ class AmplitudeBench:
                 break
         return time, vectors
 
-    def _kick(self, time, vectors, point, previous_time):
+    def _kick(self, time, vectors):
         """XI's mean shift that the change of drive leaves: the step in the DC part of the drive's
         charge between the last whole cycle before the change and the first after, each a least-squares
         fit of c + a cos + b sin, over the capacitance that the drive sees at XI."""
