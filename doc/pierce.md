@@ -17,12 +17,12 @@ The oscillator is a PMOS Pierce core for a 32.768 kHz watch crystal, with a regu
 - **Bias of XI.** pierce_pseudo is a PMOS pseudo-resistor from XO to XI. Its gate sits on a replica diode of the same unit, whose source is XO as well and which carries 1 nA (pierce_nrep and pierce_nrep_out, ten units each, all of the 1 nA in NR). Its resistance then follows UT/I, 20 MOhm to 34 MOhm by hand. When XI lies below XO it carries at most that 1 nA, so XI climbs at about 80 mV/ms into C1.
 - **Load.** load_caps, C1 on XI and C2 on XO, 12 pF each.
 - **Amplitude detector.** pierce_rect holds the signal rectifier (one 10u x 2u unit, gate on XI, source VSIG) and the reference rectifier (44 units, gate on XF, source VREF). pierce_caps holds 3 pF on each of VSIG, VREF and XF.
-- **Mean of XI.** The second ota instance (xfilt) is a follower from XI to XF at 12 nA, a low-pass filter whose time constant follows UT/I as a pseudo-resistor's would. A replica-biased pseudo-resistor in its place would rectify the swing on XI through its own exponential current, and XF would settle above the mean of XI. The follower slews on the swing, so XF carries far less of it than a linear filter of the same time constant would: the amplitude bench reads XI's fundamental 13.7 to 36 times XF's (the row omega_tau_f).
+- **Mean of XI.** The second ota instance (xfilt) is a follower from XI to XF at 12 nA, a low-pass filter whose time constant follows UT/I as a pseudo-resistor's would. A replica-biased pseudo-resistor in its place would rectify the swing on XI through its own exponential current, and XF would settle above the mean of XI. The follower slews on the swing, so XF carries far less of it than a linear filter of the same time constant would: the amplitude bench reads XI's fundamental 13.3 to 35.7 times XF's (the row omega_tau_f).
 - **Regulator.** The first ota instance (xreg) takes VSIG on INP and VREF on INN at 10 nA, and its output current goes into NS. It is proportional, with no capacitor on its output (S1 of the design review).
 
 At start-up XI carries no swing, so VSIG sits UT ln 44 / kappa above VREF. The regulator then sources nearly its whole 10 nA into NS, and the core starts at about 32 x 10 nA. The loop settles where I0(kappa V1/UT) equals 44.
 
-The benches of build order step 10, second part, changed three figures of the first part. The replica of the XI pseudo-resistor went from 50 pA to 1 nA: at 50 pA XI needed about 0.7 s to climb from a supply step, and in the amplitude bench each rise of the amplitude waited for XI's mean to climb at 4 mV/ms. The filter follower went from 3 nA on 16.5 pF to 12 nA on 3 pF: the amplitude bench read a lowered filter pole near 1.5 ms at the first design (tt, 27 C, 3.3 V), against 0.48 ms there now and 0.24 ms to 2.7 ms over the 45 conditions, and each solve point needs two windows at least that long, so the bench's cost followed it. The margin's worst figure moved from 6.73 to 6.555 with the faster replica, and the supply grew by 18 nA with the follower. At 18 nA the follower left XI's fundamental only 8.1 times XF's at ff, -40 C, 2.2 V, so 12 nA was kept.
+The benches of build order step 10, second part, changed three figures of the first part. The replica of the XI pseudo-resistor went from 50 pA to 1 nA: at 50 pA XI needed about 0.7 s by hand to climb from a supply step, and in the amplitude bench each rise of the amplitude waited for XI's mean to climb at 4 mV/ms (50 pA into 12.4 pF). The filter follower went from 3 nA on 16.5 pF to 12 nA on 3 pF: the amplitude bench read a lowered filter pole near 1.5 ms at the first design (tt, 27 C, 3.3 V), against 0.48 ms there now and 0.24 ms to 2.7 ms over the 45 conditions, and each solve point needs two windows at least that long, so the bench's cost followed it. The margin's worst figure moved from 6.73 to 6.555 with the faster replica, and the supply grew by 18 nA with the follower. At 18 nA the follower left XI's fundamental only 8.1 times XF's at ff, -40 C, 2.2 V, so 12 nA was kept.
 
 ## Arrays
 
