@@ -374,7 +374,9 @@ steps 9 and 10. Each row gives the rule that the design will follow.
        (doc/pierce.md, Results). The fault integrating_regulator
        (tests/faults/integrating_regulator.patch: the sink's diode off NS
        and 24 pF of load_caps on it) is an entry of signoff/pierce.toml that
-       runs with --release only, for its cost (doc/pierce.md, Faults).
+       runs with --release only, for its cost. It is not caught: on the
+       patched block neither end of the range settles and the bench fails
+       without a phase margin (doc/pierce.md, Faults).
    * - S2
      - The amplitude bench holds the control node, drives XI and looks for
        zero regulator current. The held voltage fixes the sink and with it
@@ -415,7 +417,9 @@ steps 9 and 10. Each row gives the rule that the design will follow.
        keeps its self-bias. The fault replica_reference
        (tests/faults/replica_reference.patch: the reference rectifier's gate
        on PB) has two entries in signoff/pierce.toml, on amplitude_mv and on
-       loop_gain, which run with --release only, for their cost
+       loop_gain, which run with --release only, for their cost. Neither is
+       caught cleanly: the amplitude stays inside its row where the bench
+       solves, and the loop gain falls under 5 at one condition only
        (doc/pierce.md, Faults).
 
 Review of the built arrays
@@ -624,7 +628,10 @@ the other five concern the Pierce oscillator of build order steps 9 and 10.
        --off) starts from XI = XO = VDD with the sink off and the regulator's
        INN 5.7 mV (3 sigma) above VREF, at all 45 conditions. The fault
        floor_removed (tests/faults/floor_removed.patch) is an entry of
-       signoff/pierce.toml that CI runs, on startup_off_ms.
+       signoff/pierce.toml that CI runs, on startup_off_ms. It is not
+       caught: without the floor the block still starts from the sink-off
+       state, 713.9 ms at worst, since the regulator's output still feeds NS
+       there; it stands in signoff/pending (doc/pierce.md, Faults).
    * - T3
      - medium
      - The plan asked for our own measurement of the space beside wide
@@ -772,7 +779,8 @@ step 10, second part. The netlist of the first part already answers U4.
        ln of the amplitude between steps of +3% and -3% in Im around the
        root, at all 45 conditions. The fault replica_reference has two
        entries, on amplitude_mv and on loop_gain, which run with --release
-       only (doc/pierce.md, Faults).
+       only; the loop gain stays at 4.84 to 42.7 under it, not at the Bessel
+       slope (doc/pierce.md, Faults).
    * - U4
      - high
      - A pseudo-resistor with its gate at zero drive conducts by leakage,

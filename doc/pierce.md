@@ -163,11 +163,12 @@ Each fault is a patch in tests/faults/ that says in its first lines that it is a
 
 A fault runs its row's bench at all 45 conditions. The three on the amplitude bench would each cost about as much as the amplitude bench itself, so they run with `signoff run signoff/pierce.toml --release`, which CI does not run.
 
-Results, from `signoff run signoff/pierce.toml --release -v -j 8` on the tree of this step, which was stopped after 15 minutes of its faults:
+Results. floor_removed ran in `signoff run signoff/pierce.toml -v -j 8` and in CI. The two faults on the amplitude bench were run apart from signoff's faults check, for time: each patch was applied to a copy of the tree, its netlist built, and `signoff sim signoff/pierce.toml amplitude --schematic` run on the copy at all 45 conditions (replica_reference, 10 min 28 s of wall time and 75.8 core-minutes) or at tt, 27 C, 3.3 V (integrating_regulator). A `signoff run --release` was started and stopped during its faults, after its integrating_regulator run at ff, -40 C, 2.2 V had passed the bench's 10-minute limit.
 
-- **floor_removed is not caught.** With the floor removed, startup_off_ms still holds at all 45 conditions: 713.9 ms at its worst (ss, 125 C, 2.2 V) against 618.4 ms without the fault, and XI and XO settle within 12.9 ms. At ss, -40 C, 2.2 V, NS rose to 31 mV within 0.9 ms of the sink-off state and XO began to fall, while VSIG stood only 0.07 mV above VREF, short of the 5.70 mV offset: the regulator amplifier, with both inputs near VDD and its output at 0 V, still feeds NS, and the sink turns on. So this design does not hang on the floor as T2 of the design review assumed. It stands in signoff/pending with this figure; the design is not changed to make it trip.
-- **replica_reference and replica_reference_loop_gain were run at 2 of 45 conditions** before the run was stopped. At tt, -40 C, 3.3 V the amplitude reads 393.7 mV with a loop gain of 42.7, and at tt, 27 C, 2.2 V 346.9 mV with 12.8: both inside amplitude_mv and loop_gain there. At these two conditions the loop gain does not fall to the Bessel slope of 0.7 to 0.9 that U3 of the design review predicts, and the amplitude rises towards the row's 400 mV; why the loop keeps its gain with the reference on PB has not been worked out. The other 43 conditions have not been run.
-- **integrating_regulator was not evaluated.** At its first condition (ff, -40 C, 2.2 V) the amplitude bench on the patched copy ran past its 10-minute limit in ngspice's transient fallback of the operating point, and signoff started it again with a longer limit; the run was stopped there.
+- **floor_removed is not caught.** With the floor removed, startup_off_ms still holds at all 45 conditions: 713.9 ms at its worst (ss, 125 C, 2.2 V) against 618.4 ms without the fault, and XI and XO settle within 12.9 ms. At ss, -40 C, 2.2 V, NS rose to 31 mV within 0.9 ms of the sink-off state and XO began to fall, while VSIG stood only 0.07 mV above VREF, short of the 5.70 mV offset: the regulator amplifier's output still feeds NS, and the sink turns on. So this design does not hang on the floor as T2 of the design review assumed. It stands in signoff/pending with this figure; the design is not changed to make it trip.
+- **replica_reference is not caught on amplitude_mv.** At 26 conditions the amplitude bench solves and reads 256 mV to 394 mV (the most at tt, -40 C, 3.3 V), inside the row. At 19 it fails without a figure: at ss, -40 C (three supplies) -R stays above Rm up to the range's top (1.30 uA, over 400 mV at XI), so the amplitude would pass the row's 400 mV, but the bench prints no amplitude there; at 13 conditions the bracket is not within 1% after 10 points, and at 3 a step reads R above zero. A bench that fails is no catch.
+- **replica_reference_loop_gain would be caught at one condition.** The loop gain falls to 4.84 at ss, 125 C, 3.6 V, under the row's 5 (5.32 at its worst without the fault), and reads 6.9 to 42.7 elsewhere, not the Bessel slope of 0.7 to 0.9 that U3 of the design review predicts; why the loop keeps its gain with the reference on PB has not been worked out.
+- **integrating_regulator is not caught.** At tt, 27 C, 3.3 V neither end of the range settles in 14 windows (R of 0.7 kOhm at the top and -1.2 kOhm at the bottom), so -R stays below Rm over the whole range and the bench fails without a phase margin.
 
 ## Cost
 
