@@ -806,6 +806,8 @@ step 10, second part. The netlist of the first part already answers U4.
        drive's own charge leaves at each change of 10% or less.
        tests/test_bench_driven.py shows 0.1 mV or less at a peak and 1.6 mV,
        a third of the step's, at a current zero on a linear stand-in. The
-       block's own response moves XI's mean by 3 mV to 4 mV in the first
-       cycle after a 3% step; the bench prints it as xi_first_cycle_mv and
-       judges the drive's part alone (doc/pierce.md, Benches).
+       block's own response moves XI's mean by up to 0.8 mV to 10.1 mV a
+       condition in the first cycle after a change of 10% or less, which a
+       1 mV gate on XI's whole move would fail; the bench prints it as
+       xi_first_cycle_mv and judges the drive's part alone (doc/pierce.md,
+       Benches).

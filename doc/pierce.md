@@ -88,7 +88,7 @@ rocksalt.benches.amplitude replaces the motional branch with a sinusoidal curren
 
 - **Solve.** Illinois regula falsi on ln Im (rocksalt.benches.solve) of ln(-R/Rm), from the two ends of the range, 1.30 uA and 0.30 uA (about 400 mV and 100 mV at XI, the amplitude row's limits), the high end first. Every new point lies inside the bracket, at least 5% of its width from either end. The solve fails when both ends give one sign and when the bracket is not within 1% after 10 points. It settled 7 to 19 points a condition over the 45 conditions, the two steps included; the 19 were at tt, 125 C, 2.2 V, where the windows widened after the solve and the bracket was solved again between the steps.
 - **One run.** The solve and the steps are one transient a condition, in trapezoidal integration at 12 points a cycle. It runs in ngspice's background thread without a stop: the drive is an EXTERNAL source whose value Python gives for every time ngspice asks for, and every accepted time point is handed to Python, which holds the thread at the end of each window. A first version stopped and resumed the transient at each window, and each resume restarted the integration and moved about 35 fC onto XI, a kick of 1.2 mV to its mean.
-- **Changes of Im (U5).** Im changes over one cycle of a raised cosine centred on a positive current peak, so the charge on C1 and C2 stays as a step at the peak would leave it, with no corner for the time steps to cut. The row drive_kick judges the shift of XI's mean that the drive's own charge leaves at each change of 10% or less: the step of the DC part of the drive's charge between the whole cycles before and after, over the capacitance that the drive sees at XI. It reads 0.0009 mV to 0.0066 mV. The block's own response moves XI's mean by 0.8 mV to 10.1 mV in the first cycle after a 3% step (the mean shift that the regulator should see, printed as xi_first_cycle_mv), so the bench judges the drive's part and not XI's whole move.
+- **Changes of Im (U5).** Im changes over one cycle of a raised cosine centred on a positive current peak, so the charge on C1 and C2 stays as a step at the peak would leave it, with no corner for the time steps to cut. The row drive_kick judges the shift of XI's mean that the drive's own charge leaves at each change of 10% or less: the step of the DC part of the drive's charge between the whole cycles before and after, over the capacitance that the drive sees at XI. It reads 0.0009 mV to 0.0066 mV. The block's own response moves XI's mean by up to 0.8 mV to 10.1 mV (the largest a condition, over 45 conditions) in the first cycle after a change of 10% or less (the mean shift that the regulator should see, printed as xi_first_cycle_mv), so the bench judges the drive's part and not XI's whole move.
 - **Settling (U2).** A point has settled when two successive windows agree: R within 1% (of Rm where R is smaller, at the top of the range), the amplitude within 1% and XI's mean within 1% of the amplitude or 1 mV, at most 14 windows. The mean's condition catches XI climbing back through the pseudo-resistor after a large swing, while a core in triode holds R near zero. Windows are 20 cycles (0.61 ms) and widen to the lowered filter pole fitted after any change of 10% or less; the point then settles again in windows of the new length. Where the windows widened after the points that the figures use, those points and the steps settle again and the solve goes on. The bench prints settled = 0 when any point ran out of windows or a point that the figures use had windows shorter than the fitted pole.
 - **Figures at the root.** The amplitude (XI's fundamental, peak) and the current from VDD are interpolated on ln Im between the two points that bracket the root.
 - **Loop.** After the solve, Im steps to the root +3% and then -3%. The loop gain is -d ln(-R)/d ln(amplitude) between the two steps. The hold pole is fitted on VSIG less XI's mean after each step (the longer counts, and a response that settles within two cycles counts as two cycles), and the lowered filter pole is the longest fitted on XF after the changes of 10% or less. Both are used as fitted. With the envelope pole Rm/(2Lm) = 4.45 per second, phase_margin_deg is the three-pole margin of L0/((1 + s/p1)(1 + s/p2)(1 + s/p3)) at its crossover (rocksalt.benches.cycles.phase_margin).
