@@ -22,14 +22,13 @@ takes the loop gain as the slope of ln(-R) against ln of the amplitude. It print
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import cycles, deck, solve
-from .ngshared import Ngspice, NgspiceError, init_lines
+from .ngshared import NgspiceError, start_in
 from ..sizing import pierce as pierce_sizing
 
 # the crystal of the benches, as the hand sizing states it
@@ -263,6 +262,11 @@ class AmplitudeBench:
         return True
 
 
+def last_window(point):
+    """The cycles of a point's last window."""
+    return point.cycles[-point.windows[-1]["cycles"]:]
+
+
 def figures(bench, root_ua, history_points, steps):
     """The printed figures from the solve's last bracket and the two steps around the root."""
     below, above = solve.bracket([(math.log(p.im_ua), g) for p, g in history_points])
@@ -270,12 +274,10 @@ def figures(bench, root_ua, history_points, steps):
     pa, pb = by_x[below[0]], by_x[above[0]]
     share = (math.log(root_ua) - below[0]) / (above[0] - below[0])
 
-    def at_root(key, log=True):
-        va, vb = pa.windows[-1][key] if key in pa.windows[-1] else mean_of(pa.cycles[-pa.windows[-1]["cycles"]:], key), \
-            pb.windows[-1][key] if key in pb.windows[-1] else mean_of(pb.cycles[-pb.windows[-1]["cycles"]:], key)
-        if log:
-            return math.exp(math.log(va) + share * (math.log(vb) - math.log(va)))
-        return va + share * (vb - va)
+    def at_root(key):
+        """key over the last window of each bracket point, interpolated on ln Im and ln key."""
+        va, vb = (mean_of(last_window(p), key) for p in (pa, pb))
+        return math.exp(math.log(va) + share * (math.log(vb) - math.log(va)))
 
     amplitude = at_root("amplitude")
     supply = at_root("supply")
@@ -285,8 +287,8 @@ def figures(bench, root_ua, history_points, steps):
         raise BenchError(f"the steps read R of {-r_up:.4g} and {-r_down:.4g} Ohm, not negative")
     loop_gain = -(math.log(r_up) - math.log(r_down)) / (
         math.log(up.windows[-1]["amplitude"]) - math.log(down.windows[-1]["amplitude"]))
-    settled_rows = [row for p in bench.points for row in p.cycles[-p.windows[-1]["cycles"]:]]
-    root_rows = pa.cycles[-pa.windows[-1]["cycles"]:] + pb.cycles[-pb.windows[-1]["cycles"]:]
+    settled_rows = [row for p in bench.points for row in last_window(p)]
+    root_rows = last_window(pa) + last_window(pb)
     omega_tau = mean_of(root_rows, "amplitude") / mean_of(root_rows, "xf_amp")
     headroom = min(row["cs"] for row in settled_rows) - TAIL_KNEE_V
     # hold pole from VSIG less XI's mean after the steps, filter pole from XF
@@ -295,6 +297,7 @@ def figures(bench, root_ua, history_points, steps):
     if filter_tau is None:
         raise BenchError("no point moved XF enough to fit the lowered filter pole")
     poles = [ENVELOPE_POLE, 1 / hold_tau, 1 / filter_tau]
+    # a loop gain of zero or less is no negative feedback, which has no margin at all
     margin = cycles.phase_margin(loop_gain, poles) if loop_gain > 0 else 0.0
     used = [pa, pb, up, down]
     least = min(p.windows[-1]["cycles"] for p in used) * T
@@ -338,12 +341,7 @@ def hold_pole(points):
 
 def run(env, log=print, offset_v=None):
     folder = Path(env["SIGNOFF_DIR"])
-    os.chdir(folder)
-    (folder / ".spiceinit").write_text("\n".join(init_lines()) + "\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    ng = Ngspice(folder / "ngspice.log")
-    for line in init_lines():
-        ng.command(line)
+    ng = start_in(folder)
     netlist = env["SIGNOFF_NETLIST"]
     if offset_v is not None:
         netlist = deck.netlist_with_offset(netlist, folder, offset_v)
@@ -355,7 +353,7 @@ def run(env, log=print, offset_v=None):
     g = g_of(bench, history)
 
     # the high end first: from there the solve's points mostly raise the amplitude, which settles
-    # faster than a fall, where XI's mean climbs back through the pseudo-resistor's 500 pA
+    # faster than a fall, where XI's mean climbs back through the pseudo-resistor's 1 nA
     root, _ = solve.illinois(g, math.log(IM_LOW_UA), math.log(IM_HIGH_UA), points=MAX_POINTS, high_first=True)
     root_ua = math.exp(root)
     steps = [bench.settle(root_ua * (1 + STEP)), bench.settle(root_ua * (1 - STEP))]
@@ -365,7 +363,7 @@ def run(env, log=print, offset_v=None):
     if min(p.windows[-1]["cycles"] for p in used) * T < max(bench.filter_taus, default=0):
         # the windows widened after the points that the figures use: they settle again in windows as
         # long as the fitted pole, and where the pair no longer brackets the root the solve goes on
-        # between the nearest points of the history that still do
+        # between the two steps
         again = []
         for x in (below[0], above[0]):
             point = bench.settle(math.exp(x))

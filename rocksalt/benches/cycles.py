@@ -5,7 +5,8 @@ import math
 
 import numpy as np
 
-FS_HZ = 32768.0
+from ..sizing.pierce import FS_HZ
+
 PERIOD_S = 1 / FS_HZ
 
 

@@ -231,3 +231,16 @@ def init_lines(pdk_root=None):
         raise NgspiceError(f"the kit's compiled models are not at {osdi}; PDK_ROOT is {str(root)!r}")
     return ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + \
         [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+
+
+def start_in(folder):
+    """An ngspice for a bench's run folder: the folder becomes the working directory, holds the
+    .spiceinit of init_lines (the only one that ngspice reads), and receives ngspice.log."""
+    folder = Path(folder)
+    os.chdir(folder)
+    (folder / ".spiceinit").write_text("\n".join(init_lines()) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    ng = Ngspice(folder / "ngspice.log")
+    for line in init_lines():
+        ng.command(line)
+    return ng

@@ -16,7 +16,7 @@ amplitude bench's solve is another run; that lengthens the figure by ln(400 mV /
 the growth that slows as the regulator takes hold shortens it (doc/pierce.md compares it with a
 closed-loop transient). It prints:
 
-  startup_ms        the start-up time
+  startup_ms        the start-up time; 1e12 where the envelope does not grow, which never starts
   bias_ms           the time for XI and XO to settle
   growth_per_s      sigma
   thermal_uv        A_thermal
@@ -24,21 +24,20 @@ closed-loop transient). It prints:
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import cycles, deck
-from .ngshared import Ngspice, NgspiceError, init_lines
+from .ngshared import NgspiceError, start_in
 from ..sizing import pierce as pierce_sizing
+from ..sizing.physics import BOLTZMANN
 
 # the crystal of the benches, as the hand sizing states it
 RM_OHM, CM_F, C0_F, FS_HZ = pierce_sizing.RM_OHM, pierce_sizing.CM_F, pierce_sizing.C0_F, pierce_sizing.FS_HZ
 T = cycles.PERIOD_S
 LM_H = pierce_sizing.lmotional_h()
-BOLTZMANN = 1.380649e-23
 SETTLED_MV = 400.0  # the amplitude row's maximum
 BIAS_TOLERANCE_V = 0.010
 BIAS_CHUNK_S = 0.05
@@ -132,17 +131,12 @@ def growth_rate(time, xi, motional, start, count):
 
 def run(env, off, log=print):
     folder = Path(env["SIGNOFF_DIR"])
-    os.chdir(folder)
-    (folder / ".spiceinit").write_text("\n".join(init_lines()) + "\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    ng = start_in(folder)
     vdd, temp = env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"]
     netlist = env["SIGNOFF_NETLIST"]
     offset_v = 3 * OFFSET_SIGMA_V if off else None
     if off:
         netlist = deck.netlist_with_offset(netlist, folder, offset_v)
-    ng = Ngspice(folder / "ngspice.log")
-    for line in init_lines():
-        ng.command(line)
 
     # the operating point first: the settled bias, the target of the bias circuit and the start of
     # the growth circuit

@@ -8,7 +8,7 @@ import numpy as np
 
 from ..benches import cycles
 
-PERIOD_S = 1 / 32768.0
+PERIOD_S = cycles.PERIOD_S
 SETTLED_SHARE = 0.1  # last share of the run averaged as the settled state
 
 
