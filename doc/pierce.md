@@ -72,7 +72,7 @@ The hand margin reads 14% above the bench at ss, 125 C. The formula sees only th
 
 ## Margin
 
-benches/pierce_margin.sp replaces the motional branch with an AC current that leaves XO and enters XI, keeps C0 beside it, and prints margin_ratio = -Re(Z)/Rm at 32.768 kHz with the block at its operating point, where XI carries no swing.
+benches/pierce_margin.sp replaces the motional branch with an AC current that leaves XO and enters XI, keeps C0 beside it, and prints margin_ratio = -Re(Z)/Rm at 32.768 kHz with the block at its operating point, where XI carries no swing. The row counts C0 alone on XI and XO, and no pad, package or board capacitance. Capacitance on either pin lowers the margin.
 
 The loop has a second, slow state, with XI near VSS and the core fully on, which XI leaves only through the pseudo-resistor. Where ngspice's gmin and source stepping give up, its transient fallback starts from the nodeset, and the bench runs that fallback for 1 s in 1 ms steps so that XI settles (`optran 1 1 1 1m 1 0`). With the default 10 us, three conditions of the first design ended on that slow state and read a margin of zero.
 
